@@ -1,0 +1,49 @@
+Duftia TIA stage phase margin, Tian's method between tia_fb and tia_in
+.include cells/duftia_top.spice
+
+* SUPPLY AND PINS
+vdd vdd 0 {vdd}
+ven en_src 0 {vdd}
+ren en_src en 1k
+rt0 trim0 0 1k
+rt1 trim1 0 1k
+
+* BLOCKS WIRED AS IN DUFTIA_TOP
+xbias vdd 0 en trim0 trim1 ibias duftia_bias
+xcore vdd 0 ibias res_sns res_drv tia_in tia_fb duftia_core
+xbuffer vdd 0 en res_drv clk_out duftia_buffer
+csns res_sns 0 1p
+cdrv res_drv 0 1p
+
+* LOOP BREAK
+vtian tia_in tia_fb dc 0 ac 1
+itian 0 tia_fb dc 0 ac 0
+
+.nodeset v(ibias)=0.8 v(xcore.nbias)=0.8 v(xbias.ngate)=0.85 v(xbias.pgate)={vdd-1.2} v(xbias.nsrc)=0.17 v(xbias.sx)=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(tia_fb) v(tia_in) i(vtian) @m.xcore.xmirror.xmn0.msky130_fd_pr__nfet_01v8[id]
+op
+let ibias_ua = 1e6*@m.xcore.xmirror.xmn0.msky130_fd_pr__nfet_01v8[id]
+echo "ibias_ua = $&ibias_ua"
+
+* VOLTAGE INJECTION
+ac dec 50 1e6 100e9
+let va1 = v(tia_fb)
+let vb1 = v(tia_in)
+let it1 = i(vtian)
+set injection = $curplot
+
+* CURRENT INJECTION
+alter @vtian[acmag] = 0
+alter @itian[acmag] = 1
+ac dec 50 1e6 100e9
+let va2 = v(tia_fb)
+let vb2 = v(tia_in)
+let it2 = i(vtian)
+
+wrdata tian.txt {$injection}.va1 {$injection}.vb1 {$injection}.it1 va2 vb2 it2
+.endc
+.end

@@ -1,0 +1,45 @@
+.subckt duftia_buffer vdd vss en in out
+
+* INPUT COUPLING
+XC1 in gate sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 200 fF, about 8 times the gate node with its Miller share
+XR1 gate stage1 vss sky130_fd_pr__res_high_po w=0.35 l=300 ; 300 kohm at 1 kohm/um, high-pass corner 20 to 28 MHz
+
+* SELF-BIASED STAGE
+* Junction areas assume 0.29 um of diffusion beside each finger. With en low the footers
+* open and XM4 and XM8 hold stage1 and stage2 high, so out rests low and no branch conducts.
+XM1 stage1 gate foot1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; trip point at gm/ID 8 (tt) to 17 (ss_cold), L 0.15 um
+XM2 foot1 en vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice XM1 to keep the stack's loss small
+XM3 stage1 gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice XM1, trip point 0.88 V at tt
+XM4 stage1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, holds stage1 high
+
+* SECOND STAGE
+* Stage 2 repeats the first stage's 1 um and 2 um fingers, footer and pull-up included, so
+* that its trip point equals the self-bias point at every corner. Other finger widths moved it
+* by tens of millivolts through the narrow-width shift of the threshold.
+XM5 stage2 stage1 foot2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one finger of XM1
+XM6 foot2 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one finger of XM2
+XM7 stage2 stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one finger of XM3
+XM8 stage2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XM4
+
+* TAPER
+XM9 stage3 stage2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small, so stage 2 swings fast while still near linear
+XM10 stage3 stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; ratio 3, fo4 rise/fall 122/80 ps at ratio 2.5 (ss_cold)
+XM11 stage4 stage3 vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 ; fanout 3.4
+XM12 stage4 stage3 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; ratio 2.9
+
+* OUTPUT
+XM13 out stage4 vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=2 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 ; fanout 3.3, fixed-load fall 78 ps at W 4 (ss_cold)
+XM14 out stage4 vdd vdd sky130_fd_pr__pfet_01v8 w=16.5 l=0.15 nf=6 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 ; fixed-load rise 123 ps at W 4 (ss_cold), ratio 3
+
+* WIRE LOADS
+Cw_in in vss 5f ; wire load
+Cw_gate gate vss 2f ; wire load
+Cw_stage1 stage1 vss 2f ; wire load
+Cw_foot1 foot1 vss 1f ; wire load
+Cw_stage2 stage2 vss 2f ; wire load
+Cw_foot2 foot2 vss 1f ; wire load
+Cw_stage3 stage3 vss 2f ; wire load
+Cw_stage4 stage4 vss 3f ; wire load
+Cw_out out vss 5f ; wire load
+
+.ends duftia_buffer

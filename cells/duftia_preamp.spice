@@ -1,0 +1,31 @@
+.subckt duftia_preamp vdd vss in out vcg nbias pbias
+
+* COMMON-GATE INPUT
+XCG d1 vcg in vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=37.7 as=37.7 pd=267.54 ps=267.54 ; 2.6 uA/um, gm/ID 17 at L 0.15 um, about 80 ohm in
+XRS in vss vss sky130_fd_pr__res_high_po w=2.85 l=2.54 ; 430 ohm sink, 0.3 V at 0.63 mA
+* The replica gives vcg a 2 kohm source, so the gate is bypassed to hold the input gm at 441 MHz.
+XCB vcg vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 ; 4 pF, 90 ohm at 441 MHz
+
+* PMOS MIRROR
+* No bleed: the diode carries the whole input current, which keeps its pole above 3 GHz.
+XMD d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; 20 uA/um, gm/ID 5 at L 0.15 um
+XMO d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; gain of 1
+
+* NMOS MIRROR
+XN1 d2 d2 e1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=4.35 as=4.35 pd=31.74 ps=31.74 ; 31 uA/um, gm/ID 7.5 at L 0.25 um, for output resistance at out
+XN2 out d2 e2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8 ad=7.25 as=7.25 pd=52.9 ps=52.9 ; gain of 2, 1.26 mA from the TIA input
+XRE1 e1 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68 ; 166 ohm, gm Rs near 1
+XRE2A e2 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68 ; two in parallel, 83 ohm
+XRE2B e2 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
+* Bypassing the output's degeneration doubles the mirror gain above 220 MHz. The lead this
+* gives at 441 MHz pays for the input pole, and the peak holds the TIA bandwidth at ss.
+XCE e2 vss sky130_fd_pr__cap_mim_m3_1 w=66 l=66 ; 8.7 pF, zero at 220 MHz
+
+* WIRE LOADS
+Cw_in in vss 20f ; wire load
+Cw_d1 d1 vss 8f ; wire load
+Cw_d2 d2 vss 5f ; wire load
+Cw_e1 e1 vss 2f ; wire load
+Cw_e2 e2 vss 4f ; wire load
+Cw_out out vss 8f ; wire load
+.ends duftia_preamp

@@ -1,0 +1,10 @@
+.subckt duftia_top vdd vss en trim0 trim1 res_sns res_drv clk_out
+xbias vdd vss en trim0 trim1 ibias duftia_bias
+xcore vdd vss ibias res_sns res_drv tia tia duftia_core
+xbuffer vdd vss en res_drv clk_out duftia_buffer
+
+* WIRE LOADS
+Cw_ibias ibias vss 10f ; wire load
+Cw_tia tia vss 2f ; wire load
+Cw_clk_out clk_out vss 5f ; wire load
+.ends duftia_top

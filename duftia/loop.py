@@ -1,0 +1,217 @@
+"""Loop transmission from Tian's two injections at a loop break.
+
+    python3 -m duftia.loop [RUN_DIR]            oscillator loop: loop_gain, f_offset_ppm
+    python3 -m duftia.loop --margin [RUN_DIR]   negative-feedback loop: pm_deg, f_unity_ghz
+
+RUN_DIR defaults to $SIGNOFF_DIR. The deck breaks the loop between node a, where the loop
+signal returns (the amplifier output), and node b, where it leaves (the resonator drive port),
+and copies this pattern (tests/cases/loop_synthetic.spice):
+
+    vtian b a dc 0 ac 1
+    itian 0 a dc 0 ac 0
+    .csparam lm = {lm}
+    .csparam cm = {cm}
+    .control
+    set wr_singlescale
+    set wr_vecnames
+    let fseries = 1/(2*pi*sqrt(lm*cm))
+    wrdata series.txt fseries
+    let fstart = fseries*0.999
+    let fstop = fseries*1.001
+    ac lin 4001 $&fstart $&fstop
+    let va1 = v(a)
+    let vb1 = v(b)
+    let it1 = i(vtian)
+    set injection = $curplot
+    alter @vtian[acmag] = 0
+    alter @itian[acmag] = 1
+    ac lin 4001 $&fstart $&fstop
+    let va2 = v(a)
+    let vb2 = v(b)
+    let it2 = i(vtian)
+    wrdata tian.txt {$injection}.va1 {$injection}.vb1 {$injection}.it1 va2 vb2 it2
+    .endc
+
+tian.txt holds a header line, then frequency and the real and imaginary parts of the six
+vectors. series.txt holds the series-resonance frequency in its last column. The margin mode
+reads only tian.txt, from any sweep (ac dec for the TIA loop).
+
+With A = v(a) and J = i(vtian), run 1 with the voltage injection and run 2 with the current
+injection, Tian's result is T = -X/(1 + X) with X = 2(J2 A1 - J1 A2) + A1 + J2. In admittance
+terms at the break, T = (y12 + y21)/(y11 + y22), so it does not depend on the loop direction,
+and L = -T is exactly 1 where the closed loop has a natural frequency.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+TIAN_FILE = "tian.txt"
+SERIES_FILE = "series.txt"
+VECTORS = ("va1", "vb1", "it1", "va2", "vb2", "it2")
+PROBE_TOLERANCE = 1e-6
+
+
+class LoopError(Exception):
+    pass
+
+
+# FILES
+
+def read_numeric(path, columns=None, min_rows=1):
+    path = Path(path)
+    if not path.is_file():
+        raise LoopError(f"{path}: file not found")
+    lines = path.read_text(errors="replace").splitlines()
+    rows = []
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            if rows or number > 1:
+                raise LoopError(f"{path}: line {number} is not numeric") from None
+            continue  # header of vector names
+    if len(rows) < min_rows:
+        raise LoopError(f"{path}: needs at least {min_rows} data rows, has {len(rows)}")
+    widths = {len(row) for row in rows}
+    if len(widths) != 1 or (columns is not None and widths != {columns}):
+        expected = f"{columns} columns" if columns is not None else "equal rows"
+        raise LoopError(f"{path}: rows have {sorted(widths)} columns, expected {expected}")
+    values = np.array(rows)
+    if not np.all(np.isfinite(values)):
+        raise LoopError(f"{path}: data contains nan or inf")
+    return values
+
+
+def read_tian(folder):
+    """Frequency and the six complex probe vectors of the two runs."""
+    path = Path(folder) / TIAN_FILE
+    values = read_numeric(path, 1 + 2 * len(VECTORS), min_rows=2)
+    frequency = values[:, 0]
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise LoopError(f"{path}: frequency is not positive and rising")
+    data = {"frequency": frequency}
+    for index, name in enumerate(VECTORS):
+        data[name] = values[:, 1 + 2 * index] + 1j * values[:, 2 + 2 * index]
+
+    # A swapped or scaled probe would give a plausible but wrong T, so the injected
+    # voltage is checked against the contract before anything is computed
+    scale = 1.0 + np.max(np.abs(np.concatenate([data["va1"], data["va2"]])))
+    if np.max(np.abs(data["vb1"] - data["va1"] - 1)) > PROBE_TOLERANCE * scale:
+        raise LoopError(f"{path}: v(b) - v(a) is not 1 in the voltage run; "
+                        "the probe must be 'vtian b a dc 0 ac 1'")
+    if np.max(np.abs(data["vb2"] - data["va2"])) > PROBE_TOLERANCE * scale:
+        raise LoopError(f"{path}: v(b) differs from v(a) in the current run; "
+                        "vtian must have acmag 0 there")
+    return data
+
+
+def read_series(folder):
+    path = Path(folder) / SERIES_FILE
+    values = read_numeric(path)
+    frequency = values[0, -1]
+    if frequency <= 0:
+        raise LoopError(f"{path}: series-resonance frequency {frequency:g} is not positive")
+    return frequency
+
+
+# TIAN
+
+def return_ratio(data):
+    """Tian's return ratio T, positive at DC for a negative-feedback loop."""
+    mixed = 2 * (data["it2"] * data["va1"] - data["it1"] * data["va2"]) \
+        + data["va1"] + data["it2"]
+    return -mixed / (1 + mixed)
+
+
+def phase_zero_crossings(frequency, transmission):
+    """(frequency, |L|) at every zero crossing of the phase of L with a positive real part."""
+    imaginary = transmission.imag
+    real = transmission.real
+    crossings = []
+    for k in range(len(frequency) - 1):
+        upward = imaginary[k] <= 0 < imaginary[k + 1]
+        downward = imaginary[k] >= 0 > imaginary[k + 1]
+        if not (upward or downward) or real[k] <= 0 or real[k + 1] <= 0:
+            continue
+        phase = np.angle(transmission[k:k + 2])
+        fraction = 0.0 if phase[0] == phase[1] else phase[0] / (phase[0] - phase[1])
+        magnitude = np.abs(transmission[k:k + 2])
+        crossings.append((frequency[k] + fraction * (frequency[k + 1] - frequency[k]),
+                          magnitude[0] + fraction * (magnitude[1] - magnitude[0])))
+    return crossings
+
+
+def oscillator_figures(folder):
+    data = read_tian(folder)
+    series = read_series(folder)
+    transmission = -return_ratio(data)
+    crossings = phase_zero_crossings(data["frequency"], transmission)
+    if not crossings:
+        return {}
+    frequency, gain = max(crossings, key=lambda crossing: crossing[1])
+    return {"loop_gain": gain, "f_offset_ppm": (frequency - series) / series * 1e6}
+
+
+def unity_crossings(frequency, ratio):
+    """(frequency, phase margin in degrees) at every crossing of |T| = 1."""
+    phase = np.unwrap(np.angle(ratio))
+
+    # A loop with T negative at its lowest frequency (positive feedback) starts near -180
+    # degrees, so that it reads a margin of 0 or less instead of 360
+    if phase[0] > np.pi / 2:
+        phase -= 2 * np.pi
+    level = np.log(np.abs(ratio))
+    crossings = []
+    for k in range(len(frequency) - 1):
+        if (level[k] >= 0) == (level[k + 1] >= 0):
+            continue
+        fraction = level[k] / (level[k] - level[k + 1])
+        log_frequency = np.log(frequency[k]) + fraction * np.log(frequency[k + 1] / frequency[k])
+        margin = 180 + np.degrees(phase[k] + fraction * (phase[k + 1] - phase[k]))
+        crossings.append((np.exp(log_frequency), margin))
+    return crossings
+
+
+def margin_figures(folder):
+    data = read_tian(folder)
+    crossings = unity_crossings(data["frequency"], return_ratio(data))
+    if not crossings:
+        return {}
+    frequency, margin = min(crossings, key=lambda crossing: crossing[1])
+    return {"pm_deg": margin, "f_unity_ghz": frequency / 1e9}
+
+
+# COMMAND
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m duftia.loop")
+    parser.add_argument("--margin", action="store_true",
+                        help="phase margin of a negative-feedback loop")
+    parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
+    options = parser.parse_args(argv)
+    folder = options.folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("duftia.loop: give a run folder or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        figures = margin_figures(folder) if options.margin else oscillator_figures(folder)
+    except LoopError as error:
+        print(f"duftia.loop: {error}", file=sys.stderr)
+        return 1
+    if not figures:
+        what = "|T| = 1" if options.margin else "phase zero of L with a positive real part"
+        print(f"duftia.loop: no {what} in the sweep", file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

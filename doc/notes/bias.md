@@ -1,0 +1,54 @@
+# Bias notes
+
+duftia_bias is an NMOS beta-multiplier (K = 8, 3 kohm of res_high_po) with 50 uA in each branch and a PMOS output leg that sources 50 uA out of ibias into the mirror's NMOS diode. The trim legs (25 uA on trim1, 12.5 uA on trim0) are switched at their gates. The start-up device pulls the PMOS gate (pgate) to vss while its gate node (sx) is high. A 130 fF MIM capacitor from vdd lifts sx during a supply ramp, and a pull-up of 0.2 to 0.6 uA lifts it when vdd is already steady. Once ngate rises, XMsense holds sx near vss and the start-up device is off. With en low, pgate and the trim gates go to vdd and ngate and sx to vss.
+
+## Operating point
+
+Operating points of the bias alone at steady vdd, loaded by the mirror's diode (w=5 l=0.5), trim 00. The bias_dev and bias_start decks print iref_ua within 0.5% of these.
+
+| Corner | ibias (uA) | Block supply (uA) | XM2 VDS / vdsat (V) | XMout VSD / vdsat (V) |
+|---|---|---|---|---|
+| tt | 50.3 | 151.5 | 0.44 / 0.10 | 0.99 / 0.18 |
+| ss_cold | 35.7 | 107.4 | 0.26 / 0.08 | 0.81 / 0.14 |
+| ss_hot | 45.5 | 136.9 | 0.31 / 0.12 | 0.81 / 0.18 |
+| ff_cold | 58.3 | 175.5 | 0.57 / 0.10 | 1.16 / 0.17 |
+| ff_hot | 77.1 | 231.7 | 0.59 / 0.14 | 1.14 / 0.23 |
+
+The spread over corners (-29% to +53%) is what a constant-gm bias does with process and resistor corners. At ss_cold with trim 11 (62.4 uA) XMout still has 0.75 V against a vdsat of 0.14 V.
+
+Trim at tt: 01 gives 62.9 uA (+25.0%), 10 gives 75.5 uA (+49.9%) and 11 gives 88.0 uA (+74.8%).
+
+Mismatch over 30 samples at tt in the bias_start bench: sigma over mean 1.7% (the limit is 5%, our target 3%).
+
+## Outside-CI cases
+
+Bias alone in a copy of bias_dev, run once through `signoff sim` with gear integration, at tt and ss_cold.
+
+| Case | tt | ss_cold |
+|---|---|---|
+| Steady vdd, zero state forced (.ic with pgate at vdd, ngate, sx and ibias at 0, uic) | within 5% after 0.35 us | within 5% after 0.70 us |
+| 100 us ramp: vdd at 10% and 95% of ibias | 1.06 V, 1.49 V | 1.11 V, 1.45 V |
+| 100 us ramp: t_start_us, peak start-up current | 0, 0.18 uA | 0, 0.21 uA |
+| en low: ibias below 1% of its value | 19 ns | 24 ns |
+| en low: ibias and block supply 1.9 us later | 0.63 nA, 0.65 nA | 0.61 nA, 0.62 nA |
+| en high again: ibias within 5% | 0.43 us | 0.80 us |
+
+The zero-state and en cases start from sx at vss, so they wait for the weak pull-up and are slower than a supply ramp. Both stay well inside 2 us.
+
+In the 1 us ramp of the bias_start bench, ibias is within 5% before vdd reaches 90% at every corner, so t_start_us is 0. ibias first reaches 95% at 0.83 us (tt, vdd 1.47 V) and 0.90 us (ss_cold, vdd 1.44 V), with no overshoot. The start-up current peaks at 16 to 19 uA and is below 10 pA at the end of the window.
+
+## Attempts that failed
+
+**PMOS mirror at L 1 um.** With w=40 l=1 PMOS and a 1 um wide resistor the spread was 3.7%. The PMOS threshold mismatch carried most of it, and the 1 um resistor's heads most of the rest. We moved to w=80 l=2 PMOS and a 2 um wide resistor (1.9%, then 1.7% in the final cell).
+
+**Long pull-up.** The pull-up at L 25 um has no model bin, and every mismatch sample failed. At L 20 um the ss models stop with a negative Pclm. We use two L 16 um devices in series.
+
+**Floating pull-up node.** With both pull-up devices gated by en_b, their middle node floated when en fell and was coupled to 2.2 V, above vdd. The top device now has its gate at vss, so the node sits at vdd when the block is off.
+
+**Start-up from pgate into ngate.** The first start-up device ran from pgate to ngate, so its path stacked a PMOS diode and an NMOS diode. In a 100 us ramp at ss_cold the loop did not conduct until vdd reached 1.56 V, only 60 mV under the corner's supply. Moving the device to inject from vdd into ngate let the loop conduct from 1.1 V, but as a source follower with body effect it gave only about 1 uA in a 1 us ramp, and the large pgate node took 0.4 us to come down. The device now pulls pgate to vss, with the kick capacitor on sx.
+
+**Trapezoidal ringing.** With en low, i(vib) alternated between +27 nA and -27 nA on every time step, a numerical artifact of the trapezoidal method on the large switched-off PMOS. The en case is run with gear. The ringing is far inside the 2.5 uA band of bias_start, so the CI decks keep the default method.
+
+## Notes for the whole circuit
+
+In one earlier run of 30 samples of bias_start with an earlier core, three samples (tt 18, ff_cold 16, ff_hot 22) gave t_start_us of 2.0 to 2.8 us. The bias had settled by 1 us, and ibias later moved by about ±4% at nanosecond scale, which points at activity in the core or buffer that reaches ibias through the output leg's drain capacitance. The 2 ns time step aliases anything faster. With the core as it stood at the last run every sample gave 0, but the bench samples ibias instantly, so ripple from the core counts against the 5% band.

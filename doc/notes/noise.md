@@ -1,0 +1,25 @@
+# Input noise
+
+The input_noise row (10 pA/rtHz at 441 MHz with the 530 ohm source) is missed. The best
+figure is 26.8 pA/rtHz at ss_cold and 29.6 pA/rtHz at tt, from the noise bench on the
+schematic. Three attempts are recorded here.
+
+| Attempt | Change | in_pa at tt | Other rows |
+|---|---|---|---|
+| 1 | No bleed, mirrors at 0.63 mA and 1.26 mA, L 0.15 um | 39.4 | bandwidth 0.93 GHz |
+| 2 | 0.27 mA bleed and 0.9 mA input, so the mirrors carry 0.45 mA | 31.1 | bandwidth 0.84 GHz, offset -334 ppm |
+| 3 | Degenerated NMOS mirror at L 0.25 um, servo source with a 30 MHz filter on its gate | 29.6 | every other row met |
+
+The contributions at tt in attempt 3, referred to the input: the PMOS mirror (14.7 and 11.6
+pA/rtHz for its two devices), the NMOS mirror (12.1 and 10.5), the TIA source (8.9), the
+input device (6.8) and the resistors (about 9 together). The short-channel devices show
+about 2.5 times the long-channel thermal noise in the kit's models.
+
+Two terms set a floor for any common-gate input here. The input device's voltage noise times
+the admittance at res_sns (1/530 ohm, 1 pF and the device capacitance, about 4.3 mS at 441
+MHz) is 6 to 7 pA/rtHz at 11 mS. A sink that drops 0.3 V at 0.63 mA adds about 6 pA/rtHz.
+That leaves about 5 pA/rtHz for both mirrors and the TIA. A mirror whose diode carries the
+full input current cannot get there: its noise current grows with its gm, and its pole needs
+that gm. The plan's bleed lowers the diode current but puts the pole near 300 MHz (see the
+core note). A gm-boosted input does not lower the first term, because the boost amplifier's
+own voltage noise takes its place.
