@@ -5,11 +5,11 @@ XC1 in gate sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 200 fF, about 8 times the gat
 XR1 gate stage1 vss sky130_fd_pr__res_high_po w=0.35 l=300 ; 300 kohm at 1 kohm/um, high-pass corner 20 to 28 MHz
 
 * SELF-BIASED STAGE
-* Junction areas assume 0.29 um of diffusion beside each finger. With en low the footers
-* open and XM4 and XM8 hold stage1 and stage2 high, so out rests low and no branch conducts.
-XM1 stage1 gate foot1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; trip point at gm/ID 8 (tt) to 17 (ss_cold), L 0.15 um
-XM2 foot1 en vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice XM1 to keep the stack's loss small
-XM3 stage1 gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice XM1, trip point 0.88 V at tt
+* With en low the footers open and XM4 and XM8 hold stage1 and stage2 high, so out rests
+* low and no branch conducts.
+XM1 stage1 gate foot1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16 ; trip point at gm/ID 8 (tt) to 17 (ss_cold), L 0.15 um
+XM2 foot1 en vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; twice XM1 to keep the stack's loss small
+XM3 stage1 gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; twice XM1, trip point 0.88 V at tt
 XM4 stage1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, holds stage1 high
 
 * SECOND STAGE
@@ -25,11 +25,16 @@ XM8 stage2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.
 XM9 stage3 stage2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small, so stage 2 swings fast while still near linear
 XM10 stage3 stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; ratio 3, fo4 rise/fall 122/80 ps at ratio 2.5 (ss_cold)
 XM11 stage4 stage3 vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 ; fanout 3.4
-XM12 stage4 stage3 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; ratio 2.9
+XM12 stage4 stage3 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16 ; ratio 2.9
 
 * OUTPUT
-XM13 out stage4 vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=2 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 ; fanout 3.3, fixed-load fall 78 ps at W 4 (ss_cold)
-XM14 out stage4 vdd vdd sky130_fd_pr__pfet_01v8 w=16.5 l=0.15 nf=6 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 ; fixed-load rise 123 ps at W 4 (ss_cold), ratio 3
+XM13 out stage4 vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=2 ad=1.595 as=1.595 pd=12.16 ps=12.16 ; fanout 3.3, fixed-load fall 78 ps at W 4 (ss_cold)
+XM14 out stage4 vdd vdd sky130_fd_pr__pfet_01v8 w=16.5 l=0.15 nf=6 ad=3.19 as=3.19 pd=24.32 ps=24.32 ; fixed-load rise 123 ps at W 4 (ss_cold), ratio 3
+
+* SUPPLY DECOUPLING
+* With no signal the self-biased chain chatters near 1 GHz. The local decoupling keeps that
+* off the shared supply, where it moved ibias by 6% in one mismatch sample.
+XCD vdd vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 ; 4 pF
 
 * WIRE LOADS
 Cw_in in vss 5f ; wire load

@@ -1,9 +1,9 @@
 .subckt duftia_gain vdd vss in out nbias
 
 * CURRENT FROM THE MIRROR
-XGN pg nbias vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=0.5 nf=2 ad=3.625 as=3.625 pd=26.16 ps=26.16 ; 2.5 references, 125 uA
-XGPD pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74 ; 3.1 uA/um, gm/ID 10 at L 0.25 um
-XGPS gb pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74
+XGN pg nbias vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=0.5 nf=2 ad=3.625 as=3.625 pd=26.16 ps=26.16 ; 2.5 references, 115 uA at tt
+XGPD pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74 ; 2.9 uA/um, gm/ID 11 at L 0.25 um
+XGPS gb pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74 ; copy of XGPD
 XGR gb gb sr vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; a twentieth of XG
 XRR sr vss vss sky130_fd_pr__res_high_po w=0.69 l=6.47 ; 3.6 kohm, twenty times the degeneration
 XRG gb gate vss sky130_fd_pr__res_high_po w=0.69 l=41.83 ; 20 kohm, 3.7 MHz high-pass with XCC
@@ -12,7 +12,7 @@ XRG gb gate vss sky130_fd_pr__res_high_po w=0.69 l=41.83 ; 20 kohm, 3.7 MHz high
 XCC in gate sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 ; 2 pF, ten times the gate
 
 * COMMON SOURCE
-XG out gate src vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48 ; 2.5 mA, 25 uA/um, gm/ID 9.5 at L 0.15 um
+XG out gate src vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48 ; 2.3 mA, 23 uA/um, gm/ID 10 at L 0.15 um
 XRL1 vdd out vss sky130_fd_pr__res_high_po w=5.73 l=3.01 ; two 240 ohm in parallel, 120 ohm load
 XRL2 vdd out vss sky130_fd_pr__res_high_po w=5.73 l=3.01
 

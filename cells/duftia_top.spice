@@ -7,4 +7,7 @@ xbuffer vdd vss en res_drv clk_out duftia_buffer
 Cw_ibias ibias vss 10f ; wire load
 Cw_tia tia vss 2f ; wire load
 Cw_clk_out clk_out vss 5f ; wire load
+Cw_en en vss 4f ; wire load
+Cw_trim0 trim0 vss 2f ; wire load
+Cw_trim1 trim1 vss 2f ; wire load
 .ends duftia_top

@@ -32,8 +32,9 @@ test or run in this project that covers it.
    * - 3
      - Mirror and input poles were left out of the bandwidth and phase budgets.
      - serious
-     - Mirrors at L 0.15 um, input device bypassed at its gate, RC lead in the gain stage.
-     - tia_bandwidth, phase_zero_ppm (bandwidth still missed, see the pending list)
+     - PMOS mirror at L 0.15 um, input device bypassed at its gate, bypassed degeneration in
+       the NMOS mirror, RC lead in the gain stage.
+     - tia_bandwidth, phase_zero_ppm
    * - 4
      - A 2.0 mA gain stage clips below 0.4 Vpp at 80 ohm.
      - serious
@@ -65,30 +66,32 @@ test or run in this project that covers it.
      - The duty row uses a clean sine, while the real drive-port waveform is limited by the
        amplifier.
      - moderate
-     - Not built yet: a buffer run driven by the transistor core in steady state.
-     - pending list (buffer_core)
+     - A steady bench runs the whole oscillator at its working amplitude and measures the
+       clock there. The duty moves to 53.8% at tt, inside 45 to 55%.
+     - buffer_duty_oscillating at every corner; supply_power_oscillating at tt
    * - 10
      - Trim code 11 raises every stage current by 75% and can collapse the input stack at
        1.62 V.
      - serious
-     - Not built yet: loop gain on transistors at code 11 at both 1.62 V corners.
-     - pending list (trim_11)
+     - The first-cut core lost its loop gain there (0.34 at ss_hot). The present core keeps
+       4.7 or more, so the trim legs stay on ibias.
+     - loop_gain_trim11 at ss_cold and ss_hot with an 800 ohm resonator
    * - 11
      - Input noise exceeds 10 pA/rtHz once the 530 ohm source and 1 pF are included.
      - serious
-     - Held. The first-cut mirrors carry 0.6 mA and 1.3 mA for bandwidth, which costs noise.
-       The gm-boosted, low-current input is the next step.
+     - Held and still open. The mirrors carry the full input current for bandwidth, and the
+       noise note shows why the boosted input would not lower the input device's term.
      - input_noise (missed, pending)
    * - 12
-     - The planned poles give about 1.3 GHz, not 1.45 GHz, and the 0.1 mA mirror diode
+     - The planned poles give about 1.3 GHz, not 1.45 GHz, and a 0.1 mA mirror diode
        cannot reach 4 GHz beside a wide common-gate drain.
      - serious
-     - Held. We dropped the bleed so the diode carries the full input current, which moves
-       its pole above 3 GHz. The input pole stays near 1.5 GHz.
-     - tia_bandwidth (missed, pending)
+     - Held for the plan. The bleed was dropped, and the NMOS mirror's bypassed degeneration
+       lifts the response above 220 MHz.
+     - tia_bandwidth at every corner; the crossing runs in the notes
    * - 13
      - A degenerated bleed needs its gate near ground at 1.62 V.
      - serious
-     - The bleed was dropped. Every PMOS source has 0.15 V of degeneration, and pbias is
-       printed at every corner.
-     - headroom.pbias_v at every corner
+     - The bleed was dropped. The pbias reference has 0.15 V of degeneration, and pbias is
+       printed at every corner (0.31 V at ss_cold).
+     - headroom.pbias_v and saturation_headroom at every corner

@@ -4,6 +4,8 @@ import sys
 
 import numpy as np
 
+from duftia.post import report, run_folder
+
 WAVEFORM_FILE = "bias_start.txt"
 COLUMNS = ("time", "v(vdd)", "i(vib)", "startup", "iref_col")
 
@@ -108,17 +110,15 @@ def measure(waveform, window=WINDOW):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
+    folder = run_folder("bias_start")
     if not folder:
-        print("bias_start: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
         figures = measure(read_waveform(os.path.join(folder, WAVEFORM_FILE)))
     except WaveformError as error:
         print(f"bias_start: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(figures)
     return 0
 
 

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from duftia.post import report, run_folder
+
 DATA_FILE = "buffer.dat"
 COLUMNS = ("time", "v(vdd)", "v(out)", "i(vbuf)")
 DUTY_MIN_PCT = 45.0
@@ -172,17 +174,15 @@ def measure(time, vdd, out, current):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
+    folder = run_folder("duftia.buffer")
     if not folder:
-        print("duftia.buffer: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
         figures = measure(*load(Path(folder) / DATA_FILE))
     except WaveformError as error:
         print(f"duftia.buffer: {error}", file=sys.stderr)
         return 2
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(figures)
     return 0
 
 

@@ -20,10 +20,11 @@ LIMITS = ROOT / "signoff" / "duftia.limits.toml"
 DEFAULT_DIR = ROOT / "build" / "tables"
 
 DEVICES = ("nfet", "pfet")
-LENGTHS_UM = (0.15, 0.25, 0.5, 1.0)
+LENGTHS_UM = (0.15, 0.25, 0.5, 1.0, 2.0)
 SWEEP_WIDTH_UM = 10.0
 VGS_STEP = 0.01
 GM_ID_POINTS = (5.0, 7.0, 10.0, 14.0, 18.0)
+MIN_DENSITY_UA_PER_UM = 0.01
 
 INVERTER_WIDTHS_UM = (1.0, 2.0, 4.0, 8.0)
 INVERTER_L_UM = 0.15
@@ -323,13 +324,18 @@ def at_gm_id(table, length_um, target):
     """VGS, current density, vdsat, fT and gm/gds at a gm/ID, or None if it is never reached.
 
     The curve is read from its gm/ID peak towards strong inversion, where gm/ID falls with VGS.
+    Points below a floor of current density are left out, because junction leakage gives
+    them a spurious gm/ID.
     """
     rows = np.isclose(table["l_um"], length_um, rtol=0, atol=1e-6)
     if not np.any(rows):
         lengths = ", ".join(f"{value:g}" for value in sorted(set(table["l_um"])))
         raise TableError(f"L = {length_um:g} um is not in the table (has {lengths})")
+    rows &= table["id_per_um"] >= MIN_DENSITY_UA_PER_UM
     order = np.argsort(table["vgs"][rows])
     columns = {name: table[name][rows][order] for name in GMID_COLUMNS}
+    if len(order) < 2:
+        return None
     gm_id = columns["gm_id"]
     peak = int(np.argmax(gm_id))
     falling = gm_id[peak:]

@@ -58,3 +58,10 @@ def test_corners_come_from_limits():
     names = [corner["name"] for corner in corners]
     assert "tt" in names and len(names) == 5
     assert {corner["process"] for corner in corners} <= {"tt", "ss", "ff", "sf", "fs"}
+
+
+def test_leakage_points_do_not_make_a_peak():
+    # The two points below 0.01 uA/um carry a spurious gm/ID of 25 to 30 from junction leakage
+    table = tables.read_gmid_csv(CASES / "tables_gmid_leakage.csv")
+    assert tables.at_gm_id(table, 0.15, 18) is None
+    assert tables.at_gm_id(table, 0.15, 13)["vgs"] == pytest.approx(0.75)

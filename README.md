@@ -26,31 +26,34 @@ is given where a row holds at every corner.
 
 | Row | Limit | Typical (tt) | Worst corner | Status |
 |---|---|---|---|---|
-| loop_gain | at least 1.5 | 5.32 | 3.39 (ff_hot) | met |
-| loop_gain_mismatch (30 samples, tt) | at least 1.5 | 5.16 to 5.49 | | met |
-| phase_zero_ppm | within 500 ppm | -123 | -381 (ss_hot) | met |
-| tia_zt | at least 66 dBohm | 70.1 | 66.9 (ff_hot) | met |
-| tia_bandwidth | at least 1.2 GHz | 1.47 | 1.20 (ss_hot) | met |
-| tia_phase_margin | at least 45 deg | 96.7 | 87.4 (ss_cold) | met |
-| input_noise | at most 10 pA/rtHz | 29.6 | 35.5 (ff_hot) | missed |
-| startup_growth (tt) | at least 1.1 | 64.3 | | met |
-| supply_power (tt, kick amplitude) | at most 14 mW | 11.0 | | met |
+| loop_gain | at least 1.5 | 6.16 | 4.02 (ff_hot) | met |
+| loop_gain_mismatch (30 samples, tt) | at least 1.5 | 5.98 to 6.41 | | met |
+| phase_zero_ppm | within 500 ppm | -149 | -415 (ss_hot) | met |
+| tia_zt | at least 66 dBohm | 71.5 | 68.4 (ff_hot) | met |
+| tia_bandwidth | at least 1.2 GHz | 1.52 | 1.26 (ss_hot) | met |
+| tia_phase_margin | at least 45 deg | 89.3 | 80.8 (ss_cold) | met |
+| input_noise | at most 10 pA/rtHz | 28.6 | 33.8 (ff_hot) | missed |
+| startup_growth (tt) | at least 1.1 | 76.6 | | met |
+| supply_power (tt, oscillator bench) | at most 14 mW | 11.8 | | met |
 | bias_start | at most 2 us | 0 | 0 | met |
 | bias_mismatch (30 samples, tt) | at most 5% | 1.7% | | met |
 | buffer_duty | 45 to 55% | 50.5 | 51.6 (ss_hot) | met |
-| buffer_rise, buffer_fall | at most 150 ps | 71, 65 | 92 (ss_cold) | met |
+| buffer_rise, buffer_fall | at most 150 ps | 73, 67 | 96 (ss_cold) | met |
 | buffer_start | at most 2 us | 0 | 0.10 (ss_cold) | met |
 | model_agreement | at most 1 dB | | | model not built |
 | phase noise (stretch) | | | | estimate not built |
 
-Rows of our own configuration, from the second review of the plan:
+Rows of our own configuration, for the second review of the plan and for the pins:
 
 | Row | Limit | Typical (tt) | Worst corner |
 |---|---|---|---|
-| buffer_duty_oscillating (steady bench) | 45 to 55% | 53.8 | see the datasheet |
-| supply_power_oscillating (tt) | at most 14 mW | 12.3 | |
-| loop_gain_trim11 (800 ohm Rm) | at least 1.5 | | 4.53 (ss_hot) |
+| buffer_duty_oscillating (steady bench) | 45 to 55% | 51.5 | see the datasheet |
+| supply_power_oscillating (tt, working amplitude) | at most 14 mW | 12.9 | |
+| loop_gain_trim11 (800 ohm Rm, ss corners only) | at least 1.5 | | 5.99 (ss_hot) |
 | saturation_headroom | at least 50 mV | 327 | 169 (ss_hot) |
+| trim0_step, trim1_step | 22.5 to 27.5%, 45 to 55% | 24.9, 49.9 | 24.9, 49.8 (ff_hot) |
+| enable_off_current | at most 20 uA | 0.9 | 10.9 (ff_hot) |
+| enable_clock_low | at most 0.1 V | 0 | 0.06 mV (ff_hot) |
 
 What is not met or not built stands in signoff/pending, which CI prints.
 

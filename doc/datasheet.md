@@ -25,15 +25,23 @@ the named bench on signoff/duftia.toml.
   from a one-twentieth replica of the input device over a twenty-times sink.
 - duftia_preamp: the common-gate input carries 0.63 mA over a 430 ohm sink. A 1:1 PMOS
   mirror and a 1:2 NMOS mirror pass twice the signal current into the TIA input. The NMOS
-  mirror's output degeneration is bypassed by 6.5 pF, which doubles its gain above 300 MHz and
+  mirror's output degeneration is bypassed by 8.7 pF, which doubles its gain above 220 MHz and
   gives up to 19 degrees of lead at 441 MHz.
-- duftia_tia: a common-source device with a 1 kohm load and 3.3 kohm of Rf. Its PMOS source
-  supplies the mirror's 1.26 mA at the TIA input and is set by a 200 kHz servo that holds
-  tia_out near 1 V.
+- duftia_tia: a common-source device with a 1 kohm load and 3.3 kohm of Rf. Its PMOS sources
+  supply the mirror's 1.26 mA at the TIA input. Three quarters come from pbias, and a 200 kHz
+  servo that senses tia_out sets the rest, which holds tia_out between 0.8 and 1.05 V.
 - duftia_gain: a common-source stage at 2.3 mA, set by a replica from nbias and AC coupled
   from tia_out, into 120 ohm. Its 180 ohm degeneration is bypassed by 6.7 pF, an RC lead.
 - duftia_buffer: a 200 fF coupling capacitor into a self-biased first stage with a 300 kohm
   feedback resistor, then a tapered chain. The first two stages are gated by en.
+
+## Netlist conventions
+
+Every MOS device carries its junction areas, from 0.29 um of diffusion beside each finger with
+the inner diffusions shared: ad = as = 0.29 (w/nf) (floor(nf/2) + 1) and pd = ps = 2
+(floor(nf/2) + 1) (w/nf + 0.29). Every net inside a cell has an estimated wire load, a
+capacitor marked "wire load". res_high_po values follow (320 (l + 0.25) + 333)/w ohm with w
+and l in um, which the kit's model gives within a few percent.
 
 ## What changed for 1.8 V SKY130
 
@@ -47,8 +55,8 @@ that stack does not fit, so:
 - the plan's bleed was dropped, because it put the PMOS mirror's pole near 300 MHz;
 - the NMOS mirror's degeneration is bypassed to buy back phase and bandwidth at the slow
   corners;
-- the TIA's input source is servoed, because a fixed source left a corner-dependent part of
-  the 1.26 mA mirror current in Rf;
+- part of the TIA's input source is servoed, because a fixed source left a corner-dependent
+  part of the 1.26 mA mirror current in Rf;
 - the gain stage runs at 2.3 mA into 120 ohm rather than 3.6 mA into 80 ohm, which keeps
   typical power near 11 mW.
 
@@ -59,27 +67,33 @@ Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -10 C), ss_hot (1.62 V, 70 C), ff_co
 
 | Figure (bench) | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| loop_gain (loop) | 5.32 | 5.88 | 5.98 | 4.33 | 3.39 | at least 1.5 |
-| f_offset_ppm (loop) | -123 | -359 | -381 | 87 | 3 | within 500 |
-| zt_dbohm (tia) | 70.1 | 71.7 | 71.7 | 68.3 | 66.9 | at least 66 |
-| bw_ghz (tia) | 1.47 | 1.25 | 1.20 | 1.96 | 1.71 | at least 1.2 |
-| amp_phase_deg (tia) | -16.5 | -34.7 | -36.2 | 4.7 | -3.9 | near 0 |
+| loop_gain (loop) | 6.16 | 6.64 | 6.87 | 5.08 | 4.02 | at least 1.5 |
+| f_offset_ppm (loop) | -149 | -390 | -415 | 76 | -13 | within 500 |
+| zt_dbohm (tia) | 71.5 | 73.0 | 73.2 | 69.7 | 68.4 | at least 66 |
+| bw_ghz (tia) | 1.52 | 1.31 | 1.26 | 2.00 | 1.74 | at least 1.2 |
+| amp_phase_deg (tia) | -18.8 | -36.6 | -38.2 | 3.6 | -5.4 | near 0 |
 | gain_ma (tia) | 2.31 | 1.55 | 1.96 | 2.78 | 3.56 | |
-| pm_deg (tia_loop) | 96.7 | 87.4 | 96.8 | 95.7 | 116.5 | at least 45 |
-| in_pa (noise) | 29.6 | 26.8 | 29.4 | 30.0 | 35.5 | at most 10 |
+| pm_deg (tia_loop) | 89.3 | 80.8 | 87.5 | 89.2 | 105.8 | at least 45 |
+| in_pa (noise) | 28.6 | 26.1 | 28.6 | 28.7 | 33.8 | at most 10 |
 | iref_ua (bias_start) | 50.4 | 35.6 | 45.4 | 58.6 | 77.4 | |
 | t_start_us (bias_start) | 0 | 0 | 0 | 0 | 0 | at most 2 |
-| duty_pct (buffer) | 50.5 | 51.2 | 51.6 | 49.9 | 50.8 | 45 to 55 |
-| rise_ps / fall_ps (buffer) | 71 / 65 | 92 / 75 | 92 / 85 | 59 / 52 | 64 / 60 | at most 150 |
+| duty_pct (buffer) | 50.5 | 51.2 | 51.6 | 50.0 | 50.8 | 45 to 55 |
+| rise_ps / fall_ps (buffer) | 73 / 67 | 96 / 78 | 95 / 89 | 61 / 54 | 65 / 61 | at most 150 |
 | t_start_us (buffer) | 0 | 0.10 | 0.05 | 0 | 0 | at most 2 |
-| headroom_min_mv (headroom) | 327 | 183 | 169 | 477 | 350 | at least 50 |
+| buffer_ma (buffer) | 0.18 | 0.11 | 0.13 | 0.29 | 0.35 | |
+| on_ma (enable) | 6.05 | 3.96 | 4.99 | 7.63 | 9.56 | |
+| off_ua (enable) | 0.9 | 0.2 | 0.4 | 5.0 | 10.9 | at most 20 |
+| trim0_pct / trim1_pct (enable) | 24.9 / 49.9 | 24.9 / 49.9 | 24.9 / 49.8 | 25.0 / 49.9 | 24.9 / 49.8 | 22.5 to 27.5 / 45 to 55 |
+| headroom_min_mv (headroom) | 327 | 183 | 169 | 476 | 357 | at least 50 |
 | pbias_v (headroom) | 0.50 | 0.31 | 0.36 | 0.63 | 0.64 | |
-| loop_gain at trim 11, 800 ohm (loop_trim11) | | 5.40 | 4.53 | | | at least 1.5 |
-| duty_pct (steady, working amplitude) | 53.8 | 51.6 | | | | 45 to 55 |
+| loop_gain at trim 11, 800 ohm (loop_trim11) | | 6.68 | 5.99 | | | at least 1.5 |
+| duty_pct (steady, working amplitude) | 51.5 | 50.8 | | | | 45 to 55 |
+| amp_vpp at res_drv (steady) | 0.94 | 0.82 | | | | |
+| power_mw (steady) | 12.9 | 8.2 | | | | at most 14 at tt |
 
-At typical, the oscillator bench grows by 64.3 times from cycle 30 to cycle 300 after a kick
-of about 1 mV, and takes 11.0 mW. Over 30 mismatch samples at typical the loop gain spans 5.16
-to 5.49 and the phase-zero offset -143 to -109 ppm, and ibias has a spread (sigma over mean) of
+At typical, the oscillator bench grows by 72.8 times from cycle 30 to cycle 300 after a kick
+of about 1 mV, and takes 11.8 mW. Over 30 mismatch samples at typical the loop gain spans 5.98
+to 6.41 and the phase-zero offset -176 to -126 ppm, and ibias has a spread (sigma over mean) of
 1.7%.
 
 The buffer bench drives the buffer alone with a clean 0.2 Vpp sine. The steady bench runs the

@@ -4,6 +4,11 @@ duftia_bias is an NMOS beta-multiplier (K = 8, 3 kohm of res_high_po) with 50 uA
 
 ## Operating point
 
+The figures in this note were taken before the junction areas of the multi-finger devices were
+recounted (inner diffusions shared, as in the other cells). That added drain and source area
+and moved the buffer's edges by up to 4 ps. The datasheet gives the figures of the present
+cells.
+
 Operating points of the bias alone at steady vdd, loaded by the mirror's diode (w=5 l=0.5), trim 00. The bias_dev and bias_start decks print iref_ua within 0.5% of these.
 
 | Corner | ibias (uA) | Block supply (uA) | XM2 VDS / vdsat (V) | XMout VSD / vdsat (V) |
@@ -52,3 +57,7 @@ In the 1 us ramp of the bias_start bench, ibias is within 5% before vdd reaches 
 ## Notes for the whole circuit
 
 In one earlier run of 30 samples of bias_start with an earlier core, three samples (tt 18, ff_cold 16, ff_hot 22) gave t_start_us of 2.0 to 2.8 us. The bias had settled by 1 us, and ibias later moved by about ±4% at nanosecond scale, which points at activity in the core or buffer that reaches ibias through the output leg's drain capacitance. The 2 ns time step aliases anything faster. With the core as it stood at the last run every sample gave 0, but the bench samples ibias instantly, so ripple from the core counts against the 5% band.
+
+The cause was found in the core: its TIA servo settled about 1.9 us after the ramp started,
+and the supply step of that settling reached ibias. The core note has the details and the
+fix.

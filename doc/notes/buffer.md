@@ -23,6 +23,11 @@ The capacitance seen at in is 27 fF at tt, 20 fF at ss_cold and 26 fF at ff_hot,
 
 ## Results
 
+The figures in this note were taken before the junction areas of the multi-finger devices were
+recounted (inner diffusions shared, as in the other cells). That added drain and source area
+and moved the buffer's edges by up to 4 ps. The datasheet gives the figures of the present
+cells.
+
 The buffer bench (`signoff sim` at each corner, schematic, 0.2 Vpp drive):
 
 | Corner | Duty (%) | Rise (ps) | Fall (ps) | Start (us) | Supply (mA) |
@@ -59,6 +64,7 @@ With en held low through the ramp, the supply current was 9 nA at tt, 13 nA at s
 - **Low drive at ss_cold.** With the drive halved to 0.1 Vpp, the first cut gave 43.9% duty at ss_cold, because its first stage (1.5 um nfet) had a gain of only 3.4 at 441 MHz and the second stage no longer reached the rails. At ss_cold the self-bias point sits near gm/ID 17, where gain per width is capped by the stage's own capacitance, so we doubled the first stage to 3 um and 6 um. The gain rose to 5.8 and the duty at 0.1 Vpp to 48.5%.
 - **Trip-point offset between stages.** Drawn with 3 um fingers in the first stage and 1 um in the second, the second stage's output sat at 1.23 V with its input at the 0.85 V bias point (tt), about 50 mV of trip offset from the narrow-width threshold shift. We now build both stages from the same 1 um and 2 um fingers, and at tt both sit at 0.879 V.
 - **Coupling loss.** With 100 fF and 200 kohm the gate transfer was 0.85 at tt and the high-pass corner 68 MHz, because the first stage's Miller capacitance takes a large share. 200 fF and 300 kohm give 0.91 and 26 MHz.
+- **Chatter with no signal.** In the bias_start bench, which has no resonator, the self-biased chain chattered near 1 GHz once the core had settled. Through the bench's 1 ohm supply resistance that moved ibias by 6% in one of 30 mismatch samples at tt (t_start 3.05 us). A 4 pF MIM from vdd to vss inside the cell keeps the chatter off the shared supply, and all 30 samples then gave 0. The chatter itself is still there when the drive port is quiet.
 
 ## Open points
 

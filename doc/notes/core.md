@@ -37,23 +37,34 @@ TIA input was about 700 ohm against 4.3 kohm of Rf, so the return ratio of the s
 was 0.88 at tt and 0.5 at ff_hot (tia_loop printed no crossover). The stage worked as a
 resistive load and a voltage amplifier, which made Zt follow the devices' output resistance
 over corners (8.8 dB of spread). The mirror output moved to L 0.25 um and the source to L
-0.25 um, and Rf came down to 3.3 kohm. The loop now crosses unity between 0.58 and 1.03 GHz
-with 87 to 117 degrees of margin.
+0.25 um, and Rf came down to 3.3 kohm. The loop now crosses unity between 0.64 and 1.06 GHz
+with 81 to 106 degrees of margin.
 
 **Phase at the slow corners.** Before the NMOS mirror's degeneration was bypassed, the
-phase-zero offset was -596 ppm at ss_cold and -579 ppm at ss_hot. The bypass (6.5 pF across
-83 ohm) gives up to 19 degrees of lead at 441 MHz. The offsets are now -359 and -381 ppm.
+phase-zero offset was -596 ppm at ss_cold and -579 ppm at ss_hot. The bypass (now 8.7 pF
+across 83 ohm, see the crossings note) gives up to 19 degrees of lead at 441 MHz. The offsets
+are now -392 and -416 ppm.
 
 **A resistor in the mirror gates for peaking.** Series resistors between each diode and its
 mirror gates raised the TIA bandwidth from 0.99 to 1.09 GHz, but the added delay moved the
 phase-zero offset from -347 to -418 ppm. We took them out.
 
-**Slow servo start-up.** In the bias_start bench the servo's 200 kHz filter lags the supply
-ramp. The mirror sink turns on before the source, tia_in falls to 0.07 V, and the core settles
-about 1.9 us after the ramp starts. The clock toggles while res_drv settles, and the supply
-current step moves ibias by up to 4.7% through the bench's 1 ohm supply resistance (17% in
-one of 30 mismatch samples, whose t_start was 2.9 us; that figure is not judged by a row).
-Clamp devices from tia_out to the filter node did not help, because they only conduct 0.7 V
-apart. A degenerated sense device with an 80 kohm filter settled by 1.4 us but moved tia_out
-up by 0.13 V and cost the ss_hot bandwidth (1.16 GHz), so we kept the slow servo. A faster
-start-up is open.
+**Slow servo start-up.** With the whole TIA source on the servo, its 200 kHz filter lagged
+the supply ramp in the bias_start bench. The mirror sink turned on before the source, tia_in
+fell to 0.07 V, and the core settled about 1.9 us after the ramp started. The supply step of
+that settling moved ibias through the bench's 1 ohm supply resistance, by up to 17% in one of
+30 mismatch samples at tt, whose t_start was 3.0 us (only nominal corners are judged by the
+bias_start row). Clamp devices from tia_out to the filter node did not help, because they
+only conduct 0.7 V apart, and a degenerated sense device with a faster filter cost the ss_hot
+bandwidth (1.16 GHz). The fix splits the source: three quarters come from pbias and follow
+the bias at once, and the servo trims only the rest. In the same 30 samples ibias then stays
+within 3% of its reference after 1 us.
+
+## Enable low
+
+With en low the bias gives no current and the core's mirrors and gain stage stop. What is
+left is leakage, 0.9 uA at tt and 10.9 uA at ff_hot in the enable bench. At ff_hot most of
+it is the TIA: pbias settles 0.19 V under vdd because its diode carries no current, so the
+100 um header and the TIA device carry about 8.6 uA, and the PMOS sources about 1 uA.
+Pulling pbias and the servo fully off needs a level that is high when the bias is off, which
+the core's pins do not carry.

@@ -6,13 +6,14 @@ The bias and buffer crossings are in their own notes.
 
 | Crossing | Process, supply, temperature, passives | zt_dbohm | bw_ghz | loop_gain | f_offset_ppm | pm_deg | headroom_min_mv |
 |---|---|---|---|---|---|---|---|
-| ff_hot_low | ff, 1.62 V, 70 C, res and cap low | 66.09 | 1.47 | 2.82 | -95 | 119.7 | 100 |
-| ss_cold_low_rc | ss, 1.62 V, -10 C, res and cap low | 68.27 | 1.56 | 3.69 | -81 | 92.9 | 72.5 |
-| ff_hot_high_rc | ff, 1.98 V, 70 C, res and cap high | 72.28 | 1.41 | 7.56 | -225 | 112.2 | 378.5 |
-| sf_cold | sf, 1.62 V, -10 C, nominal passives | 69.61 | 1.39 | 4.60 | -200 | 91.0 | 119.7 |
-| fs_hot | fs, 1.98 V, 70 C, nominal passives | 71.22 | 1.50 | 6.25 | -120 | 105.0 | 351.2 |
+| ff_hot_low | ff, 1.62 V, 70 C, res and cap low | 67.46 | 1.56 | 3.32 | -88 | 102.3 | 99.9 |
+| ss_cold_low_rc | ss, 1.62 V, -10 C, res and cap low | 69.31 | 1.66 | 4.18 | -72 | 82.6 | 72.5 |
+| ff_hot_high_rc | ff, 1.98 V, 70 C, res and cap high | 72.80 | 1.40 | 7.84 | -259 | 103.0 | 360.1 |
+| sf_cold | sf, 1.62 V, -10 C, nominal passives | 70.44 | 1.47 | 5.08 | -194 | 83.8 | 119.7 |
+| fs_hot | fs, 1.98 V, 70 C, nominal passives | 71.75 | 1.51 | 6.57 | -143 | 96.9 | 351.2 |
 
-Every row holds. The transimpedance at ff_hot_low has only 0.09 dB of margin. Before the NMOS
-mirror's bypass capacitor went from 6.5 to 8.7 pF it was 65.46 dBohm there, a miss that the
-five sign-off corners did not show, so the capacitor was raised. The cost is about 35 ppm more
-phase-zero offset at ss_hot.
+Every row holds. The table is from the present cells. An earlier run, with a 6.5 pF bypass on
+the NMOS mirror and the whole TIA source on the servo, gave 65.46 dBohm at ff_hot_low, a miss
+that the five sign-off corners did not show. The bypass went to 8.7 pF (0.6 dB more there, at
+about 35 ppm more phase-zero offset at ss_hot), and splitting the TIA source added another
+1.4 dB.
