@@ -47,7 +47,7 @@ Rows of our own configuration, for the second review of the plan and for the pin
 
 | Row | Limit | Typical (tt) | Worst corner |
 |---|---|---|---|
-| buffer_duty_oscillating (steady bench) | 45 to 55% | 51.5 | see the datasheet |
+| buffer_duty_oscillating (steady bench) | 45 to 55% | 51.5 | 52.8 (ff_hot) |
 | supply_power_oscillating (tt, working amplitude) | at most 14 mW | 12.9 | |
 | loop_gain_trim11 (800 ohm Rm, ss corners only) | at least 1.5 | | 5.99 (ss_hot) |
 | saturation_headroom | at least 50 mV | 327 | 169 (ss_hot) |

@@ -87,18 +87,26 @@ Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -10 C), ss_hot (1.62 V, 70 C), ff_co
 | headroom_min_mv (headroom) | 327 | 183 | 169 | 476 | 357 | at least 50 |
 | pbias_v (headroom) | 0.50 | 0.31 | 0.36 | 0.63 | 0.64 | |
 | loop_gain at trim 11, 800 ohm (loop_trim11) | | 6.68 | 5.99 | | | at least 1.5 |
-| duty_pct (steady, working amplitude) | 51.5 | 50.8 | | | | 45 to 55 |
-| amp_vpp at res_drv (steady) | 0.94 | 0.82 | | | | |
-| power_mw (steady) | 12.9 | 8.2 | | | | at most 14 at tt |
+| duty_pct (steady, working amplitude) | 51.5 | 50.8 | 52.7 | 51.0 | 52.8 | 45 to 55 |
+| rise_ps / fall_ps (steady) | 72 / 66 | 95 / 77 | 94 / 88 | 60 / 53 | 64 / 60 | |
+| amp_vpp at res_drv (steady) | 0.94 | 0.82 | 0.81 | 1.10 | 1.06 | |
+| power_mw (steady) | 12.9 | 8.2 | 9.4 | 17.8 | 20.4 | at most 14 at tt |
 
 At typical, the oscillator bench grows by 72.8 times from cycle 30 to cycle 300 after a kick
 of about 1 mV, and takes 11.8 mW. Over 30 mismatch samples at typical the loop gain spans 5.98
 to 6.41 and the phase-zero offset -176 to -126 ppm, and ibias has a spread (sigma over mean) of
 1.7%.
 
+bw_ghz is the frequency where the transimpedance falls 3 dB below its value at 10 MHz. The
+bypassed mirror makes the response peak by about 3.1 dB near 550 MHz at tt, so measured from
+the peak the -3 dB point would be 1.17 GHz there (tia bench, tt, schematic).
+
 The buffer bench drives the buffer alone with a clean 0.2 Vpp sine. The steady bench runs the
-whole oscillator at its working amplitude, where the amplifier limits the drive-port
-waveform, and measures the clock there.
+whole oscillator at its working amplitude, where the gain stage clips the top of the
+drive-port waveform at vdd, and measures the clock there. The working amplitude is 0.81 to
+1.10 Vpp, twice the plan's 0.4 Vpp, so the supply power at working amplitude (12.9 mW at tt)
+is higher than in the oscillator bench's small-signal start (11.8 mW). At the fast corners
+it reaches 20.4 mW, where the specification sets no limit.
 
 ## Missed and open
 
@@ -106,6 +114,10 @@ waveform, and measures the clock there.
   attempts and the floor analysis.
 - The Verilog-A model, its agreement row, the phase-noise estimate and the drawn core do not
   exist yet. signoff/pending lists them.
+- With en low, 0.9 uA flows at tt and 10.9 uA at ff_hot, mostly through the TIA's header
+  (core note).
+- With no signal on res_drv the clock buffer chatters near 1 GHz (buffer note).
+- The TIA response peaks by about 3 dB before it falls (see above).
 
 ## Plots
 

@@ -35,11 +35,12 @@ Vds minus Vdsat of every MOS device of duftia_top in mV, at ss_cold and ss_hot o
 | xtop.xcore.xpreamp.xmd | 843 | 689 |  |
 | xtop.xcore.xpreamp.xmo | 477 | 351 |  |
 | xtop.xcore.xpreamp.xn1 | 746 | 707 |  |
-| xtop.xcore.xpreamp.xn2 | 622 | 478 |  |
-| xtop.xcore.xtia.xtp | 634 | 632 |  |
-| xtop.xcore.xtia.xsd | 990 | 840 |  |
-| xtop.xcore.xtia.xsn | 258 | 260 |  |
-| xtop.xcore.xtia.xt | 837 | 865 |  |
+| xtop.xcore.xpreamp.xn2 | 642 | 497 |  |
+| xtop.xcore.xtia.xtpa | 500 | 465 |  |
+| xtop.xcore.xtia.xtpb | 674 | 660 |  |
+| xtop.xcore.xtia.xsd | 968 | 826 |  |
+| xtop.xcore.xtia.xsn | 404 | 380 |  |
+| xtop.xcore.xtia.xt | 724 | 767 |  |
 | xtop.xcore.xtia.xh |  |  | header, in triode by design |
 | xtop.xcore.xgain.xgn | 396 | 460 |  |
 | xtop.xcore.xgain.xgpd | 970 | 813 |  |
