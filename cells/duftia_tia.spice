@@ -5,10 +5,10 @@
 * 0.5 V over the corners. XTPA carries three quarters of the current from pbias, so the input
 * holds up during a supply ramp, and XTPB trims the rest. XSN senses out through a 200 kHz
 * filter and sets XTPB, which holds out between 0.8 and 1.05 V at the five corners.
-XTPA in pbias sa vdd sky130_fd_pr__pfet_01v8 w=114 l=0.25 nf=8 ad=20.662 as=20.662 pd=145.4 ps=145.4 ; 19 references, 0.95 mA
+XTPA in pbias sa vdd sky130_fd_pr__pfet_01v8 w=114 l=0.25 nf=8 ad=20.662 as=20.662 pd=145.4 ps=145.4 ; 19 references, 0.89 mA at tt
 XRTA1 vdd sa vss sky130_fd_pr__res_high_po w=5.73 l=4.37 ; two 316 ohm in parallel, the reference's 0.15 V
 XRTA2 vdd sa vss sky130_fd_pr__res_high_po w=5.73 l=4.37
-XTPB in sgf vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.25 nf=2 ad=7.25 as=7.25 pd=51.16 ps=51.16 ; about 0.3 mA, 12 uA/um, gm/ID 6.5 at L 0.25 um
+XTPB in sgf vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.25 nf=2 ad=7.25 as=7.25 pd=51.16 ps=51.16 ; the servo sets 0.05 to 0.3 mA, 0.15 mA (6 uA/um, gm/ID 8.5 at L 0.25 um) at tt
 XSD sg sg vdd vdd sky130_fd_pr__pfet_01v8 w=12.4 l=0.25 nf=1 ad=3.596 as=3.596 pd=25.38 ps=25.38 ; half of XTPB
 XSN sg sf vss vss sky130_fd_pr__nfet_01v8 w=3.7 l=0.5 nf=1 ad=1.073 as=1.073 pd=7.98 ps=7.98 ; 34 uA/um, gm/ID 5 at L 0.5 um
 XRSF out sf vss sky130_fd_pr__res_high_po w=0.35 l=217.46 ; 200 kohm
@@ -18,7 +18,7 @@ XRSG sg sgf vss sky130_fd_pr__res_high_po w=0.69 l=9.74 ; 5 kohm
 XCSG sgf vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF
 
 * GAIN DEVICE
-XT out in vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=4 ad=9.57 as=9.57 pd=67.74 ps=67.74 ; 0.72 mA, 16 uA/um, gm/ID 11 at L 0.15 um
+XT out in vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=4 ad=9.57 as=9.57 pd=67.74 ps=67.74 ; 0.79 mA, 18 uA/um, gm/ID 11 at L 0.15 um
 XRD top out vss sky130_fd_pr__res_high_po w=2.85 l=7.62 ; 1 kohm load
 
 * The header sits in triode at the TIA current, so it only gates the stage off with the bias.
