@@ -1,14 +1,14 @@
 # Input noise
 
 The input_noise row (10 pA/rtHz at 441 MHz with the 530 ohm source) is missed. The best
-figure is 26.6 pA/rtHz at ss_cold and 29.2 pA/rtHz at tt (34.9 at ff_hot), from the noise
+figure is 26.1 pA/rtHz at ss_cold and 28.6 pA/rtHz at tt (33.8 at ff_hot), from the noise
 bench on the schematic. Three attempts are recorded here.
 
 | Attempt | Change | in_pa at tt | Other rows |
 |---|---|---|---|
 | 1 | No bleed, mirrors at 0.63 mA and 1.26 mA, L 0.15 um | 39.4 | bandwidth 0.93 GHz |
 | 2 | 0.27 mA bleed and 0.9 mA input, so the mirrors carry 0.45 mA | 31.1 | bandwidth 0.84 GHz, offset -334 ppm |
-| 3 | Degenerated NMOS mirror at L 0.25 um, servo source with a 30 MHz filter on its gate | 29.2 | every other row met |
+| 3 | Degenerated NMOS mirror at L 0.25 um, TIA source split between pbias and a servo with a 30 MHz filter on its gate | 28.6 | every other row met |
 
 The contributions at tt in attempt 3 (with a 6.5 pF bypass, before it became 8.7 pF), referred to the input: the PMOS mirror (14.7 and 11.6
 pA/rtHz for its two devices), the NMOS mirror (12.1 and 10.5), the TIA source (8.9), the
