@@ -1,11 +1,11 @@
 """Saturation headroom, Vds minus Vdsat, of every MOS device in duftia_top.
 
     python3 -m duftia.headroom deck > benches/headroom.spice
-    python3 -m duftia.headroom post [RUN_DIR]          prints headroom_min_mv and pbias_v
-    python3 -m duftia.headroom table RUN_DIR [...]     Markdown table, one column pair a run
+    python3 -m duftia.headroom post [RUN_DIR]          prints headroom_min_mv
+    python3 -m duftia.headroom table RUN_DIR [...]     Markdown table, one column a run
 
 The deck is generated from the cell files, so it names every device of the hierarchy. Its
-operating point prints one line a device, "headroom: PATH ID VDS VDSAT", to run.log.
+operating point prints pbias_v and one line a device, "headroom: PATH ID VDS VDSAT", to run.log.
 """
 
 import os
