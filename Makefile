@@ -6,7 +6,7 @@ HEADROOM_CORNERS := ss_cold ss_hot
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup run test pytest signoff tables headroom headroom-deck plots clean
+.PHONY: setup run test pytest signoff tables headroom headroom-deck plots layout layout-plot clean
 
 setup: $(VENV)/done
 
@@ -26,7 +26,7 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config; done
 
 # DESIGN AIDS
@@ -52,6 +52,18 @@ plots: setup
 	  rm -rf build/plots/$$bench; cp -r build/signoff/duftia.sim.$$bench/spec/$$bench/tt build/plots/$$bench; \
 	done
 	$(PYTHON) -m duftia.plots build/plots/tia build/plots/loop build/plots/oscillator doc/plots
+
+# LAYOUT
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: setup
+	@mkdir -p build/gds
+	cd build/gds && $(MAGIC) $(CURDIR)/layout/devices.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	$(PYTHON) layout/duftia_core.py
+
+# Committed like the datasheet plots.
+layout-plot: layout
+	$(PYTHON) layout/plot.py build/gds/duftia_core.gds doc/plots/layout.png
 
 clean:
 	rm -rf build

@@ -9,7 +9,8 @@ XRR sr vss vss sky130_fd_pr__res_high_po w=0.69 l=6.47 ; 3.6 kohm, twenty times 
 XRG gb gate vss sky130_fd_pr__res_high_po w=0.69 l=41.83 ; 20 kohm, 3.7 MHz high-pass with XCC
 
 * AC COUPLING
-XCC in gate sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 ; 2 pF, ten times the gate
+XCC1 in gate sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; 2 pF in two units, ten times the gate
+XCC2 in gate sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 
 * COMMON SOURCE
 XG out gate src vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48 ; 2.3 mA, 23 uA/um, gm/ID 10 at L 0.15 um
@@ -22,14 +23,8 @@ XRS1 src vss vss sky130_fd_pr__res_high_po w=5.73 l=11.6 ; four 720 ohm in paral
 XRS2 src vss vss sky130_fd_pr__res_high_po w=5.73 l=11.6
 XRS3 src vss vss sky130_fd_pr__res_high_po w=5.73 l=11.6
 XRS4 src vss vss sky130_fd_pr__res_high_po w=5.73 l=11.6
-XCS src vss sky130_fd_pr__cap_mim_m3_1 w=58 l=58 ; 6.7 pF
-
-* WIRE LOADS
-Cw_in in vss 10f ; wire load
-Cw_gate gate vss 5f ; wire load
-Cw_out out vss 20f ; wire load
-Cw_src src vss 10f ; wire load
-Cw_pg pg vss 3f ; wire load
-Cw_gb gb vss 3f ; wire load
-Cw_sr sr vss 1f ; wire load
+XCS1 src vss sky130_fd_pr__cap_mim_m3_1 w=28.925 l=28.925 ; 6.7 pF in four units
+XCS2 src vss sky130_fd_pr__cap_mim_m3_1 w=28.925 l=28.925
+XCS3 src vss sky130_fd_pr__cap_mim_m3_1 w=28.925 l=28.925
+XCS4 src vss sky130_fd_pr__cap_mim_m3_1 w=28.925 l=28.925
 .ends duftia_gain

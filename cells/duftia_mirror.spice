@@ -17,14 +17,4 @@ XMP1 vcg pbias sp1 vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.25 nf=1 ad=1.218 as=1.2
 XRP1 vdd sp1 vss sky130_fd_pr__res_high_po w=0.69 l=7.96 ; 4.3 kohm, the reference's 0.15 V
 XMR vcg vcg sr vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 ; a twentieth of the common-gate device
 XRR sr vss vss sky130_fd_pr__res_high_po w=0.69 l=17.25 ; 8.6 kohm, twenty times the input sink
-
-* WIRE LOADS
-Cw_ibias ibias vss 4f ; wire load
-Cw_nbias nbias vss 8f ; wire load
-Cw_pd0 pd0 vss 2f ; wire load
-Cw_pbias pbias vss 10f ; wire load
-Cw_vcg vcg vss 6f ; wire load
-Cw_sp0 sp0 vss 1f ; wire load
-Cw_sp1 sp1 vss 1f ; wire load
-Cw_sr sr vss 1f ; wire load
 .ends duftia_mirror

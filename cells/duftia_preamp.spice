@@ -4,7 +4,10 @@
 XCG d1 vcg in vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=37.7 as=37.7 pd=267.54 ps=267.54 ; 2.6 uA/um, gm/ID 17 at L 0.15 um, about 80 ohm in
 XRS in vss vss sky130_fd_pr__res_high_po w=2.85 l=2.54 ; 430 ohm sink, 0.3 V at 0.63 mA
 * The replica gives vcg a 2 kohm source, so the gate is bypassed to hold the input gm at 441 MHz.
-XCB vcg vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 ; 4 pF, 90 ohm at 441 MHz
+XCB1 vcg vss sky130_fd_pr__cap_mim_m3_1 w=22.425 l=22.425 ; 4 pF in four units, 90 ohm at 441 MHz
+XCB2 vcg vss sky130_fd_pr__cap_mim_m3_1 w=22.425 l=22.425
+XCB3 vcg vss sky130_fd_pr__cap_mim_m3_1 w=22.425 l=22.425
+XCB4 vcg vss sky130_fd_pr__cap_mim_m3_1 w=22.425 l=22.425
 
 * PMOS MIRROR
 * No bleed: the diode carries the whole input current, which keeps its pole above 3 GHz.
@@ -19,13 +22,13 @@ XRE2A e2 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68 ; two in parallel, 83 o
 XRE2B e2 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
 * Bypassing the output's degeneration doubles the mirror gain above 220 MHz. The lead this
 * gives at 441 MHz pays for the input pole, and the peak holds the TIA bandwidth at ss.
-XCE e2 vss sky130_fd_pr__cap_mim_m3_1 w=66 l=66 ; 8.7 pF, zero at 220 MHz
-
-* WIRE LOADS
-Cw_in in vss 20f ; wire load
-Cw_d1 d1 vss 8f ; wire load
-Cw_d2 d2 vss 5f ; wire load
-Cw_e1 e1 vss 2f ; wire load
-Cw_e2 e2 vss 4f ; wire load
-Cw_out out vss 8f ; wire load
+XCE1 e2 vss sky130_fd_pr__cap_mim_m3_1 w=21.9 l=21.9 ; 8.7 pF in nine units, zero at 220 MHz
+XCE2 e2 vss sky130_fd_pr__cap_mim_m3_1 w=21.9 l=21.9
+XCE3 e2 vss sky130_fd_pr__cap_mim_m3_1 w=21.9 l=21.9
+XCE4 e2 vss sky130_fd_pr__cap_mim_m3_1 w=21.9 l=21.9
+XCE5 e2 vss sky130_fd_pr__cap_mim_m3_1 w=21.9 l=21.9
+XCE6 e2 vss sky130_fd_pr__cap_mim_m3_1 w=21.9 l=21.9
+XCE7 e2 vss sky130_fd_pr__cap_mim_m3_1 w=21.9 l=21.9
+XCE8 e2 vss sky130_fd_pr__cap_mim_m3_1 w=21.9 l=21.9
+XCE9 e2 vss sky130_fd_pr__cap_mim_m3_1 w=21.9 l=21.9
 .ends duftia_preamp

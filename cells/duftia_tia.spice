@@ -12,7 +12,10 @@ XTPB in sgf vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.25 nf=2 ad=7.25 as=7.25 pd=
 XSD sg sg vdd vdd sky130_fd_pr__pfet_01v8 w=12.4 l=0.25 nf=1 ad=3.596 as=3.596 pd=25.38 ps=25.38 ; half of XTPB
 XSN sg sf vss vss sky130_fd_pr__nfet_01v8 w=3.7 l=0.5 nf=1 ad=1.073 as=1.073 pd=7.98 ps=7.98 ; 34 uA/um, gm/ID 5 at L 0.5 um
 XRSF out sf vss sky130_fd_pr__res_high_po w=0.35 l=217.46 ; 200 kohm
-XCSF sf vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 ; 4 pF, 200 kHz servo pole
+XCSF1 sf vss sky130_fd_pr__cap_mim_m3_1 w=22.275 l=22.275 ; 4 pF in four units, 200 kHz servo pole
+XCSF2 sf vss sky130_fd_pr__cap_mim_m3_1 w=22.275 l=22.275
+XCSF3 sf vss sky130_fd_pr__cap_mim_m3_1 w=22.275 l=22.275
+XCSF4 sf vss sky130_fd_pr__cap_mim_m3_1 w=22.275 l=22.275
 * The 30 MHz filter keeps the noise of XSD and XSN out of the input.
 XRSG sg sgf vss sky130_fd_pr__res_high_po w=0.69 l=9.74 ; 5 kohm
 XCSG sgf vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF
@@ -26,14 +29,4 @@ XH top pbias vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=8 ad=18.125 as=18.1
 
 * FEEDBACK
 XRF out fb vss sky130_fd_pr__res_high_po w=0.69 l=5.83 ; 3.3 kohm
-
-* WIRE LOADS
-Cw_in in vss 10f ; wire load
-Cw_out out vss 10f ; wire load
-Cw_fb fb vss 3f ; wire load
-Cw_top top vss 5f ; wire load
-Cw_sa sa vss 3f ; wire load
-Cw_sg sg vss 3f ; wire load
-Cw_sgf sgf vss 3f ; wire load
-Cw_sf sf vss 3f ; wire load
 .ends duftia_tia

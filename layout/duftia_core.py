@@ -1,0 +1,665 @@
+import pathlib
+
+import gdstk
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DEVICES = ROOT / "build/gds/duftia_devices.gds"
+OUTPUT = ROOT / "build/gds/duftia_core.gds"
+
+# LAYERS
+LI, M1, M2, M3, M4 = (67, 20), (68, 20), (69, 20), (70, 20), (71, 20)
+TAP = (65, 44)
+METALS = [LI, M1, M2, M3, M4]
+CUTS = {LI: ((67, 44), 0.17), M1: ((68, 44), 0.15), M2: ((69, 44), 0.2), M3: ((70, 44), 0.2)}
+PADS = {LI: 0.17, M1: 0.32, M2: 0.37, M3: 0.5, M4: 0.5}
+WIDTHS = {M1: 0.3, M2: 0.37, M3: 0.5, M4: 0.5}
+LABELS = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
+PINS = {M1: (68, 16), M2: (69, 16), M3: (70, 16), M4: (71, 16)}
+
+GRID = 0.005
+
+# ROW HEIGHTS
+Y_N = 0.0     # ring bottoms of the NMOS and resistor row, on the vss rail
+Y_P = 36.0    # ring bottoms of the PMOS row, on the vdd rail
+Y_CAP = -11.5  # top edges of the capacitor arrays
+BOTTOM = [-1.6 - 0.8 * step for step in range(8)]  # channel tracks above the capacitors
+MIDDLE = [28.5 + 0.8 * step for step in range(8)]  # channel tracks between the rows
+
+core = gdstk.Cell("duftia_core")
+library = gdstk.read_gds(str(DEVICES))
+cells = {cell.name: cell for cell in library.cells}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(layer, x0, y0, x1, y1):
+    corners = [snap(value) for value in (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))]
+    core.add(gdstk.rectangle(corners[:2], corners[2:], layer=layer[0], datatype=layer[1]))
+
+
+def square(layer, x, y, size):
+    x, y = snap(x), snap(y)
+    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def via(x, y, low, high):
+    """Cuts and landing pads from layer low up to layer high, centred on (x, y)."""
+    first, last = METALS.index(low), METALS.index(high)
+    for layer in METALS[first:last + 1]:
+        if layer != LI:
+            square(layer, x, y, PADS[layer])
+    for layer in METALS[first:last]:
+        cut, size = CUTS[layer]
+        square(cut, x, y, size)
+
+
+def wire(layer, points, width=None):
+    """Straight segments through the points, each extended by half its width."""
+    half = (width or WIDTHS[layer]) / 2
+    for (xa, ya), (xb, yb) in zip(points, points[1:]):
+        box(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+
+
+def link(start, end, width=None):
+    """m3 up or down from start, then m4 across to end, with vias at both ends and the corner."""
+    (xa, ya), (xb, yb) = start, end
+    via(xa, ya, M3, M3)
+    if xa == xb:
+        wire(M3, [start, end], width)
+        via(xb, yb, M3, M3)
+        return
+    wire(M3, [start, (xa, yb)], width)
+    via(xa, yb, M3, M4)
+    wire(M4, [(xa, yb), end], width)
+    via(xb, yb, M3, M4)
+
+
+def comb(track, points):
+    """Joins points (on m3) by m3 drops to one m4 track."""
+    xs = [x for x, _ in points]
+    for x, y in points:
+        wire(M3, [(x, y), (x, track)])
+        via(x, y, M3, M3)
+        via(x, track, M3, M4)
+    wire(M4, [(min(xs), track), (max(xs), track)])
+
+
+def label(text, layer, x, y):
+    square(PINS[layer], x, y, 0.3)
+    core.add(gdstk.Label(text, (x, y), layer=LABELS[layer][0], texttype=LABELS[layer][1]))
+
+
+def bbox(polygon):
+    (x0, y0), (x1, y1) = polygon.bounding_box()
+    return x0, y0, x1, y1
+
+
+class Device:
+    """A kit device cell placed with its guard ring's lower-left corner (or its own) at (x, y)."""
+
+    def __init__(self, name, x, y):
+        cell = cells[name]
+        polygons = cell.get_polygons()
+        ring = [bbox(p) for p in polygons if (p.layer, p.datatype) == TAP]
+        if ring:
+            left, bottom = min(b[0] for b in ring), min(b[1] for b in ring)
+            right, top = max(b[2] for b in ring), max(b[3] for b in ring)
+        else:
+            (left, bottom), (right, top) = cell.bounding_box()
+        dx, dy = x - left, y - bottom
+        core.add(gdstk.Reference(cell, (dx, dy)))
+        self.x0, self.y0, self.x1, self.y1 = x, y, x + right - left, y + top - bottom
+
+        self.metal = {layer: sorted((b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy)
+                                    for p in polygons if (p.layer, p.datatype) == layer for b in [bbox(p)])
+                      for layer in (M1, M4)}
+        tall = [b for b in self.metal[M1] if b[3] - b[1] > 1.0]
+        small = [b for b in self.metal[M1] if b[3] - b[1] <= 1.0]
+        self.strips = sorted(tall)
+        if tall:
+            low, high = min(b[1] for b in tall), max(b[3] for b in tall)
+            self.gate_top = [b for b in small if b[1] > high]
+            self.gate_bottom = [b for b in small if b[3] < low]
+
+    @property
+    def width(self):
+        return self.x1 - self.x0
+
+    @property
+    def height(self):
+        return self.y1 - self.y0
+
+    def column(self, index):
+        strip = self.strips[index]
+        return (strip[0] + strip[2]) / 2
+
+    def strip_span(self):
+        return min(b[1] for b in self.strips), max(b[3] for b in self.strips)
+
+    # RESISTORS
+    def ends(self, index):
+        """Bottom and top terminal pad centres of one resistor segment."""
+        x = self.column_pairs()[index]
+        pads = [b for b in self.metal[M1] if abs((b[0] + b[2]) / 2 - x) < 0.01]
+        pads.sort(key=lambda b: b[1])
+        return [((b[0] + b[2]) / 2, (b[1] + b[3]) / 2) for b in (pads[0], pads[-1])]
+
+    def column_pairs(self):
+        return sorted({round((b[0] + b[2]) / 2, 4) for b in self.metal[M1]})
+
+    # GUARD RING
+    def tie(self):
+        """Contacts along the ring's bottom side, under the row's supply rail."""
+        x = self.x0 + 0.35
+        while x < self.x1 - 0.3:
+            square(CUTS[LI][0], x, self.y0 + 0.085, 0.17)
+            x += 0.5
+
+
+def bars(devices, nets, heights):
+    """m2 bars across the fingers of one or more devices, one a net, each with vias to its own strips."""
+    strips = sorted(device.column(index) for device in devices for index in range(len(device.strips)))
+    ends = {}
+    for net, y in heights.items():
+        xs = [x for x, name in zip(strips, nets) if name == net]
+        for x in xs:
+            via(x, y, M1, M2)
+        wire(M2, [(min(xs), y), (max(xs), y)])
+        ends[net] = (min(xs), max(xs), y)
+    return ends
+
+
+def out(end, x):
+    """An m2 bar carried sideways to x and up to m3 there."""
+    left, right, y = end
+    wire(M2, [(left if x < left else right, y), (x, y)])
+    via(x, y, M2, M3)
+    return x, y
+
+
+def gate_out(point, x):
+    """A gate bar carried sideways on m1 to x and up to m3 there."""
+    wire(M1, [point, (x, point[1])], 0.23)
+    via(x, point[1], M1, M3)
+    return x, point[1]
+
+
+def ground(end, x, rail_y):
+    """An m2 bar carried sideways to x, down to m1 and into the rail at rail_y."""
+    left, right, y = end
+    wire(M2, [(left if x < left else right, y), (x, y)])
+    via(x, y, M1, M2)
+    wire(M1, [(x, y), (x, rail_y)])
+
+
+def fill(device):
+    """Shorts a dummy: one m1 plate over its strips and gate pads, down to the rail."""
+    left = min(b[0] for b in device.strips)
+    right = max(b[2] for b in device.strips)
+    top = max(b[3] for b in device.gate_top)
+    box(M1, left, device.y0 + 0.1, right, top)
+
+
+def capacitor(name, x):
+    """A capacitor array hung below Y_CAP with its plates brought up to two buses above it.
+
+    Returns the array and the heights of its top-plate bus (m4) and bottom-plate bus (m3)."""
+    (left, bottom), (right, top) = cells[name].bounding_box()
+    array = Device(name, x, Y_CAP - (top - bottom))
+    edge = max(b[3] for b in array.metal[M4])
+    near = [b for b in array.metal[M4] if b[3] > edge - 1.0]
+    tops = [b for b in near if b[3] - b[1] < 2.0 or b[2] - b[0] > 5.0]
+    # The bottom-plate bus keeps 1.2 um from the plates' own m3 (capm.2b).
+    top_bus, bottom_bus = Y_CAP + 2.6, Y_CAP + 1.6
+    for b in near:
+        x_mid = (b[0] + b[2]) / 2
+        if b in tops:
+            wire(M4, [(x_mid, b[3] - 0.3), (x_mid, top_bus)], min(b[2] - b[0], 1.0))
+        else:
+            wire(M4, [(x_mid, b[3] - 0.3), (x_mid, bottom_bus)], b[2] - b[0])
+            via(x_mid, bottom_bus, M3, M4)
+    wire(M4, [(array.x0 + 0.5, top_bus), (array.x1 - 0.5, top_bus)])
+    wire(M3, [(array.x0 + 0.5, bottom_bus), (array.x1 - 0.5, bottom_bus)])
+    return array, top_bus, bottom_bus
+
+
+def gate(devices, strap=True):
+    """Joins the gate contacts of devices in a row by m1 bars above and below the fingers.
+
+    The bottom bar is drawn even where every finger has a top contact, since a lone bottom
+    contact pad is under the m1 minimum area. Returns the top bar's left end, on the first device's guard ring."""
+    first = devices[0]
+    side = first.x0 + 0.085
+    tops = [b for device in devices for b in device.gate_top]
+    bottoms = [b for device in devices for b in device.gate_bottom]
+    top = (tops[0][1] + tops[0][3]) / 2
+    wire(M1, [(side, top), (max(b[2] for b in tops) - 0.115, top)], 0.23)
+    if bottoms and strap:
+        bottom = (bottoms[0][1] + bottoms[0][3]) / 2
+        wire(M1, [(side, bottom), (max(b[2] for b in bottoms) - 0.115, bottom)], 0.23)
+        wire(M1, [(side, bottom), (side, top)], 0.23)
+    return side, top
+
+
+def diode(point, x, bar_y):
+    """Gate bar at point joined to a drain bar at bar_y by an m3 drop at x."""
+    y = point[1] + 0.05
+    via(x, y, M1, M3)
+    wire(M3, [(x, y), (x, bar_y)])
+    via(x, bar_y, M2, M3)
+
+
+def pad(point):
+    """A resistor terminal (m1) up to m3."""
+    via(*point, M1, M3)
+    return point
+
+
+def sink(point, rail_y):
+    """A resistor terminal straight down on m1 into the vss rail."""
+    wire(M1, [point, (point[0], rail_y)])
+
+
+def rail(y, x0, x1, name):
+    """A row's supply rail on m1 over the guard rings' bottom sides."""
+    box(M1, x0, y - 1.0, x1, y + 0.23)
+    label(name, M1, x0 + 1.0, y - 0.4)
+
+
+def unit_row(name, x, y, count):
+    """Units of one cell in a row, each sharing a guard-ring side with the next."""
+    first = Device(name, x, y)
+    pitch = first.width - 0.17
+    return [first] + [Device(name, x + pitch * index, y) for index in range(1, count)]
+
+
+# CHANNEL TRACKS
+T_GATE, T_E2, T_SRC, T_VCG, T_NBIAS, T_PBIAS, T_VDD, T_SF, T_SGF, T_OUT = \
+    BOTTOM[0], BOTTOM[0], BOTTOM[1], BOTTOM[1], BOTTOM[2], BOTTOM[3], BOTTOM[4], BOTTOM[5], BOTTOM[6], BOTTOM[7]
+M_IN, M_PBIAS, M_PD0, M_TOP, M_GB, M_SP0, M_SG, M_SP1, M_SGF, M_SA = \
+    MIDDLE[0], MIDDLE[1], MIDDLE[2], MIDDLE[2], MIDDLE[2], MIDDLE[3], MIDDLE[3], MIDDLE[4], MIDDLE[4], MIDDLE[5]
+
+
+def preamp(x, cap_x, nets):
+    # NMOS MIRROR AND ITS DEGENERATION
+    degeneration = Device("re", x, Y_N)  # XRE2A, XRE1, XRE2B
+    sinks = unit_row("npair", degeneration.x1 + 3.0, Y_N, 8)
+    roles = {"dummy": ["-"] * 3, "XN1": ["e1", "d2", "e1"], "XN2": ["e2", "out", "e2"]}
+    order = ["dummy", "XN2", "XN1", "XN2", "XN2", "XN1", "XN2", "dummy"]
+    ends = bars(sinks, sum((roles[name] for name in order), []),
+                {"e2": Y_N + 1.4, "e1": Y_N + 2.4, "out": Y_N + 3.4, "d2": Y_N + 4.4})
+    fill(sinks[0])
+    fill(sinks[-1])
+    top = gate(sinks[1:-1])
+    diode(top, sinks[2].column(1), ends["d2"][2])
+
+    gap = sinks[-1].x1
+    col_d2, col_out, col_d1 = gap + 0.9, gap + 1.7, gap + 2.5
+    d2 = out(ends["d2"], col_d2)
+    nets["tia_in"] = [out(ends["out"], col_out)]
+    e1 = out(ends["e1"], degeneration.x1 + 1.0)
+    e2 = out(ends["e2"], degeneration.x1 + 2.0)
+
+    pads = [degeneration.ends(index) for index in range(3)]
+    for bottom, _ in pads:
+        sink(bottom, Y_N)
+    top_y = pads[0][1][1]
+    link(e1, (pads[1][1][0], top_y + 0.45))
+    via(pads[1][1][0], top_y + 0.45, M1, M3)
+    link(e2, (pads[2][1][0], top_y - 0.45))
+    wire(M4, [(pads[2][1][0], top_y - 0.45), (pads[0][1][0], top_y - 0.45)])
+    for index in (0, 2):
+        via(pads[index][1][0], top_y - 0.45, M1, M4)
+
+    # COMMON-GATE INPUT
+    common_gate = Device("cg", gap + 4.0, Y_N)
+    source_sink = Device("rs", common_gate.x1 + 3.0, Y_N)
+    rs_bottom, rs_top = source_sink.ends(0)
+    ends = bars([common_gate], ["in" if index % 2 == 0 else "d1" for index in range(25)],
+                {"d1": Y_N + 3.0, "in": rs_top[1]})
+    d1 = out(ends["d1"], col_d1)
+    wire(M2, [(ends["in"][1], rs_top[1]), rs_top])
+    via(*rs_top, M1, M2)
+    label("res_sns", M2, *rs_top)
+    sink(rs_bottom, Y_N)
+    nets["vcg"] = [gate_out(gate([common_gate]), common_gate.x1 + 1.5)]
+
+    # PMOS MIRROR
+    loads = unit_row("mpair", gap + 3.5, Y_P, 6)
+    roles = {"dummy": ["vdd"] * 3, "XMD": ["vdd", "d1", "vdd"], "XMO": ["vdd", "d2", "vdd"]}
+    order = ["dummy", "XMD", "XMO", "XMO", "XMD", "dummy"]
+    ends = bars(loads, sum((roles[name] for name in order), []),
+                {"vdd": Y_P + 1.6, "d2": Y_P + 3.6, "d1": Y_P + 5.6})
+    fill(loads[0])
+    fill(loads[-1])
+    top = gate(loads[1:-1])
+    diode(top, loads[1].column(1), ends["d1"][2])
+    wire(M3, [d1, out(ends["d1"], col_d1)])
+    wire(M3, [d2, out(ends["d2"], col_d2)])
+
+    # CAPACITORS
+    bypass, top_bus, bottom_bus = capacitor("ce", cap_x)
+    comb(T_E2, [e2, (bypass.x1 - 12.0, top_bus)])
+    via(bypass.x1 - 12.0, top_bus, M3, M4)
+    nets["vss_caps"] = [(bypass.x0 + 12.0, bottom_bus)]
+    gate_cap, top_bus, bottom_bus = capacitor("cb", bypass.x1 + 3.0)
+    nets["vcg"].append((gate_cap.x0 + 12.0, top_bus))
+    via(gate_cap.x0 + 12.0, top_bus, M3, M4)
+    nets["vss_caps"].append((gate_cap.x0 + 30.0, bottom_bus))
+    return [degeneration, *sinks, common_gate, source_sink], loads, source_sink.x1, gate_cap.x1
+
+
+def mirror(x, cap_x, nets):
+    # COMMON-GATE REPLICA
+    replica = Device("mr", x, Y_N)
+    ends = bars([replica], ["sr", "vcg", "sr"], {"sr": Y_N + 1.5, "vcg": Y_N + 4.0})
+    diode(gate([replica]), replica.column(1), ends["vcg"][2])
+    col_vcg = x - 1.5
+    vcg = out(ends["vcg"], col_vcg)
+    nets["vcg"].append(vcg)
+    sink_replica = Device("rr", replica.x1 + 3.0, Y_N)
+    bottom, top = sink_replica.ends(0)
+    sink(bottom, Y_N)
+    link(out(ends["sr"], replica.x1 + 1.5), top)
+    via(*top, M1, M4)
+
+    # NMOS REFERENCE
+    pair = [Device("mn0", sink_replica.x1 + 3.0, Y_N)]
+    pair.append(Device("mn1", pair[0].x1 - 0.17, Y_N))
+    ends = bars(pair, ["ibias", "vss", "vss", "pd0"], {"vss": Y_N + 1.5, "ibias": Y_N + 3.0, "pd0": Y_N + 4.5})
+    ground(ends["vss"], pair[0].x0 - 2.0, Y_N)
+    diode(gate([pair[0]]), pair[0].column(0), ends["ibias"][2])
+    ibias = out(ends["ibias"], pair[0].x0 - 1.0)
+    label("ibias", M3, *ibias)
+    nbias = gate_out(gate([pair[1]]), pair[1].x1 + 1.0)
+    pd0 = out(ends["pd0"], pair[1].x1 + 2.0)
+    filter_n = Device("rn", pair[1].x1 + 4.0, Y_N)
+    bottom, top = filter_n.ends(0)
+    link(ibias, top)
+    via(*top, M1, M4)
+    link(nbias, bottom)
+    via(*bottom, M1, M4)
+    nets["nbias"] = [nbias]
+
+    # PMOS REFERENCE AND ITS FILTER
+    filter_p = Device("rpf", filter_n.x1 + 3.0, Y_N)
+    bottom, top = filter_p.ends(0)
+    nets["pd0"] = [pd0, pad(top)]
+    col_pbias = filter_p.x1 + 1.5
+    link((col_pbias, bottom[1]), bottom)
+    via(*bottom, M1, M4)
+    nets["pbias"] = [(col_pbias, bottom[1])]
+    nets["pbias_cap"] = [(col_pbias, bottom[1])]
+
+    degeneration_0 = Device("rp0", filter_p.x1 + 3.0, Y_N)
+    degeneration_1 = Device("rp1", degeneration_0.x1 + 3.0, Y_N)
+    for resistor, name in ((degeneration_0, "sp0"), (degeneration_1, "sp1")):
+        bottom, top = resistor.ends(0)
+        nets[name] = [pad(top)]
+        column = resistor.x1 + 1.0
+        link((column, bottom[1]), bottom)
+        via(*bottom, M1, M4)
+        wire(M3, [(column, bottom[1]), (column, Y_P - 0.4)])
+        via(column, Y_P - 0.4, M1, M3)
+        if resistor is degeneration_0:
+            nets["vdd_caps"] = [(column, bottom[1])]
+
+    # PMOS DEVICES
+    source_1 = Device("mp1", col_vcg + 1.0, Y_P)
+    ends = bars([source_1], ["sp1", "vcg"], {"sp1": Y_P + 1.2, "vcg": Y_P + 3.0})
+    wire(M3, [vcg, out(ends["vcg"], col_vcg)])
+    nets["sp1"].append(out(ends["sp1"], source_1.x1 + 1.0))
+    nets["pbias"].append(gate_out(gate([source_1]), source_1.x1 + 2.0))
+
+    reference = Device("mp0", degeneration_1.x1 - 1.0, Y_P)
+    ends = bars([reference], ["sp0", "pd0"], {"sp0": Y_P + 1.2, "pd0": Y_P + 3.0})
+    diode(gate([reference]), reference.column(1), ends["pd0"][2])
+    nets["pd0"].append(out(ends["pd0"], reference.x0 - 1.0))
+    nets["sp0"].append(out(ends["sp0"], reference.x0 - 2.0))
+
+    # CAPACITORS
+    filter_cap, top_bus, bottom_bus = capacitor("cn", cap_x)
+    nets["nbias"].append((filter_cap.x0 + 6.0, top_bus))
+    via(filter_cap.x0 + 6.0, top_bus, M3, M4)
+    nets["vss_caps"].append((filter_cap.x0 + 16.0, bottom_bus))
+    supply_cap, top_bus, bottom_bus = capacitor("cp", filter_cap.x1 + 3.0)
+    nets["vdd_caps"].append((supply_cap.x0 + 6.0, top_bus))
+    via(supply_cap.x0 + 6.0, top_bus, M3, M4)
+    nets["pbias_cap"].append((supply_cap.x0 + 16.0, bottom_bus))
+    return ([replica, sink_replica, *pair, filter_n, filter_p, degeneration_0, degeneration_1],
+            [source_1, reference], degeneration_1.x1 + 1.5, supply_cap.x1)
+
+
+def tia(x, cap_x, nets):
+    # GAIN DEVICE, FEEDBACK AND LOAD
+    amplifier = Device("t", x, Y_N)
+    line = Y_N + 1.73
+    ends = bars([amplifier], ["vss", "out", "vss", "out", "vss"], {"out": line, "vss": Y_N + 6.0})
+    ground(ends["vss"], x - 1.0, Y_N)
+    tia_in = gate_out(gate([amplifier]), amplifier.x1 + 1.5)
+    label("tia_in", M3, *tia_in)
+    nets["tia_in"].append(tia_in)
+    feedback = Device("rf", amplifier.x1 + 3.0, Y_N)
+    load = Device("rd", feedback.x1 + 3.0, Y_N)
+    smoothing = Device("rsf", load.x1 + 3.0, Y_N)
+    first = smoothing.ends(0)[0]
+    wire(M2, [(ends["out"][1], line), (first[0], line)])
+    for resistor in (feedback, load):
+        via(resistor.ends(0)[0][0], line, M1, M2)
+    via(first[0], line, M1, M2)
+    fb = pad(feedback.ends(0)[1])
+    label("tia_fb", M3, *fb)
+    nets["top"] = [pad(load.ends(0)[1])]
+    column = load.x1 + 1.5
+    via(column, line, M2, M3)
+    nets["tia_out"] = [(column, line)]
+
+    # SERVO FILTER
+    for index in range(9):
+        lower, upper = smoothing.ends(index), smoothing.ends(index + 1)
+        end = 1 if index % 2 == 0 else 0
+        wire(M1, [lower[end], upper[end]])
+    nets["sf"] = [pad(smoothing.ends(9)[0])]
+    sense = Device("sn", smoothing.x1 + 3.0, Y_N)
+    ends = bars([sense], ["vss", "sg"], {"sg": line, "vss": Y_N + 3.5})
+    ground(ends["vss"], sense.x0 - 2.0, Y_N)
+    nets["sf"].append(gate_out(gate([sense]), sense.x0 - 1.0))
+    gate_filter = Device("rsg", sense.x1 + 3.0, Y_N)
+    bottom, top = gate_filter.ends(0)
+    wire(M2, [(ends["sg"][1], line), bottom])
+    via(*bottom, M1, M2)
+    via(sense.x1 + 1.5, line, M2, M3)
+    nets["sg"] = [(sense.x1 + 1.5, line)]
+    column = gate_filter.x1 + 1.5
+    wire(M4, [top, (column, top[1])])
+    via(*top, M1, M4)
+    via(column, top[1], M3, M4)
+    nets["sgf"] = [top]
+    nets["sgf_cap"] = [(column, top[1])]
+
+    # SOURCE DEGENERATION
+    degeneration = Device("rta", gate_filter.x1 + 3.0, Y_N)
+    (bottom_a, top_a), (bottom_b, top_b) = degeneration.ends(0), degeneration.ends(1)
+    wire(M1, [top_a, top_b])
+    wire(M1, [bottom_a, bottom_b])
+    nets["sa"] = [pad(top_a)]
+    column = degeneration.x1 + 1.0
+    wire(M4, [bottom_b, (column, bottom_b[1])])
+    via(*bottom_b, M1, M4)
+    via(column, bottom_b[1], M3, M4)
+    wire(M3, [(column, bottom_b[1]), (column, Y_P - 0.4)])
+    via(column, Y_P - 0.4, M1, M3)
+
+    # PMOS SOURCES AND HEADER
+    source_a = Device("tpa", nets["tpa_x"], Y_P)
+    ends = bars([source_a], ["sa", "in"] * 4 + ["sa"], {"sa": Y_P + 2.0, "in": Y_P + 4.0})
+    nets["pbias"].append(gate_out(gate([source_a]), source_a.x0 - 1.0))
+    nets["sa"].append(out(ends["sa"], source_a.x0 - 2.0))
+    col_in = source_a.x1 + 1.5
+    nets["tia_in"].append(out(ends["in"], col_in))
+    source_b = Device("tpb", source_a.x1 + 3.0, Y_P)
+    ends = bars([source_b], ["vdd", "in", "vdd"], {"vdd": Y_P + 2.0, "in": Y_P + 4.0})
+    out(ends["in"], col_in)
+    ground(ends["vdd"], source_b.x1 + 1.0, Y_P)
+    nets["sgf"].append(gate_out(gate([source_b]), source_a.x1 + 2.3))
+    servo = Device("sd", source_b.x1 + 3.0, Y_P)
+    ends = bars([servo], ["vdd", "sg"], {"vdd": Y_P + 2.0, "sg": Y_P + 4.0})
+    diode(gate([servo]), servo.column(1), ends["sg"][2])
+    ground(ends["vdd"], servo.x1 + 1.0, Y_P)
+    nets["sg"].append(out(ends["sg"], servo.x0 - 1.0))
+    header = Device("h", servo.x1 + 4.0, Y_P)
+    ends = bars([header], ["vdd", "top"] * 4 + ["vdd"], {"vdd": Y_P + 2.0, "top": Y_P + 4.0})
+    ground(ends["vdd"], header.x1 + 1.0, Y_P)
+    nets["top"].append(out(ends["top"], header.x0 - 1.0))
+    nets["pbias"].append(gate_out(gate([header]), header.x0 - 2.0))
+
+    # CAPACITORS
+    filter_cap, top_bus, bottom_bus = capacitor("csf", cap_x)
+    nets["sf"].append((filter_cap.x0 + 12.0, top_bus))
+    via(filter_cap.x0 + 12.0, top_bus, M3, M4)
+    nets["vss_caps"].append((filter_cap.x0 + 30.0, bottom_bus))
+    gate_cap, top_bus, bottom_bus = capacitor("csg", filter_cap.x1 + 3.0)
+    nets["sgf_cap"].append((gate_cap.x0 + 6.0, top_bus))
+    via(gate_cap.x0 + 6.0, top_bus, M3, M4)
+    nets["vdd_caps"].append((gate_cap.x0 + 16.0, bottom_bus))
+    return ([amplifier, feedback, load, smoothing, sense, gate_filter, degeneration],
+            [source_a, source_b, servo, header], degeneration.x1 + 2.0, gate_cap.x1)
+
+
+def gain(x, cap_x, nets):
+    # CURRENT FROM THE MIRROR
+    mirror_n = Device("gn", x, Y_N)
+    ends = bars([mirror_n], ["vss", "pg", "vss"], {"vss": Y_N + 1.5, "pg": Y_N + 3.5})
+    ground(ends["vss"], x - 1.0, Y_N)
+    nets["nbias"].append(gate_out(gate([mirror_n]), x - 2.0))
+    col_pg = mirror_n.x1 + 1.0
+    pg = out(ends["pg"], col_pg)
+
+    # GAIN DEVICE REPLICA
+    sink_replica = Device("rgr", mirror_n.x1 + 4.0, Y_N)
+    replica = Device("gr", sink_replica.x1 + 4.0, Y_N)
+    ends = bars([replica], ["sr", "gb"], {"sr": Y_N + 1.5, "gb": Y_N + 3.5})
+    diode(gate([replica]), replica.column(1), ends["gb"][2])
+    col_gb = replica.x0 - 1.0
+    gb = out(ends["gb"], col_gb)
+    bottom, top = sink_replica.ends(0)
+    sink(bottom, Y_N)
+    link(out(ends["sr"], replica.x0 - 2.0), top)
+    via(*top, M1, M4)
+
+    # COMMON SOURCE
+    line = Y_N + 2.3
+    amplifier = Device("g", replica.x1 + 2.0, Y_N)
+    ends = bars([amplifier], ["src", "out"] * 5 + ["src"], {"out": line, "src": Y_N + 5.0})
+    col_gate = amplifier.x1 + 1.0
+    gate_point = gate_out(gate([amplifier]), col_gate)
+    source = out(ends["src"], amplifier.x1 + 2.0)
+
+    bias = Device("rg", amplifier.x1 + 4.0, Y_N)
+    (bottom_a, top_a), (bottom_b, top_b) = bias.ends(0), bias.ends(1)
+    wire(M1, [top_a, top_b])
+    low = Y_N + 1.1
+    via(bottom_a[0], low, M1, M3)
+    nets["gb"] = [(col_gb, gb[1]), (bottom_a[0], low)]
+    via(bottom_b[0], low, M1, M4)
+    wire(M4, [(bottom_b[0], low), (col_gate, low)])
+    via(col_gate, low, M3, M4)
+
+    loads = Device("rl", bias.x1 + 3.0, Y_N)
+    (bottom_a, top_a), (bottom_b, top_b) = loads.ends(0), loads.ends(1)
+    wire(M2, [(ends["out"][1], line), (bottom_b[0], line)])
+    for point in (bottom_a, bottom_b):
+        via(point[0], line, M1, M2)
+    label("res_drv", M2, bottom_b[0], line)
+    wire(M1, [top_a, top_b])
+    column = loads.x1 + 1.5
+    wire(M4, [top_b, (column, top_b[1])])
+    via(*top_b, M1, M4)
+    via(column, top_b[1], M3, M4)
+    wire(M3, [(column, top_b[1]), (column, Y_P - 0.4)])
+    via(column, Y_P - 0.4, M1, M3)
+
+    degeneration = Device("rsrc", loads.x1 + 4.0, Y_N)
+    pads = [degeneration.ends(index) for index in range(4)]
+    for bottom, _ in pads:
+        sink(bottom, Y_N)
+    wire(M1, [pads[0][1], pads[3][1]])
+    link(source, pads[0][1])
+    via(*pads[0][1], M1, M4)
+
+    # PMOS MIRROR
+    pmos = [Device("gp", col_gb + 1.0, Y_P)]
+    pmos.append(Device("gp", pmos[0].x1 - 0.17, Y_P))  # XGPD, XGPS
+    ends = bars(pmos, ["vdd", "pg"] * 2 + ["vdd"] + ["vdd", "gb"] * 2 + ["vdd"],
+                {"vdd": Y_P + 1.5, "gb": Y_P + 3.5, "pg": Y_P + 5.5})
+    diode(gate(pmos), pmos[0].column(1), ends["pg"][2])
+    wire(M3, [pg, out(ends["pg"], col_pg)])
+    wire(M3, [gb, out(ends["gb"], col_gb)])
+    ground(ends["vdd"], pmos[1].x1 + 1.0, Y_P)
+
+    # CAPACITORS
+    source_cap, top_bus, bottom_bus = capacitor("cs", cap_x)
+    comb(T_SRC, [source, (source_cap.x0 + 8.0, top_bus)])
+    via(source_cap.x0 + 8.0, top_bus, M3, M4)
+    nets["vss_caps"].append((source_cap.x0 + 24.0, bottom_bus))
+    coupling, top_bus, bottom_bus = capacitor("cc", source_cap.x1 + 3.0)
+    nets["tia_out"].append((coupling.x0 + 6.0, top_bus))
+    via(coupling.x0 + 6.0, top_bus, M3, M4)
+    comb(T_GATE, [gate_point, (coupling.x0 + 16.0, bottom_bus)])
+    return ([mirror_n, sink_replica, replica, amplifier, bias, loads, degeneration], pmos,
+            degeneration.x1, coupling.x1)
+
+
+def main():
+    nets = {}
+    n_row, p_row, right, cap_right = preamp(2.0, 0.0, nets)
+    rows = [n_row, p_row]
+    x_mirror = right + 4.0
+    n_row, p_row, right, cap_right = mirror(x_mirror, cap_right + 3.0, nets)
+    rows += [n_row, p_row]
+    nets["tpa_x"] = p_row[1].x1 + 3.5
+    n_row, p_row, right, cap_right = tia(right + 4.0, cap_right + 3.0, nets)
+    rows += [n_row, p_row]
+    n_row, p_row, right, cap_right = gain(right + 4.0, cap_right + 3.0, nets)
+    rows += [n_row, p_row]
+
+    # SUPPLY RAILS
+    left, right = -2.0, max(right, cap_right) + 2.0
+    rail(Y_N, left, right, "vss")
+    rail(Y_P, left, right, "vdd")
+    for row in rows:
+        for device in row:
+            device.tie()
+
+    # ROUTES BETWEEN DEVICES
+    comb(M_IN, nets["tia_in"])
+    comb(M_PBIAS, nets["pbias"])
+    comb(M_PD0, nets["pd0"])
+    comb(M_SP0, nets["sp0"])
+    comb(M_SP1, nets["sp1"])
+    comb(M_TOP, nets["top"])
+    comb(M_SG, nets["sg"])
+    comb(M_SGF, nets["sgf"])
+    comb(M_SA, nets["sa"])
+    comb(M_GB, nets["gb"])
+    comb(T_VCG, nets["vcg"])
+    comb(T_NBIAS, nets["nbias"])
+    comb(T_PBIAS, nets["pbias_cap"])
+    comb(T_VDD, nets["vdd_caps"])
+    comb(T_SF, nets["sf"])
+    comb(T_SGF, nets["sgf_cap"])
+    comb(T_OUT, nets["tia_out"])
+    for x, y in nets["vss_caps"]:
+        via(x, Y_N - 0.4, M1, M3)
+        wire(M3, [(x, Y_N - 0.4), (x, y)])
+
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    out_library = gdstk.Library("duftia_core")
+    out_library.add(core, *core.dependencies(True))
+    out_library.write_gds(str(OUTPUT))
+
+
+if __name__ == "__main__":
+    main()
