@@ -22,6 +22,7 @@ GRID = 0.005
 Y_N = 0.0     # ring bottoms of the NMOS and resistor row, on the vss rail
 Y_P = 36.0    # ring bottoms of the PMOS row, on the vdd rail
 Y_CAP = -11.5  # top edges of the capacitor arrays
+RAIL = 1.5     # via stacks into a rail sit this far below its row
 BOTTOM = [-1.6 - 0.8 * step for step in range(8)]  # channel tracks above the capacitors
 MIDDLE = [28.5 + 0.8 * step for step in range(8)]  # channel tracks between the rows
 
@@ -62,17 +63,13 @@ def wire(layer, points, width=None):
         box(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
 
 
-def link(start, end, width=None):
-    """m3 up or down from start, then m4 across to end, with vias at both ends and the corner."""
+def link(start, end):
+    """m3 up or down from start, then m4 across to end, with vias at the corner and at end."""
     (xa, ya), (xb, yb) = start, end
     via(xa, ya, M3, M3)
-    if xa == xb:
-        wire(M3, [start, end], width)
-        via(xb, yb, M3, M3)
-        return
-    wire(M3, [start, (xa, yb)], width)
+    wire(M3, [start, (xa, yb)])
     via(xa, yb, M3, M4)
-    wire(M4, [(xa, yb), end], width)
+    wire(M4, [(xa, yb), end])
     via(xb, yb, M3, M4)
 
 
@@ -108,9 +105,9 @@ class Device:
             right, top = max(b[2] for b in ring), max(b[3] for b in ring)
         else:
             (left, bottom), (right, top) = cell.bounding_box()
-        dx, dy = x - left, y - bottom
+        dx, dy = snap(x - left), snap(y - bottom)
         core.add(gdstk.Reference(cell, (dx, dy)))
-        self.x0, self.y0, self.x1, self.y1 = x, y, x + right - left, y + top - bottom
+        self.x0, self.y0, self.x1, self.y1 = left + dx, bottom + dy, right + dx, top + dy
 
         self.metal = {layer: sorted((b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy)
                                     for p in polygons if (p.layer, p.datatype) == layer for b in [bbox(p)])
@@ -127,16 +124,9 @@ class Device:
     def width(self):
         return self.x1 - self.x0
 
-    @property
-    def height(self):
-        return self.y1 - self.y0
-
     def column(self, index):
         strip = self.strips[index]
         return (strip[0] + strip[2]) / 2
-
-    def strip_span(self):
-        return min(b[1] for b in self.strips), max(b[3] for b in self.strips)
 
     # RESISTORS
     def ends(self, index):
@@ -225,7 +215,7 @@ def capacitor(name, x):
     return array, top_bus, bottom_bus
 
 
-def gate(devices, strap=True):
+def gate(devices):
     """Joins the gate contacts of devices in a row by m1 bars above and below the fingers.
 
     The bottom bar is drawn even where every finger has a top contact, since a lone bottom
@@ -236,7 +226,7 @@ def gate(devices, strap=True):
     bottoms = [b for device in devices for b in device.gate_bottom]
     top = (tops[0][1] + tops[0][3]) / 2
     wire(M1, [(side, top), (max(b[2] for b in tops) - 0.115, top)], 0.23)
-    if bottoms and strap:
+    if bottoms:
         bottom = (bottoms[0][1] + bottoms[0][3]) / 2
         wire(M1, [(side, bottom), (max(b[2] for b in bottoms) - 0.115, bottom)], 0.23)
         wire(M1, [(side, bottom), (side, top)], 0.23)
@@ -263,9 +253,15 @@ def sink(point, rail_y):
 
 
 def rail(y, x0, x1, name):
-    """A row's supply rail on m1 over the guard rings' bottom sides."""
-    box(M1, x0, y - 1.0, x1, y + 0.23)
-    label(name, M1, x0 + 1.0, y - 0.4)
+    """A row's supply rail: m1 over the guard rings' bottom sides, strapped by m2 below them."""
+    box(M1, x0, y - 2.5, x1, y + 0.23)
+    box(M2, x0, y - 2.4, x1, y - 0.6)
+    x = x0 + 0.5
+    while x < x1 - 0.5:
+        for row in (y - 2.0, y - 1.0):
+            square(CUTS[M1][0], x, row, 0.15)
+        x += 0.5
+    label(name, M1, x0 + 1.0, y - 1.5)
 
 
 def unit_row(name, x, y, count):
@@ -401,8 +397,8 @@ def mirror(x, cap_x, nets):
         column = resistor.x1 + 1.0
         link((column, bottom[1]), bottom)
         via(*bottom, M1, M4)
-        wire(M3, [(column, bottom[1]), (column, Y_P - 0.4)])
-        via(column, Y_P - 0.4, M1, M3)
+        wire(M3, [(column, bottom[1]), (column, Y_P - RAIL)])
+        via(column, Y_P - RAIL, M1, M3)
         if resistor is degeneration_0:
             nets["vdd_caps"] = [(column, bottom[1])]
 
@@ -489,8 +485,8 @@ def tia(x, cap_x, nets):
     wire(M4, [bottom_b, (column, bottom_b[1])])
     via(*bottom_b, M1, M4)
     via(column, bottom_b[1], M3, M4)
-    wire(M3, [(column, bottom_b[1]), (column, Y_P - 0.4)])
-    via(column, Y_P - 0.4, M1, M3)
+    wire(M3, [(column, bottom_b[1]), (column, Y_P - RAIL)])
+    via(column, Y_P - RAIL, M1, M3)
 
     # PMOS SOURCES AND HEADER
     source_a = Device("tpa", nets["tpa_x"], Y_P)
@@ -578,8 +574,8 @@ def gain(x, cap_x, nets):
     wire(M4, [top_b, (column, top_b[1])])
     via(*top_b, M1, M4)
     via(column, top_b[1], M3, M4)
-    wire(M3, [(column, top_b[1]), (column, Y_P - 0.4)])
-    via(column, Y_P - 0.4, M1, M3)
+    wire(M3, [(column, top_b[1]), (column, Y_P - RAIL)])
+    via(column, Y_P - RAIL, M1, M3)
 
     degeneration = Device("rsrc", loads.x1 + 4.0, Y_N)
     pads = [degeneration.ends(index) for index in range(4)]
@@ -652,8 +648,8 @@ def main():
     comb(T_SGF, nets["sgf_cap"])
     comb(T_OUT, nets["tia_out"])
     for x, y in nets["vss_caps"]:
-        via(x, Y_N - 0.4, M1, M3)
-        wire(M3, [(x, Y_N - 0.4), (x, y)])
+        via(x, Y_N - RAIL, M1, M3)
+        wire(M3, [(x, Y_N - RAIL), (x, y)])
 
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     out_library = gdstk.Library("duftia_core")
