@@ -6,7 +6,10 @@ XGPD pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=8.7 as=8.7 pd=61.
 XGPS gb pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74 ; copy of XGPD
 XGR gb gb sr vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; a twentieth of XG
 XRR sr vss vss sky130_fd_pr__res_high_po w=0.69 l=6.47 ; 3.6 kohm, twenty times the degeneration
-XRG gb gate vss sky130_fd_pr__res_high_po w=0.69 l=41.83 ; 20 kohm, 3.7 MHz high-pass with XCC
+XRG1 gb rg1 vss sky130_fd_pr__res_high_po w=0.69 l=9.62 ; 20 kohm in four straight segments, 3.7 MHz high-pass with XCC
+XRG2 rg1 rg2 vss sky130_fd_pr__res_high_po w=0.69 l=9.62
+XRG3 rg2 rg3 vss sky130_fd_pr__res_high_po w=0.69 l=9.62
+XRG4 rg3 gate vss sky130_fd_pr__res_high_po w=0.69 l=9.62
 
 * AC COUPLING
 XCC1 in gate sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; 2 pF in two units, ten times the gate

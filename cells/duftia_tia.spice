@@ -11,7 +11,26 @@ XRTA2 vdd sa vss sky130_fd_pr__res_high_po w=5.73 l=4.37
 XTPB in sgf vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.25 nf=2 ad=7.25 as=7.25 pd=51.16 ps=51.16 ; the servo sets 0.05 to 0.3 mA, 0.15 mA (6 uA/um, gm/ID 8.5 at L 0.25 um) at tt
 XSD sg sg vdd vdd sky130_fd_pr__pfet_01v8 w=12.4 l=0.25 nf=1 ad=3.596 as=3.596 pd=25.38 ps=25.38 ; half of XTPB
 XSN sg sf vss vss sky130_fd_pr__nfet_01v8 w=3.7 l=0.5 nf=1 ad=1.073 as=1.073 pd=7.98 ps=7.98 ; 34 uA/um, gm/ID 5 at L 0.5 um
-XRSF out sf vss sky130_fd_pr__res_high_po w=0.35 l=217.46 ; 200 kohm
+XRSF1 out sf1 vss sky130_fd_pr__res_high_po w=0.35 l=9.955 ; 200 kohm in twenty straight segments
+XRSF2 sf1 sf2 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRSF3 sf2 sf3 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRSF4 sf3 sf4 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRSF5 sf4 sf5 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRSF6 sf5 sf6 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRSF7 sf6 sf7 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRSF8 sf7 sf8 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRSF9 sf8 sf9 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRSF10 sf9 sf10 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRSF11 sf10 sf11 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRSF12 sf11 sf12 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRSF13 sf12 sf13 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRSF14 sf13 sf14 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRSF15 sf14 sf15 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRSF16 sf15 sf16 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRSF17 sf16 sf17 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRSF18 sf17 sf18 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRSF19 sf18 sf19 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRSF20 sf19 sf vss sky130_fd_pr__res_high_po w=0.35 l=9.955
 XCSF1 sf vss sky130_fd_pr__cap_mim_m3_1 w=22.275 l=22.275 ; 4 pF in four units, 200 kHz servo pole
 XCSF2 sf vss sky130_fd_pr__cap_mim_m3_1 w=22.275 l=22.275
 XCSF3 sf vss sky130_fd_pr__cap_mim_m3_1 w=22.275 l=22.275

@@ -1,6 +1,3 @@
-# Draws every device of duftia_core with the kit's generators and writes
-# them, one cell each, into build/gds/duftia_devices.gds.
-
 proc device {name type args} {
     load $name -silent
     box values 0 0 0 0
@@ -16,11 +13,11 @@ device mn1 nfet_01v8 w 5 l 0.5 nf 1
 device mp0 pfet_01v8 w 6 l 0.25 nf 1
 device mp1 pfet_01v8 w 4.2 l 0.25 nf 1
 device mr nfet_01v8 w 6 l 0.15 nf 2
-device rn res_high_po_0p69 w 0.69 l 20.27
-device rpf res_high_po_0p69 w 0.69 l 20.27
+device rn res_high_po_0p69 w 0.69 l 9.575 nx 2
+device rpf res_high_po_0p69 w 0.69 l 9.575 nx 2
 device rp0 res_high_po_1p41 w 1.41 l 11.93
 device rp1 res_high_po_0p69 w 0.69 l 7.96
-device rr res_high_po_0p69 w 0.69 l 17.25
+device rr res_high_po_0p69 w 0.69 l 8.065 nx 2
 device cn cap_mim_m3_1 w 22 l 22
 device cp cap_mim_m3_1 w 22 l 22
 
@@ -39,7 +36,7 @@ device rta res_high_po_5p73 w 5.73 l 4.37 nx 2
 device tpb pfet_01v8 w 12.5 l 0.25 nf 2
 device sd pfet_01v8 w 12.4 l 0.25 nf 1
 device sn nfet_01v8 w 3.7 l 0.5 nf 1
-device rsf res_high_po_0p35 w 0.35 l 21.746 nx 10
+device rsf res_high_po_0p35 w 0.35 l 9.955 nx 20
 device csf cap_mim_m3_1 w 22.275 l 22.275 nx 2 ny 2
 device rsg res_high_po_0p69 w 0.69 l 9.74
 device csg cap_mim_m3_1 w 22 l 22
@@ -53,7 +50,7 @@ device gn nfet_01v8 w 6.25 l 0.5 nf 2
 device gp pfet_01v8 w 10 l 0.25 nf 4
 device gr nfet_01v8 w 5 l 0.15 nf 1
 device rgr res_high_po_0p69 w 0.69 l 6.47
-device rg res_high_po_0p69 w 0.69 l 20.915 nx 2
+device rg res_high_po_0p69 w 0.69 l 9.62 nx 4
 device cc cap_mim_m3_1 w 22.3 l 22.3 nx 1 ny 2
 device g nfet_01v8 w 10 l 0.15 nf 10
 device rl res_high_po_5p73 w 5.73 l 3.01 nx 2

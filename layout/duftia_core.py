@@ -20,11 +20,11 @@ GRID = 0.005
 
 # ROW HEIGHTS
 Y_N = 0.0     # ring bottoms of the NMOS and resistor row, on the vss rail
-Y_P = 36.0    # ring bottoms of the PMOS row, on the vdd rail
+Y_P = 27.0    # ring bottoms of the PMOS row, on the vdd rail
 Y_CAP = -11.5  # top edges of the capacitor arrays
 RAIL = 1.5     # via stacks into a rail sit this far below its row
 BOTTOM = [-1.6 - 0.8 * step for step in range(8)]  # channel tracks above the capacitors
-MIDDLE = [28.5 + 0.8 * step for step in range(8)]  # channel tracks between the rows
+MIDDLE = [19.0 + 0.8 * step for step in range(8)]  # channel tracks between the rows
 
 core = gdstk.Cell("duftia_core")
 library = gdstk.read_gds(str(DEVICES))
@@ -86,6 +86,12 @@ def comb(track, points):
 def label(text, layer, x, y):
     square(PINS[layer], x, y, 0.3)
     core.add(gdstk.Label(text, (x, y), layer=LABELS[layer][0], texttype=LABELS[layer][1]))
+
+
+def ring_width(name):
+    """Width of a device cell's guard ring."""
+    ring = [bbox(p) for p in cells[name].get_polygons() if (p.layer, p.datatype) == TAP]
+    return max(b[2] for b in ring) - min(b[0] for b in ring)
 
 
 def bbox(polygon):
@@ -264,6 +270,16 @@ def rail(y, x0, x1, name):
     label(name, M1, x0 + 1.0, y - 1.5)
 
 
+def series(resistor):
+    """Joins the segments of a resistor array end to end by m1; returns the two free bottom pads."""
+    count = len(resistor.column_pairs())
+    for index in range(count - 1):
+        lower, upper = resistor.ends(index), resistor.ends(index + 1)
+        end = 1 if index % 2 == 0 else 0
+        wire(M1, [lower[end], upper[end]])
+    return resistor.ends(0)[0], resistor.ends(count - 1)[0]
+
+
 def unit_row(name, x, y, count):
     """Units of one cell in a row, each sharing a guard-ring side with the next."""
     first = Device(name, x, y)
@@ -272,31 +288,104 @@ def unit_row(name, x, y, count):
 
 
 # CHANNEL TRACKS
-T_GATE, T_E2, T_SRC, T_VCG, T_NBIAS, T_PBIAS, T_VDD, T_SF, T_SGF, T_OUT = \
-    BOTTOM[0], BOTTOM[0], BOTTOM[1], BOTTOM[1], BOTTOM[2], BOTTOM[3], BOTTOM[4], BOTTOM[5], BOTTOM[6], BOTTOM[7]
-M_IN, M_PBIAS, M_PD0, M_TOP, M_GB, M_SP0, M_SG, M_SP1, M_SGF, M_SA = \
-    MIDDLE[0], MIDDLE[1], MIDDLE[2], MIDDLE[2], MIDDLE[2], MIDDLE[3], MIDDLE[3], MIDDLE[4], MIDDLE[4], MIDDLE[5]
+T_NBIAS, T_VDD, T_PBIAS, T_E2, T_SRC, T_VCG, T_SF, T_OUT, T_SGF, T_GATE = \
+    BOTTOM[0], BOTTOM[1], BOTTOM[2], BOTTOM[2], BOTTOM[2], BOTTOM[3], BOTTOM[3], BOTTOM[4], BOTTOM[5], BOTTOM[6]
+M_PBIAS, M_PD0, M_SP0, M_SP1, M_TOP, M_GB, M_SA, M_IN, M_SG, M_SGF = \
+    MIDDLE[0], MIDDLE[1], MIDDLE[2], MIDDLE[3], MIDDLE[3], MIDDLE[3], MIDDLE[4], MIDDLE[5], MIDDLE[5], MIDDLE[6]
 
 
-def preamp(x, cap_x, nets):
+def mirror(x, nets):
+    # PMOS REFERENCE DEGENERATION
+    degeneration_1 = Device("rp1", x, Y_N)
+    degeneration_0 = Device("rp0", degeneration_1.x1 + 3.0, Y_N)
+    for resistor, name in ((degeneration_1, "sp1"), (degeneration_0, "sp0")):
+        bottom, top = resistor.ends(0)
+        nets[name] = [pad(top)]
+        column = resistor.x1 + 1.0
+        link((column, bottom[1]), bottom)
+        via(*bottom, M1, M4)
+        wire(M3, [(column, bottom[1]), (column, Y_P - RAIL)])
+        via(column, Y_P - RAIL, M1, M3)
+    nets["vdd_caps"] = [(column, bottom[1])]
+
+    # BIAS FILTERS
+    filter_p = Device("rpf", degeneration_0.x1 + 4.0, Y_N)
+    pbias, pd0 = series(filter_p)
+    col_pbias = filter_p.x0 - 1.5
+    link((col_pbias, pbias[1]), pbias)
+    via(*pbias, M1, M4)
+    nets["pbias"] = [(col_pbias, pbias[1])]
+    nets["pbias_cap"] = [(col_pbias, pbias[1])]
+    nets["pd0"] = [pad(pd0)]
+    filter_n = Device("rn", filter_p.x1 + 3.0, Y_N)
+    nbias, ibias_end = series(filter_n)
+    nets["nbias"] = [pad(nbias)]
+
+    # NMOS REFERENCE
+    pair = [Device("mn0", filter_n.x1 + 4.0, Y_N)]
+    pair.append(Device("mn1", pair[0].x1 - 0.17, Y_N))
+    ends = bars(pair, ["ibias", "vss", "vss", "pd0"], {"vss": Y_N + 1.5, "ibias": Y_N + 3.0, "pd0": Y_N + 4.5})
+    ground(ends["vss"], pair[0].x0 - 2.0, Y_N)
+    diode(gate([pair[0]]), pair[0].column(0), ends["ibias"][2])
+    ibias = out(ends["ibias"], pair[0].x0 - 1.0)
+    label("ibias", M3, *ibias)
+    link(ibias, (ibias_end[0], ibias_end[1] - 0.5))
+    via(ibias_end[0], ibias_end[1] - 0.5, M1, M4)
+    nets["nbias"].append(gate_out(gate([pair[1]]), pair[1].x1 + 1.0))
+    nets["pd0"].append(out(ends["pd0"], pair[1].x1 + 2.0))
+
+    # COMMON-GATE REPLICA
+    sink_replica = Device("rr", pair[1].x1 + 4.0, Y_N)
+    ground_end, sr = series(sink_replica)
+    sink(ground_end, Y_N)
+    replica = Device("mr", sink_replica.x1 + 3.0, Y_N)
+    ends = bars([replica], ["sr", "vcg", "sr"], {"sr": sr[1], "vcg": Y_N + 4.0})
+    wire(M2, [sr, (ends["sr"][0], sr[1])])
+    via(*sr, M1, M2)
+    diode(gate([replica]), replica.column(1), ends["vcg"][2])
+    col_vcg = replica.x1 + 1.5
+    vcg = out(ends["vcg"], col_vcg)
+    nets["vcg"] = [vcg]
+
+    # COMMON-GATE BIAS SOURCE
+    source_1 = Device("mp1", col_vcg - 1.0 - ring_width("mp1"), Y_P)
+    ends = bars([source_1], ["sp1", "vcg"], {"sp1": Y_P + 1.2, "vcg": Y_P + 3.0})
+    wire(M3, [vcg, out(ends["vcg"], col_vcg)])
+    nets["sp1"].append(out(ends["sp1"], source_1.x0 - 1.0))
+    nets["pbias"].append(gate_out(gate([source_1]), source_1.x0 - 2.0))
+    return [degeneration_1, degeneration_0, filter_p, filter_n, *pair, sink_replica, replica], [source_1], col_vcg
+
+
+def preamp(x, col_vcg, nets):
+    # COMMON-GATE INPUT
+    common_gate = Device("cg", x, Y_N)
+    source_sink = Device("rs", common_gate.x1 + 3.0, Y_N)
+    rs_bottom, rs_top = source_sink.ends(0)
+    ends = bars([common_gate], ["in" if index % 2 == 0 else "d1" for index in range(25)],
+                {"d1": Y_N + 3.0, "in": rs_top[1]})
+    col_d1 = common_gate.x1 + 1.0
+    d1 = out(ends["d1"], col_d1)
+    wire(M2, [(ends["in"][1], rs_top[1]), rs_top])
+    via(*rs_top, M1, M2)
+    label("res_sns", M2, *rs_top)
+    sink(rs_bottom, Y_N)
+    nets["vcg"].append(gate_out(gate([common_gate]), col_vcg))
+
     # NMOS MIRROR AND ITS DEGENERATION
-    degeneration = Device("re", x, Y_N)  # XRE2A, XRE1, XRE2B
-    sinks = unit_row("npair", degeneration.x1 + 3.0, Y_N, 8)
+    degeneration = Device("re", source_sink.x1 + 3.0, Y_N)  # XRE2A, XRE1, XRE2B
+    sinks = unit_row("npair", degeneration.x1 + 4.0, Y_N, 8)
     roles = {"dummy": ["-"] * 3, "XN1": ["e1", "d2", "e1"], "XN2": ["e2", "out", "e2"]}
     order = ["dummy", "XN2", "XN1", "XN2", "XN2", "XN1", "XN2", "dummy"]
     ends = bars(sinks, sum((roles[name] for name in order), []),
                 {"e2": Y_N + 1.4, "e1": Y_N + 2.4, "out": Y_N + 3.4, "d2": Y_N + 4.4})
     fill(sinks[0])
     fill(sinks[-1])
-    top = gate(sinks[1:-1])
-    diode(top, sinks[2].column(1), ends["d2"][2])
-
-    gap = sinks[-1].x1
-    col_d2, col_out, col_d1 = gap + 0.9, gap + 1.7, gap + 2.5
+    diode(gate(sinks[1:-1]), sinks[2].column(1), ends["d2"][2])
+    col_d2 = degeneration.x1 + 3.0
     d2 = out(ends["d2"], col_d2)
-    nets["tia_in"] = [out(ends["out"], col_out)]
     e1 = out(ends["e1"], degeneration.x1 + 1.0)
     e2 = out(ends["e2"], degeneration.x1 + 2.0)
+    nets["tia_in"] = [out(ends["out"], sinks[-1].x1 + 1.5)]
 
     pads = [degeneration.ends(index) for index in range(3)]
     for bottom, _ in pads:
@@ -308,127 +397,23 @@ def preamp(x, cap_x, nets):
     wire(M4, [(pads[2][1][0], top_y - 0.45), (pads[0][1][0], top_y - 0.45)])
     for index in (0, 2):
         via(pads[index][1][0], top_y - 0.45, M1, M4)
-
-    # COMMON-GATE INPUT
-    common_gate = Device("cg", gap + 4.0, Y_N)
-    source_sink = Device("rs", common_gate.x1 + 3.0, Y_N)
-    rs_bottom, rs_top = source_sink.ends(0)
-    ends = bars([common_gate], ["in" if index % 2 == 0 else "d1" for index in range(25)],
-                {"d1": Y_N + 3.0, "in": rs_top[1]})
-    d1 = out(ends["d1"], col_d1)
-    wire(M2, [(ends["in"][1], rs_top[1]), rs_top])
-    via(*rs_top, M1, M2)
-    label("res_sns", M2, *rs_top)
-    sink(rs_bottom, Y_N)
-    nets["vcg"] = [gate_out(gate([common_gate]), common_gate.x1 + 1.5)]
+    nets["e2"] = [e2]
 
     # PMOS MIRROR
-    loads = unit_row("mpair", gap + 3.5, Y_P, 6)
+    loads = unit_row("mpair", col_d1 + 1.5, Y_P, 6)
     roles = {"dummy": ["vdd"] * 3, "XMD": ["vdd", "d1", "vdd"], "XMO": ["vdd", "d2", "vdd"]}
     order = ["dummy", "XMD", "XMO", "XMO", "XMD", "dummy"]
     ends = bars(loads, sum((roles[name] for name in order), []),
                 {"vdd": Y_P + 1.6, "d2": Y_P + 3.6, "d1": Y_P + 5.6})
     fill(loads[0])
     fill(loads[-1])
-    top = gate(loads[1:-1])
-    diode(top, loads[1].column(1), ends["d1"][2])
+    diode(gate(loads[1:-1]), loads[1].column(1), ends["d1"][2])
     wire(M3, [d1, out(ends["d1"], col_d1)])
     wire(M3, [d2, out(ends["d2"], col_d2)])
-
-    # CAPACITORS
-    bypass, top_bus, bottom_bus = capacitor("ce", cap_x)
-    comb(T_E2, [e2, (bypass.x1 - 12.0, top_bus)])
-    via(bypass.x1 - 12.0, top_bus, M3, M4)
-    nets["vss_caps"] = [(bypass.x0 + 12.0, bottom_bus)]
-    gate_cap, top_bus, bottom_bus = capacitor("cb", bypass.x1 + 3.0)
-    nets["vcg"].append((gate_cap.x0 + 12.0, top_bus))
-    via(gate_cap.x0 + 12.0, top_bus, M3, M4)
-    nets["vss_caps"].append((gate_cap.x0 + 30.0, bottom_bus))
-    return [degeneration, *sinks, common_gate, source_sink], loads, source_sink.x1, gate_cap.x1
+    return [common_gate, source_sink, degeneration, *sinks], loads, sinks[-1].x1
 
 
-def mirror(x, cap_x, nets):
-    # COMMON-GATE REPLICA
-    replica = Device("mr", x, Y_N)
-    ends = bars([replica], ["sr", "vcg", "sr"], {"sr": Y_N + 1.5, "vcg": Y_N + 4.0})
-    diode(gate([replica]), replica.column(1), ends["vcg"][2])
-    col_vcg = x - 1.5
-    vcg = out(ends["vcg"], col_vcg)
-    nets["vcg"].append(vcg)
-    sink_replica = Device("rr", replica.x1 + 3.0, Y_N)
-    bottom, top = sink_replica.ends(0)
-    sink(bottom, Y_N)
-    link(out(ends["sr"], replica.x1 + 1.5), top)
-    via(*top, M1, M4)
-
-    # NMOS REFERENCE
-    pair = [Device("mn0", sink_replica.x1 + 3.0, Y_N)]
-    pair.append(Device("mn1", pair[0].x1 - 0.17, Y_N))
-    ends = bars(pair, ["ibias", "vss", "vss", "pd0"], {"vss": Y_N + 1.5, "ibias": Y_N + 3.0, "pd0": Y_N + 4.5})
-    ground(ends["vss"], pair[0].x0 - 2.0, Y_N)
-    diode(gate([pair[0]]), pair[0].column(0), ends["ibias"][2])
-    ibias = out(ends["ibias"], pair[0].x0 - 1.0)
-    label("ibias", M3, *ibias)
-    nbias = gate_out(gate([pair[1]]), pair[1].x1 + 1.0)
-    pd0 = out(ends["pd0"], pair[1].x1 + 2.0)
-    filter_n = Device("rn", pair[1].x1 + 4.0, Y_N)
-    bottom, top = filter_n.ends(0)
-    link(ibias, top)
-    via(*top, M1, M4)
-    link(nbias, bottom)
-    via(*bottom, M1, M4)
-    nets["nbias"] = [nbias]
-
-    # PMOS REFERENCE AND ITS FILTER
-    filter_p = Device("rpf", filter_n.x1 + 3.0, Y_N)
-    bottom, top = filter_p.ends(0)
-    nets["pd0"] = [pd0, pad(top)]
-    col_pbias = filter_p.x1 + 1.5
-    link((col_pbias, bottom[1]), bottom)
-    via(*bottom, M1, M4)
-    nets["pbias"] = [(col_pbias, bottom[1])]
-    nets["pbias_cap"] = [(col_pbias, bottom[1])]
-
-    degeneration_0 = Device("rp0", filter_p.x1 + 3.0, Y_N)
-    degeneration_1 = Device("rp1", degeneration_0.x1 + 3.0, Y_N)
-    for resistor, name in ((degeneration_0, "sp0"), (degeneration_1, "sp1")):
-        bottom, top = resistor.ends(0)
-        nets[name] = [pad(top)]
-        column = resistor.x1 + 1.0
-        link((column, bottom[1]), bottom)
-        via(*bottom, M1, M4)
-        wire(M3, [(column, bottom[1]), (column, Y_P - RAIL)])
-        via(column, Y_P - RAIL, M1, M3)
-        if resistor is degeneration_0:
-            nets["vdd_caps"] = [(column, bottom[1])]
-
-    # PMOS DEVICES
-    source_1 = Device("mp1", col_vcg + 1.0, Y_P)
-    ends = bars([source_1], ["sp1", "vcg"], {"sp1": Y_P + 1.2, "vcg": Y_P + 3.0})
-    wire(M3, [vcg, out(ends["vcg"], col_vcg)])
-    nets["sp1"].append(out(ends["sp1"], source_1.x1 + 1.0))
-    nets["pbias"].append(gate_out(gate([source_1]), source_1.x1 + 2.0))
-
-    reference = Device("mp0", degeneration_1.x1 - 1.0, Y_P)
-    ends = bars([reference], ["sp0", "pd0"], {"sp0": Y_P + 1.2, "pd0": Y_P + 3.0})
-    diode(gate([reference]), reference.column(1), ends["pd0"][2])
-    nets["pd0"].append(out(ends["pd0"], reference.x0 - 1.0))
-    nets["sp0"].append(out(ends["sp0"], reference.x0 - 2.0))
-
-    # CAPACITORS
-    filter_cap, top_bus, bottom_bus = capacitor("cn", cap_x)
-    nets["nbias"].append((filter_cap.x0 + 6.0, top_bus))
-    via(filter_cap.x0 + 6.0, top_bus, M3, M4)
-    nets["vss_caps"].append((filter_cap.x0 + 16.0, bottom_bus))
-    supply_cap, top_bus, bottom_bus = capacitor("cp", filter_cap.x1 + 3.0)
-    nets["vdd_caps"].append((supply_cap.x0 + 6.0, top_bus))
-    via(supply_cap.x0 + 6.0, top_bus, M3, M4)
-    nets["pbias_cap"].append((supply_cap.x0 + 16.0, bottom_bus))
-    return ([replica, sink_replica, *pair, filter_n, filter_p, degeneration_0, degeneration_1],
-            [source_1, reference], degeneration_1.x1 + 1.5, supply_cap.x1)
-
-
-def tia(x, cap_x, nets):
+def tia(x, nets):
     # GAIN DEVICE, FEEDBACK AND LOAD
     amplifier = Device("t", x, Y_N)
     line = Y_N + 1.73
@@ -440,7 +425,7 @@ def tia(x, cap_x, nets):
     feedback = Device("rf", amplifier.x1 + 3.0, Y_N)
     load = Device("rd", feedback.x1 + 3.0, Y_N)
     smoothing = Device("rsf", load.x1 + 3.0, Y_N)
-    first = smoothing.ends(0)[0]
+    first, last = series(smoothing)
     wire(M2, [(ends["out"][1], line), (first[0], line)])
     for resistor in (feedback, load):
         via(resistor.ends(0)[0][0], line, M1, M2)
@@ -452,12 +437,8 @@ def tia(x, cap_x, nets):
     via(column, line, M2, M3)
     nets["tia_out"] = [(column, line)]
 
-    # SERVO FILTER
-    for index in range(9):
-        lower, upper = smoothing.ends(index), smoothing.ends(index + 1)
-        end = 1 if index % 2 == 0 else 0
-        wire(M1, [lower[end], upper[end]])
-    nets["sf"] = [pad(smoothing.ends(9)[0])]
+    # SERVO SENSE AND FILTERS
+    nets["sf"] = [pad(last)]
     sense = Device("sn", smoothing.x1 + 3.0, Y_N)
     ends = bars([sense], ["vss", "sg"], {"sg": line, "vss": Y_N + 3.5})
     ground(ends["vss"], sense.x0 - 2.0, Y_N)
@@ -488,12 +469,17 @@ def tia(x, cap_x, nets):
     wire(M3, [(column, bottom_b[1]), (column, Y_P - RAIL)])
     via(column, Y_P - RAIL, M1, M3)
 
-    # PMOS SOURCES AND HEADER
-    source_a = Device("tpa", nets["tpa_x"], Y_P)
+    # PMOS REFERENCE, SOURCES AND HEADER
+    col_in = tia_in[0]
+    source_a = Device("tpa", col_in - 1.5 - ring_width("tpa"), Y_P)
+    reference = Device("mp0", source_a.x0 - 3.0 - ring_width("mp0"), Y_P)  # XMP0 of the mirror, beside XTPA
+    ends = bars([reference], ["sp0", "pd0"], {"sp0": Y_P + 1.2, "pd0": Y_P + 3.0})
+    diode(gate([reference]), reference.column(1), ends["pd0"][2])
+    nets["pd0"].append(out(ends["pd0"], reference.x0 - 1.0))
+    nets["sp0"].append(out(ends["sp0"], reference.x0 - 2.0))
     ends = bars([source_a], ["sa", "in"] * 4 + ["sa"], {"sa": Y_P + 2.0, "in": Y_P + 4.0})
     nets["pbias"].append(gate_out(gate([source_a]), source_a.x0 - 1.0))
     nets["sa"].append(out(ends["sa"], source_a.x0 - 2.0))
-    col_in = source_a.x1 + 1.5
     nets["tia_in"].append(out(ends["in"], col_in))
     source_b = Device("tpb", source_a.x1 + 3.0, Y_P)
     ends = bars([source_b], ["vdd", "in", "vdd"], {"vdd": Y_P + 2.0, "in": Y_P + 4.0})
@@ -510,21 +496,11 @@ def tia(x, cap_x, nets):
     ground(ends["vdd"], header.x1 + 1.0, Y_P)
     nets["top"].append(out(ends["top"], header.x0 - 1.0))
     nets["pbias"].append(gate_out(gate([header]), header.x0 - 2.0))
-
-    # CAPACITORS
-    filter_cap, top_bus, bottom_bus = capacitor("csf", cap_x)
-    nets["sf"].append((filter_cap.x0 + 12.0, top_bus))
-    via(filter_cap.x0 + 12.0, top_bus, M3, M4)
-    nets["vss_caps"].append((filter_cap.x0 + 30.0, bottom_bus))
-    gate_cap, top_bus, bottom_bus = capacitor("csg", filter_cap.x1 + 3.0)
-    nets["sgf_cap"].append((gate_cap.x0 + 6.0, top_bus))
-    via(gate_cap.x0 + 6.0, top_bus, M3, M4)
-    nets["vdd_caps"].append((gate_cap.x0 + 16.0, bottom_bus))
     return ([amplifier, feedback, load, smoothing, sense, gate_filter, degeneration],
-            [source_a, source_b, servo, header], degeneration.x1 + 2.0, gate_cap.x1)
+            [reference, source_a, source_b, servo, header], degeneration.x1 + 2.0)
 
 
-def gain(x, cap_x, nets):
+def gain(x, nets):
     # CURRENT FROM THE MIRROR
     mirror_n = Device("gn", x, Y_N)
     ends = bars([mirror_n], ["vss", "pg", "vss"], {"vss": Y_N + 1.5, "pg": Y_N + 3.5})
@@ -550,17 +526,17 @@ def gain(x, cap_x, nets):
     amplifier = Device("g", replica.x1 + 2.0, Y_N)
     ends = bars([amplifier], ["src", "out"] * 5 + ["src"], {"out": line, "src": Y_N + 5.0})
     col_gate = amplifier.x1 + 1.0
-    gate_point = gate_out(gate([amplifier]), col_gate)
+    nets["gate"] = [gate_out(gate([amplifier]), col_gate)]
     source = out(ends["src"], amplifier.x1 + 2.0)
+    nets["src"] = [source]
 
     bias = Device("rg", amplifier.x1 + 4.0, Y_N)
-    (bottom_a, top_a), (bottom_b, top_b) = bias.ends(0), bias.ends(1)
-    wire(M1, [top_a, top_b])
+    gb_end, gate_end = series(bias)
     low = Y_N + 1.1
-    via(bottom_a[0], low, M1, M3)
-    nets["gb"] = [(col_gb, gb[1]), (bottom_a[0], low)]
-    via(bottom_b[0], low, M1, M4)
-    wire(M4, [(bottom_b[0], low), (col_gate, low)])
+    via(gb_end[0], low, M1, M3)
+    nets["gb"] = [(col_gb, gb[1]), (gb_end[0], low)]
+    via(gate_end[0], low, M1, M4)
+    wire(M4, [(gate_end[0], low), (col_gate, low)])
     via(col_gate, low, M3, M4)
 
     loads = Device("rl", bias.x1 + 3.0, Y_N)
@@ -594,59 +570,68 @@ def gain(x, cap_x, nets):
     wire(M3, [pg, out(ends["pg"], col_pg)])
     wire(M3, [gb, out(ends["gb"], col_gb)])
     ground(ends["vdd"], pmos[1].x1 + 1.0, Y_P)
+    return [mirror_n, sink_replica, replica, amplifier, bias, loads, degeneration], pmos, degeneration.x1
 
-    # CAPACITORS
-    source_cap, top_bus, bottom_bus = capacitor("cs", cap_x)
-    comb(T_SRC, [source, (source_cap.x0 + 8.0, top_bus)])
-    via(source_cap.x0 + 8.0, top_bus, M3, M4)
-    nets["vss_caps"].append((source_cap.x0 + 24.0, bottom_bus))
-    coupling, top_bus, bottom_bus = capacitor("cc", source_cap.x1 + 3.0)
-    nets["tia_out"].append((coupling.x0 + 6.0, top_bus))
-    via(coupling.x0 + 6.0, top_bus, M3, M4)
-    comb(T_GATE, [gate_point, (coupling.x0 + 16.0, bottom_bus)])
-    return ([mirror_n, sink_replica, replica, amplifier, bias, loads, degeneration], pmos,
-            degeneration.x1, coupling.x1)
+
+def capacitors(nets):
+    """The capacitor arrays in one band below the rows, the coupling capacitor nearest the TIA."""
+    x = 0.0
+    arrays = {}
+    for name in ("cn", "cp", "cb", "ce", "cc", "csf", "csg", "cs"):
+        arrays[name] = capacitor(name, x)
+        x = arrays[name][0].x1 + 3.0
+
+    def top(name, offset):
+        array, top_bus, _ = arrays[name]
+        via(array.x0 + offset, top_bus, M3, M4)
+        return array.x0 + offset, top_bus
+
+    def bottom(name, offset):
+        array, _, bottom_bus = arrays[name]
+        return array.x0 + offset, bottom_bus
+
+    nets["nbias"].append(top("cn", 6.0))
+    nets["vdd_caps"].append(top("cp", 6.0))
+    nets["pbias_cap"].append(bottom("cp", 16.0))
+    nets["vcg"].append(top("cb", 12.0))
+    nets["e2"].append(top("ce", 12.0))
+    nets["tia_out"].append(top("cc", 6.0))
+    nets["gate"].append(bottom("cc", 16.0))
+    nets["sf"].append(top("csf", 12.0))
+    nets["sgf_cap"].append(top("csg", 6.0))
+    nets["vdd_caps"].append(bottom("csg", 16.0))
+    nets["src"].append(top("cs", 8.0))
+    nets["vss_caps"] = [bottom("cn", 16.0), bottom("cb", 30.0), bottom("ce", 30.0),
+                        bottom("csf", 30.0), bottom("cs", 24.0)]
+    return x
 
 
 def main():
     nets = {}
-    n_row, p_row, right, cap_right = preamp(2.0, 0.0, nets)
+    n_row, p_row, col_vcg = mirror(2.0, nets)
     rows = [n_row, p_row]
-    x_mirror = right + 4.0
-    n_row, p_row, right, cap_right = mirror(x_mirror, cap_right + 3.0, nets)
+    n_row, p_row, right = preamp(col_vcg + 1.5, col_vcg, nets)
     rows += [n_row, p_row]
-    nets["tpa_x"] = p_row[1].x1 + 3.5
-    n_row, p_row, right, cap_right = tia(right + 4.0, cap_right + 3.0, nets)
+    n_row, p_row, right = tia(right + 4.0, nets)
     rows += [n_row, p_row]
-    n_row, p_row, right, cap_right = gain(right + 4.0, cap_right + 3.0, nets)
+    n_row, p_row, right = gain(right + 4.0, nets)
     rows += [n_row, p_row]
+    right = max(right, capacitors(nets))
 
     # SUPPLY RAILS
-    left, right = -2.0, max(right, cap_right) + 2.0
-    rail(Y_N, left, right, "vss")
-    rail(Y_P, left, right, "vdd")
+    rail(Y_N, -2.0, right + 2.0, "vss")
+    rail(Y_P, -2.0, right + 2.0, "vdd")
     for row in rows:
         for device in row:
             device.tie()
 
     # ROUTES BETWEEN DEVICES
-    comb(M_IN, nets["tia_in"])
-    comb(M_PBIAS, nets["pbias"])
-    comb(M_PD0, nets["pd0"])
-    comb(M_SP0, nets["sp0"])
-    comb(M_SP1, nets["sp1"])
-    comb(M_TOP, nets["top"])
-    comb(M_SG, nets["sg"])
-    comb(M_SGF, nets["sgf"])
-    comb(M_SA, nets["sa"])
-    comb(M_GB, nets["gb"])
-    comb(T_VCG, nets["vcg"])
-    comb(T_NBIAS, nets["nbias"])
-    comb(T_PBIAS, nets["pbias_cap"])
-    comb(T_VDD, nets["vdd_caps"])
-    comb(T_SF, nets["sf"])
-    comb(T_SGF, nets["sgf_cap"])
-    comb(T_OUT, nets["tia_out"])
+    for track, name in ((M_IN, "tia_in"), (M_PBIAS, "pbias"), (M_PD0, "pd0"), (M_SP0, "sp0"),
+                        (M_SP1, "sp1"), (M_TOP, "top"), (M_SG, "sg"), (M_SGF, "sgf"), (M_SA, "sa"),
+                        (M_GB, "gb"), (T_VCG, "vcg"), (T_NBIAS, "nbias"), (T_PBIAS, "pbias_cap"),
+                        (T_VDD, "vdd_caps"), (T_SF, "sf"), (T_SGF, "sgf_cap"), (T_OUT, "tia_out"),
+                        (T_E2, "e2"), (T_GATE, "gate"), (T_SRC, "src")):
+        comb(track, nets[name])
     for x, y in nets["vss_caps"]:
         via(x, Y_N - RAIL, M1, M3)
         wire(M3, [(x, Y_N - RAIL), (x, y)])
