@@ -4,8 +4,9 @@ Duftia is the sustaining circuit of a 441 MHz MEMS reference oscillator on SKY13
 It holds a series-resonant resonator (Rm 530 ohm, unloaded Q 1,100) in oscillation with a
 current pre-amplified feedback TIA, carried to the 1.8 V SKY130 process, and squares the
 drive-port sine into a clock for a radio synthesizer. The devices are nfet_01v8, pfet_01v8,
-res_high_po and cap_mim_m3_1. The core is not drawn yet, so every figure below comes from the
-schematic.
+res_high_po and cap_mim_m3_1. The core is drawn (see Layout below), but signoff/duftia.toml
+still simulates the core's schematic, so every figure in the first tables comes from the
+schematic. They were taken while the core cells still carried their wire-load capacitors.
 
 ```
                 +--------------------------- duftia_core ---------------------------+
@@ -57,6 +58,19 @@ Rows of our own configuration, for the second review of the plan and for the pin
 
 What is not met or not built stands in signoff/pending, which CI prints.
 
+## Layout
+
+layout/duftia_core.py draws duftia_core with gdstk from devices that the kit's Magic
+generators draw (layout/devices.tcl). signoff/duftia_core.toml checks its DRC and LVS and
+holds one row on the extracted core alone. Its floorplan, matching and failures are in the
+Core layout note, and doc/plots/layout.png shows it.
+
+| Item | Result |
+|---|---|
+| DRC (KLayout deck and Magic rules), LVS | clean, match |
+| core_zt, extracted core (limit 66 dBohm) | 71.7 at tt, 69.1 at ff_hot (worst) |
+| Bounding box | 359.5 x 125.3 um (45,026 um2), 31% of it MIM |
+
 ## Tools
 
 The project needs these on the machine:
@@ -64,19 +78,22 @@ The project needs these on the machine:
 - `signoff`, the sign-off command. Only a run whose last line is SIGNOFF PASS is signed off.
   SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice (45 was used), and the sky130A PDK under `$PDK_ROOT`.
-- Python 3.11 or newer with venv. The Makefile installs numpy, pytest and matplotlib from
-  PyPI into `.venv`.
+- Magic (8.3.629 was used), which draws the core's devices from the kit's generators.
+- Python 3.11 or newer with venv. The Makefile installs numpy, pytest, matplotlib and gdstk
+  from PyPI into `.venv`.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make run` | Sets up, then simulates the whole oscillator at typical (oscillator and loop benches) and prints the figures |
-| `make test` | Sets up, runs pytest, then `signoff run` on each configuration in signoff/ |
+| `make test` | Sets up, runs pytest, draws the layout, then `signoff run` on each configuration in signoff/ |
 | `make tables` | gm/ID and inverter delay tables from kit sweeps, into build/tables |
 | `make headroom` | Vds minus Vdsat of every device at ss_cold and ss_hot, into build/headroom/table.md |
 | `make headroom-deck` | Regenerates benches/headroom.spice after a device is added or renamed |
 | `make plots` | Reruns three benches at tt and writes the datasheet plots to doc/plots |
+| `make layout` | Draws the devices with Magic, then writes build/gds/duftia_core.gds |
+| `make layout-plot` | Draws the layout, then writes doc/plots/layout.png |
 
 CI runs `.ci/run`, which installs what is missing and calls `make test`.
 
@@ -85,6 +102,7 @@ CI runs `.ci/run`, which installs what is missing and calls `make test`.
 | Folder | Contents |
 |---|---|
 | cells/ | One block a file, hand-written SPICE |
+| layout/ | The core's layout script, its device list for Magic and the layout plot |
 | benches/ | ngspice decks, and the resonator's bench model |
 | duftia/ | Python: tables, measurements run as post steps, plots |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |

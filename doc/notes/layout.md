@@ -1,0 +1,136 @@
+# Core layout
+
+The core (duftia_core and its four children) is drawn by layout/duftia_core.py with gdstk.
+Every device comes from the kit's Magic generators (sky130A.tcl), which layout/devices.tcl
+runs in batch into build/gds/duftia_devices.gds. The script places those cells by hand-chosen
+offsets, joins fingers and segments, and wires the nets with straight or L-shaped runs.
+`make layout` writes build/gds/duftia_core.gds in about 2 s, and `signoff extract
+signoff/duftia_core.toml duftia_core` takes about 3 s.
+
+## Floorplan
+
+The devices sit in two rows above one band of MIM arrays.
+
+- The NMOS and resistor row stands on the vss rail, and every guard ring in it is tied to
+  that rail. It is the only row that taps the substrate.
+- The PMOS row stands on the vdd rail, which ties every n-well ring.
+- Both rails are m1, 2.7 um wide, strapped by a 1.8 um m2 strip under them.
+- The MIM arrays hang below the NMOS row. Each array brings its top plates up to an m4 bus and
+  its bottom plates to an m3 bus just above it, because the generator joins only the units of
+  one column.
+- Signals leave each device on m2 bars across its fingers, climb to m3 in the gaps between
+  devices, and run sideways on m4 tracks in the channel between the rows or above the arrays.
+
+From left to right the regions follow the signal: mirror, pre-amplifier, TIA, gain stage.
+Each has its own function in the script. The coupling capacitor (XCC) is placed in the band
+next to the TIA, so tia_out and the gain device's gate stay short.
+
+## Matching
+
+| Devices | Arrangement |
+|---|---|
+| XMD, XMO (1:1 PMOS mirror) | Units of two fingers, dummy A B B A dummy, shared guard-ring sides |
+| XN1, XN2 (1:2 NMOS mirror) | Units of two fingers, dummy B A B B A B dummy |
+| XRE1, XRE2A, XRE2B | One three-segment generator cell, XRE1 in the middle |
+| XCG and XMR, XG and XGR | Same orientation, 3 um and 2 um apart |
+| XTPA and XMP0 | Same orientation, 3 um apart in the PMOS row |
+| XMN0, XMN1 | Abutted, sources in the middle |
+
+Dummies have gate, drain and source on one m1 plate tied to their rail, so LVS drops them.
+
+## Changes to the cells
+
+The drawn cells carry no wire loads. Two kinds of device were rewritten for LVS, each with
+the same total value at tt.
+
+- MIM capacitors above 30 um are split into equal units, since the generator stops at 30 um
+  and LVS compares the units' w and l. The unit sides keep the total area with the model's
+  0.15 um edge growth: XCB in 4 of 22.425 um, XCE in 9 of 21.9 um, XCSF in 4 of 22.275 um,
+  XCC in 2 of 22.3 um and XCS in 4 of 28.925 um.
+- XRN, XRPF, XRR, XRG and XRSF are drawn as 2, 2, 2, 4 and 20 straight segments in series.
+  Every res_high_po instance adds its head resistance (526 ohm at 0.69 um and 963 ohm at 0.35
+  um, at tt), so the segments are shorter than an even split of the old length. The cells now
+  list the same segments, so LVS compares like with like.
+
+## Results
+
+| Check | Result |
+|---|---|
+| DRC, KLayout deck and Magic rules | No errors |
+| LVS | Match |
+| Bounding box | 359.5 x 125.3 um, 45,026 um2 |
+| MIM (capm) area | 14,109 um2, 31% of the box |
+| Planted fault layout_mirror_finger | Caught by LVS |
+
+The core_zt row of signoff/duftia_core.toml, on the extracted core:
+
+| Corner | core_zt (dBohm) |
+|---|---|
+| tt | 71.7 |
+| ss_cold | 73.6 |
+| ss_hot | 73.4 |
+| ff_cold | 70.0 |
+| ff_hot | 69.1 |
+
+The limit is 66 dBohm. The schematic without wire loads gives 71.5 dBohm at tt.
+
+## Extracted core in the oscillator benches
+
+We ran the tia and loop benches with the extracted core through a scratch configuration that
+adds the layout key to duftia_core. The decks were copied without their device-current
+probes (see below).
+
+| Corner | tia bandwidth (GHz) | drive phase at 441 MHz (deg) | loop_gain | f_offset_ppm |
+|---|---|---|---|---|
+| tt | 1.46 | -22.2 | 6.29 | -192 |
+| ss_cold | 1.26 | -40.7 | 6.44 | -464 |
+| ss_hot | 1.21 | -42.5 | 6.64 | -496 |
+| ff_cold | 1.92 | 1.3 | 5.40 | 52 |
+| ff_hot | 1.68 | -8.2 | 4.20 | -42 |
+
+The schematic without wire loads gives 1.38 GHz and -32.0 deg at ss_hot, so the layout costs
+about 0.17 GHz and 10 deg there. The tia_bandwidth (1.2 GHz) and phase_zero_ppm (500 ppm)
+rows hold at ss_hot with little margin. Rerunning the ss_hot tia deck in ngspice with one
+net's extracted capacitance removed at a time shows where the lag comes from: tia_in 4.3 deg, the NMOS mirror gate (d2) 2.5 deg, tia_out
+1.9 deg, the gain device's gate 1.8 deg and the PMOS mirror gate (d1) 1.4 deg. Most of it is
+the side coupling between the generators' full-length m1 strips (tia_in to XTPA's source 17
+fF, d1 to res_sns 39 fF across XCG), not the routing.
+
+Note that the tia, loop, loop_trim11, noise, oscillator, enable and headroom decks read
+device currents or operating points inside xcore (@m.xtop.xcore...). The extracted netlist
+renumbers its devices, so these decks stop with an ngspice error once duftia_core has its
+layout key, until they take ibias from another device or run with --schematic.
+
+## Failures met
+
+**Bottom-plate bus too close to the plate.** The first m3 bus sat 0.8 um above the arrays,
+0.55 um from the plate of a single 22 um unit, against the 1.2 um that capm.2b asks between a
+bottom plate and other m3. The buses now sit 1.6 um (m3) and 2.6 um (m4) above the arrays.
+
+**Off-grid vertices.** Pads centred on resistor terminals at 2.5 nm steps gave 500 off-grid
+vertices and vias of the wrong size. Every shape is now snapped to the 5 nm grid, and a via's
+centre is snapped before its size is applied.
+
+**Lone gate contact under the m1 area rule.** A single-finger device with a top bar only left
+its bottom contact pad at 0.067 um2 (m1.6 asks 0.083). The bottom bar and its strap are now
+drawn on every device.
+
+**Reference pair's ground on the gate strap.** The vss drop of XMN0 and XMN1 ran down their
+shared ring side, where XMN1's gate strap is, and LVS found nbias on vss. The drop moved to
+the gap left of the pair.
+
+**Columns too close.** In the first floorplan the vdd columns of XRP0 and XRP1 overlapped the
+sp0 and sa columns, which put the sources of XMP0 and XTPA on vdd. XMP0 was moved and columns
+are kept at least 0.8 um apart. Later the tia_in columns of XT and of XTPA came 0.6 um apart
+(m3.2), so they now share one column.
+
+**Segments raised the resistance.** Splitting XRR into two equal halves of 17.25 um added one
+head resistance, 6% of the replica's source resistor, and the core's supply current went from
+5.79 to 5.86 mA. The segment lengths now subtract the extra heads, as described above.
+
+**Extracted core too slow in the first floorplan.** With the mirror between the
+pre-amplifier and the TIA, tia_in ran about 100 um and the PMOS row stood 36 um above the
+NMOS row for 26 um tall resistors. The extracted core gave 1.16 GHz and -46 deg at ss_hot.
+The TIA now sits beside the NMOS mirror, XMP0 moved to the TIA's PMOS row, the long resistors
+were folded into shorter segments and the PMOS row came down to 27 um. That gave 1.21 GHz and
+-42.5 deg.
