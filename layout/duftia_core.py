@@ -356,6 +356,16 @@ def mirror(x, nets):
     return [degeneration_1, degeneration_0, filter_p, filter_n, *pair, sink_replica, replica], [source_1], col_vcg
 
 
+def mirror_reference(source_a, nets):
+    """XMP0, the pbias reference, beside the TIA source XTPA that copies it."""
+    reference = Device("mp0", source_a.x0 - 3.0 - ring_width("mp0"), Y_P)
+    ends = bars([reference], ["sp0", "pd0"], {"sp0": Y_P + 1.2, "pd0": Y_P + 3.0})
+    diode(gate([reference]), reference.column(1), ends["pd0"][2])
+    nets["pd0"].append(out(ends["pd0"], reference.x0 - 1.0))
+    nets["sp0"].append(out(ends["sp0"], reference.x0 - 2.0))
+    return reference
+
+
 def preamp(x, col_vcg, nets):
     # COMMON-GATE INPUT
     common_gate = Device("cg", x, Y_N)
@@ -469,14 +479,9 @@ def tia(x, nets):
     wire(M3, [(column, bottom_b[1]), (column, Y_P - RAIL)])
     via(column, Y_P - RAIL, M1, M3)
 
-    # PMOS REFERENCE, SOURCES AND HEADER
+    # PMOS SOURCES AND HEADER
     col_in = tia_in[0]
     source_a = Device("tpa", col_in - 1.5 - ring_width("tpa"), Y_P)
-    reference = Device("mp0", source_a.x0 - 3.0 - ring_width("mp0"), Y_P)  # XMP0 of the mirror, beside XTPA
-    ends = bars([reference], ["sp0", "pd0"], {"sp0": Y_P + 1.2, "pd0": Y_P + 3.0})
-    diode(gate([reference]), reference.column(1), ends["pd0"][2])
-    nets["pd0"].append(out(ends["pd0"], reference.x0 - 1.0))
-    nets["sp0"].append(out(ends["sp0"], reference.x0 - 2.0))
     ends = bars([source_a], ["sa", "in"] * 4 + ["sa"], {"sa": Y_P + 2.0, "in": Y_P + 4.0})
     nets["pbias"].append(gate_out(gate([source_a]), source_a.x0 - 1.0))
     nets["sa"].append(out(ends["sa"], source_a.x0 - 2.0))
@@ -497,7 +502,7 @@ def tia(x, nets):
     nets["top"].append(out(ends["top"], header.x0 - 1.0))
     nets["pbias"].append(gate_out(gate([header]), header.x0 - 2.0))
     return ([amplifier, feedback, load, smoothing, sense, gate_filter, degeneration],
-            [reference, source_a, source_b, servo, header], degeneration.x1 + 2.0)
+            [source_a, source_b, servo, header], degeneration.x1 + 2.0)
 
 
 def gain(x, nets):
@@ -613,7 +618,7 @@ def main():
     n_row, p_row, right = preamp(col_vcg + 1.5, col_vcg, nets)
     rows += [n_row, p_row]
     n_row, p_row, right = tia(right + 4.0, nets)
-    rows += [n_row, p_row]
+    rows += [n_row, p_row, [mirror_reference(p_row[0], nets)]]
     n_row, p_row, right = gain(right + 4.0, nets)
     rows += [n_row, p_row]
     right = max(right, capacitors(nets))
