@@ -221,6 +221,24 @@ def capacitor(name, x):
     return array, top_bus, bottom_bus
 
 
+def place(name, band):
+    """The next capacitor array in the band, 3 um after the last."""
+    placed = capacitor(name, band["x"])
+    band["x"] = placed[0].x1 + 3.0
+    return placed
+
+
+def top_plate(placed, offset):
+    array, top_bus, _ = placed
+    via(array.x0 + offset, top_bus, M3, M4)
+    return array.x0 + offset, top_bus
+
+
+def bottom_plate(placed, offset):
+    array, _, bottom_bus = placed
+    return array.x0 + offset, bottom_bus
+
+
 def gate(devices):
     """Joins the gate contacts of devices in a row by m1 bars above and below the fingers.
 
@@ -294,7 +312,7 @@ M_PBIAS, M_PD0, M_SP0, M_SP1, M_TOP, M_GB, M_SA, M_IN, M_SG, M_SGF = \
     MIDDLE[0], MIDDLE[1], MIDDLE[2], MIDDLE[3], MIDDLE[3], MIDDLE[3], MIDDLE[4], MIDDLE[5], MIDDLE[5], MIDDLE[6]
 
 
-def mirror(x, nets):
+def mirror(x, band, nets):
     # PMOS REFERENCE DEGENERATION
     degeneration_1 = Device("rp1", x, Y_N)
     degeneration_0 = Device("rp0", degeneration_1.x1 + 3.0, Y_N)
@@ -353,6 +371,14 @@ def mirror(x, nets):
     wire(M3, [vcg, out(ends["vcg"], col_vcg)])
     nets["sp1"].append(out(ends["sp1"], source_1.x0 - 1.0))
     nets["pbias"].append(gate_out(gate([source_1]), source_1.x0 - 2.0))
+
+    # CAPACITORS
+    filter_cap = place("cn", band)
+    nets["nbias"].append(top_plate(filter_cap, 6.0))
+    nets["vss_caps"].append(bottom_plate(filter_cap, 16.0))
+    supply_cap = place("cp", band)
+    nets["vdd_caps"].append(top_plate(supply_cap, 6.0))
+    nets["pbias_cap"].append(bottom_plate(supply_cap, 16.0))
     return [degeneration_1, degeneration_0, filter_p, filter_n, *pair, sink_replica, replica], [source_1], col_vcg
 
 
@@ -366,7 +392,7 @@ def mirror_reference(source_a, nets):
     return reference
 
 
-def preamp(x, col_vcg, nets):
+def preamp(x, col_vcg, band, nets):
     # COMMON-GATE INPUT
     common_gate = Device("cg", x, Y_N)
     source_sink = Device("rs", common_gate.x1 + 3.0, Y_N)
@@ -420,10 +446,18 @@ def preamp(x, col_vcg, nets):
     diode(gate(loads[1:-1]), loads[1].column(1), ends["d1"][2])
     wire(M3, [d1, out(ends["d1"], col_d1)])
     wire(M3, [d2, out(ends["d2"], col_d2)])
+
+    # CAPACITORS
+    gate_cap = place("cb", band)
+    nets["vcg"].append(top_plate(gate_cap, 12.0))
+    nets["vss_caps"].append(bottom_plate(gate_cap, 30.0))
+    bypass = place("ce", band)
+    nets["e2"].append(top_plate(bypass, 12.0))
+    nets["vss_caps"].append(bottom_plate(bypass, 30.0))
     return [common_gate, source_sink, degeneration, *sinks], loads, sinks[-1].x1
 
 
-def tia(x, nets):
+def tia(x, band, nets):
     # GAIN DEVICE, FEEDBACK AND LOAD
     amplifier = Device("t", x, Y_N)
     line = Y_N + 1.73
@@ -501,11 +535,19 @@ def tia(x, nets):
     ground(ends["vdd"], header.x1 + 1.0, Y_P)
     nets["top"].append(out(ends["top"], header.x0 - 1.0))
     nets["pbias"].append(gate_out(gate([header]), header.x0 - 2.0))
+
+    # CAPACITORS
+    filter_cap = place("csf", band)
+    nets["sf"].append(top_plate(filter_cap, 12.0))
+    nets["vss_caps"].append(bottom_plate(filter_cap, 30.0))
+    gate_cap = place("csg", band)
+    nets["sgf_cap"].append(top_plate(gate_cap, 6.0))
+    nets["vdd_caps"].append(bottom_plate(gate_cap, 16.0))
     return ([amplifier, feedback, load, smoothing, sense, gate_filter, degeneration],
             [source_a, source_b, servo, header], degeneration.x1 + 2.0)
 
 
-def gain(x, nets):
+def gain(x, band, nets):
     # CURRENT FROM THE MIRROR
     mirror_n = Device("gn", x, Y_N)
     ends = bars([mirror_n], ["vss", "pg", "vss"], {"vss": Y_N + 1.5, "pg": Y_N + 3.5})
@@ -575,53 +617,35 @@ def gain(x, nets):
     wire(M3, [pg, out(ends["pg"], col_pg)])
     wire(M3, [gb, out(ends["gb"], col_gb)])
     ground(ends["vdd"], pmos[1].x1 + 1.0, Y_P)
+
+    # CAPACITORS
+    coupling = capacitor("cc", band["coupling"])
+    nets["tia_out"].append(top_plate(coupling, 6.0))
+    nets["gate"].append(bottom_plate(coupling, 16.0))
+    source_cap = place("cs", band)
+    nets["src"].append(top_plate(source_cap, 8.0))
+    nets["vss_caps"].append(bottom_plate(source_cap, 24.0))
     return [mirror_n, sink_replica, replica, amplifier, bias, loads, degeneration], pmos, degeneration.x1
 
 
-def capacitors(nets):
-    """The capacitor arrays in one band below the rows, the coupling capacitor nearest the TIA."""
-    x = 0.0
-    arrays = {}
-    for name in ("cn", "cp", "cb", "ce", "cc", "csf", "csg", "cs"):
-        arrays[name] = capacitor(name, x)
-        x = arrays[name][0].x1 + 3.0
-
-    def top(name, offset):
-        array, top_bus, _ = arrays[name]
-        via(array.x0 + offset, top_bus, M3, M4)
-        return array.x0 + offset, top_bus
-
-    def bottom(name, offset):
-        array, _, bottom_bus = arrays[name]
-        return array.x0 + offset, bottom_bus
-
-    nets["nbias"].append(top("cn", 6.0))
-    nets["vdd_caps"].append(top("cp", 6.0))
-    nets["pbias_cap"].append(bottom("cp", 16.0))
-    nets["vcg"].append(top("cb", 12.0))
-    nets["e2"].append(top("ce", 12.0))
-    nets["tia_out"].append(top("cc", 6.0))
-    nets["gate"].append(bottom("cc", 16.0))
-    nets["sf"].append(top("csf", 12.0))
-    nets["sgf_cap"].append(top("csg", 6.0))
-    nets["vdd_caps"].append(bottom("csg", 16.0))
-    nets["src"].append(top("cs", 8.0))
-    nets["vss_caps"] = [bottom("cn", 16.0), bottom("cb", 30.0), bottom("ce", 30.0),
-                        bottom("csf", 30.0), bottom("cs", 24.0)]
-    return x
-
-
 def main():
-    nets = {}
-    n_row, p_row, col_vcg = mirror(2.0, nets)
+    nets = {"vss_caps": []}
+    band = {"x": 0.0}
+    n_row, p_row, col_vcg = mirror(2.0, band, nets)
     rows = [n_row, p_row]
-    n_row, p_row, right = preamp(col_vcg + 1.5, col_vcg, nets)
+    n_row, p_row, right = preamp(col_vcg + 1.5, col_vcg, band, nets)
     rows += [n_row, p_row]
-    n_row, p_row, right = tia(right + 4.0, nets)
+
+    # The gain stage's coupling capacitor is kept next to the TIA, to shorten tia_out.
+    (left, _), (edge, _) = cells["cc"].bounding_box()
+    band["coupling"] = band["x"]
+    band["x"] += edge - left + 3.0
+
+    n_row, p_row, right = tia(right + 4.0, band, nets)
     rows += [n_row, p_row, [mirror_reference(p_row[0], nets)]]
-    n_row, p_row, right = gain(right + 4.0, nets)
+    n_row, p_row, right = gain(right + 4.0, band, nets)
     rows += [n_row, p_row]
-    right = max(right, capacitors(nets))
+    right = max(right, band["x"])
 
     # SUPPLY RAILS
     rail(Y_N, -2.0, right + 2.0, "vss")
