@@ -243,7 +243,7 @@ def gate(devices):
     """Joins the gate contacts of devices in a row by m1 bars above and below the fingers.
 
     The bottom bar is drawn even where every finger has a top contact, since a lone bottom
-    contact pad is under the m1 minimum area. Returns the top bar's left end, on the first device's guard ring."""
+    contact pad is under the m1 minimum area. Returns the top bar's left end."""
     first = devices[0]
     side = first.x0 + 0.085
     tops = [b for device in devices for b in device.gate_top]
@@ -306,6 +306,8 @@ def unit_row(name, x, y, count):
 
 
 # CHANNEL TRACKS
+# Nets that share a track must not overlap in x. After a region is resized, LVS shows a clash
+# as two nets merged.
 T_NBIAS, T_VDD, T_PBIAS, T_E2, T_SRC, T_VCG, T_SF, T_OUT, T_SGF, T_GATE = \
     BOTTOM[0], BOTTOM[1], BOTTOM[2], BOTTOM[2], BOTTOM[2], BOTTOM[3], BOTTOM[3], BOTTOM[4], BOTTOM[5], BOTTOM[6]
 M_PBIAS, M_PD0, M_SP0, M_SP1, M_TOP, M_GB, M_SA, M_IN, M_SG, M_SGF = \
