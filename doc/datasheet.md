@@ -3,8 +3,8 @@
 Duftia sustains a 441 MHz MEMS resonator connected between res_drv and res_sns, and squares
 the drive-port sine into clk_out. The amplifier from the current into res_sns to the voltage
 at res_drv is non-inverting, so the loop has positive feedback at series resonance. Every
-figure here comes from the schematic (the core is not drawn yet), from `signoff sim` runs of
-the named bench on signoff/duftia.toml.
+figure here comes from the schematic (the core is drawn, but signoff/duftia.toml still
+simulates its schematic), from `signoff sim` runs of the named bench on signoff/duftia.toml.
 
 ## Pins
 
@@ -39,9 +39,12 @@ the named bench on signoff/duftia.toml.
 
 Every MOS device carries its junction areas, from 0.29 um of diffusion beside each finger with
 the inner diffusions shared: ad = as = 0.29 (w/nf) (floor(nf/2) + 1) and pd = ps = 2
-(floor(nf/2) + 1) (w/nf + 0.29). Every net inside a cell has an estimated wire load, a
-capacitor marked "wire load". res_high_po values follow (320 (l + 0.25) + 333)/w ohm with w
-and l in um, which the kit's model gives within a few percent.
+(floor(nf/2) + 1) (w/nf + 0.29). Every net inside the bias and buffer cells has an estimated
+wire load, a capacitor marked "wire load". The core's cells have none, since their wiring
+comes from the extracted layout. res_high_po values follow (320 (l + 0.25) + 333)/w ohm with w
+and l in um, which the kit's model gives within a few percent. In the core, long resistors
+are written as the straight segments in series that the layout draws, and MIM capacitors
+above 30 um as equal units.
 
 ## What changed for 1.8 V SKY130
 
