@@ -5,6 +5,7 @@ the drive-port sine into clk_out. The amplifier from the current into res_sns to
 at res_drv is non-inverting, so the loop has positive feedback at series resonance. Every
 figure here comes from the schematic (the core is drawn, but signoff/duftia.toml still
 simulates its schematic), from `signoff sim` runs of the named bench on signoff/duftia.toml.
+They were taken while the core's cells still carried their wire loads.
 
 ## Pins
 
