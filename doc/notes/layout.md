@@ -14,7 +14,7 @@ The devices sit in two rows above one band of MIM arrays.
 - The NMOS and resistor row stands on the vss rail, and every guard ring in it is tied to
   that rail. It is the only row that taps the substrate.
 - The PMOS row stands on the vdd rail, which ties every n-well ring.
-- Both rails are m1, 2.7 um wide, strapped by a 1.8 um m2 strip under them.
+- Both rails are m1, 2.7 um wide, strapped by a 1.8 um m2 strip along them.
 - The MIM arrays hang below the NMOS row. Each array brings its top plates up to an m4 bus and
   its bottom plates to an m3 bus just above it, because the generator joins only the units of
   one column.
@@ -48,7 +48,7 @@ the same total value at tt.
   0.15 um edge growth: XCB in 4 of 22.425 um, XCE in 9 of 21.9 um, XCSF in 4 of 22.275 um,
   XCC in 2 of 22.3 um and XCS in 4 of 28.925 um.
 - XRN, XRPF, XRR, XRG and XRSF are drawn as 2, 2, 2, 4 and 20 straight segments in series.
-  Every res_high_po instance adds its head resistance (526 ohm at 0.69 um and 963 ohm at 0.35
+  Every res_high_po instance adds a fixed end resistance (526 ohm at 0.69 um and 963 ohm at 0.35
   um, at tt), so the segments are shorter than an even split of the old length. The cells now
   list the same segments, so LVS compares like with like.
 
@@ -130,7 +130,7 @@ are kept at least 0.8 um apart. Later the tia_in columns of XT and of XTPA came 
 
 **Segments raised the resistance.** Splitting XRR into two equal halves of 17.25 um added one
 head resistance, 6% of the replica's source resistor, and the core's supply current went from
-5.79 to 5.86 mA. The segment lengths now subtract the extra heads, as described above.
+5.79 to 5.86 mA. The segment lengths now make up for the extra ends, as described above.
 
 **Extracted core too slow in the first floorplan.** With the mirror between the
 pre-amplifier and the TIA, tia_in ran about 100 um and the PMOS row stood 36 um above the
