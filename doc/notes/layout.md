@@ -128,9 +128,9 @@ sp0 and sa columns, which put the sources of XMP0 and XTPA on vdd. XMP0 was move
 are kept at least 0.8 um apart. Later the tia_in columns of XT and of XTPA came 0.6 um apart
 (m3.2), so they now share one column.
 
-**Segments raised the resistance.** Splitting XRR into two equal halves of 17.25 um added one
-head resistance, 6% of the replica's source resistor, and the core's supply current went from
-5.79 to 5.86 mA. The segment lengths now make up for the extra ends, as described above.
+**Segments raised the resistance.** Splitting the 17.25 um of XRR into two equal halves added
+one end resistance, 6% of the replica's source resistor, and the core's supply current went
+from 5.79 to 5.86 mA. The segment lengths now make up for the extra ends, as described above.
 
 **Extracted core too slow in the first floorplan.** With the mirror between the
 pre-amplifier and the TIA, tia_in ran about 100 um and the PMOS row stood 36 um above the
