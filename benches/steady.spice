@@ -1,5 +1,7 @@
 Duftia clock duty and supply power with the oscillator at its working amplitude
 .include benches/resonator.spice
+.csparam lm = {lm}
+.csparam cm = {cm}
 
 * SUPPLY AND PINS
 vdd vdd 0 {vdd}
@@ -30,13 +32,19 @@ ikick xres.m1 xres.m2 pulse(0 100u 0 50p 50p 200p 1)
 .control
 set wr_singlescale
 set wr_vecnames
+let fseries = 1/(2*pi*sqrt(lm*cm))
+wrdata series.txt fseries
+
 save v(vdd) v(out) i(vbuf) i(vdd) v(res_drv)
 op
+
+* Trapezoidal integration lowers the frequency by about (w dt)^2/12, at most -16 ppm at the 5 ps largest step, and run_ppm is printed uncorrected.
 tran 2p 2.4u 0 5p
 meas tran amp_vpp pp v(res_drv) from=2.2u to=2.4u
 let supply_mw = -1e3*v(vdd)*i(vdd)
 meas tran power_mw avg supply_mw from=2.2u to=2.4u
 
 wrdata buffer.dat v(vdd) v(out) i(vbuf)
+wrdata drive.dat v(res_drv)
 .endc
 .end
