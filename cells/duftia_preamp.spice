@@ -17,18 +17,19 @@ XMO d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=6.96 as=6.96 pd=49
 * NMOS MIRROR
 XN1 d2 d2 e1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=4.35 as=4.35 pd=31.74 ps=31.74 ; 31 uA/um, gm/ID 7.5 at L 0.25 um, for output resistance at out
 XN2 out d2 e2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8 ad=7.25 as=7.25 pd=52.9 ps=52.9 ; gain of 2, 1.26 mA from the TIA input
-XRE1 e1 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68 ; 166 ohm, gm Rs near 1
-XRE2A e2 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68 ; two in parallel, 83 ohm
-XRE2B e2 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
-* Bypassing the output's degeneration doubles the mirror gain above 220 MHz. The lead this
-* gives at 441 MHz pays for the input pole, and the peak holds the TIA bandwidth at ss.
-XCE1 e2 vss sky130_fd_pr__cap_mim_m3_1 w=21.9 l=21.9 ; 8.7 pF in nine units, zero at 220 MHz
-XCE2 e2 vss sky130_fd_pr__cap_mim_m3_1 w=21.9 l=21.9
-XCE3 e2 vss sky130_fd_pr__cap_mim_m3_1 w=21.9 l=21.9
-XCE4 e2 vss sky130_fd_pr__cap_mim_m3_1 w=21.9 l=21.9
-XCE5 e2 vss sky130_fd_pr__cap_mim_m3_1 w=21.9 l=21.9
-XCE6 e2 vss sky130_fd_pr__cap_mim_m3_1 w=21.9 l=21.9
-XCE7 e2 vss sky130_fd_pr__cap_mim_m3_1 w=21.9 l=21.9
-XCE8 e2 vss sky130_fd_pr__cap_mim_m3_1 w=21.9 l=21.9
-XCE9 e2 vss sky130_fd_pr__cap_mim_m3_1 w=21.9 l=21.9
+XRE1 e1 vss vss sky130_fd_pr__res_high_po w=5.73 l=6.72 ; 660 ohm, 0.37 V, gm Rs near 3
+XRE2A e2 vss vss sky130_fd_pr__res_high_po w=5.73 l=6.72 ; two in parallel, 330 ohm
+XRE2B e2 vss vss sky130_fd_pr__res_high_po w=5.73 l=6.72
+* The output's degeneration is bypassed from 216 MHz, so the mirror gain rises by 1 + gm Rs
+* and peaks in phase near 441 MHz. Its lead pays for the input pole and the drawn core's wiring,
+* and the peak holds the TIA bandwidth at ss.
+XCE1 e2 vss sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1 ; 2.2 pF in nine units, zero at 216 MHz
+XCE2 e2 vss sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
+XCE3 e2 vss sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
+XCE4 e2 vss sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
+XCE5 e2 vss sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
+XCE6 e2 vss sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
+XCE7 e2 vss sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
+XCE8 e2 vss sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
+XCE9 e2 vss sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
 .ends duftia_preamp

@@ -48,4 +48,57 @@ XH top pbias vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=8 ad=18.125 as=18.1
 
 * FEEDBACK
 XRF out fb vss sky130_fd_pr__res_high_po w=0.69 l=5.83 ; 3.3 kohm
+
+* AMPLITUDE CONTROL
+* Without it the loop gain of 5 to 8 is spent clipping the gain stage, whose lead and pull-up
+* then lag and pull the running frequency 700 to 1,300 ppm low. Once the swing at out makes
+* XDET's mean current beat XSK, agc rises and XAG shunts Rf until the loop gain is one, so every
+* stage stays near its small-signal phase. XAG sits near ground to keep gate drive at 1.62 V,
+* which is why both of its sides are AC-coupled.
+XAG ap agc aq vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 150 ohm fully on
+XCAP1 out ap sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 3.6 pF in two units
+XCAP2 out ap sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* One unit on the input side, since its bottom plate loads the TIA input when XAG is off.
+XCAQ fb aq sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF
+XRAP1 ap rap1 vss sky130_fd_pr__res_high_po w=0.35 l=9.955 ; 100 kohm in ten straight segments
+XRAP2 rap1 rap2 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRAP3 rap2 rap3 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRAP4 rap3 rap4 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRAP5 rap4 rap5 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRAP6 rap5 rap6 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRAP7 rap6 rap7 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRAP8 rap7 rap8 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRAP9 rap8 rap9 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRAP10 rap9 vss vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRAQ1 aq raq1 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRAQ2 raq1 raq2 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRAQ3 raq2 raq3 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRAQ4 raq3 raq4 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRAQ5 raq4 raq5 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRAQ6 raq5 raq6 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRAQ7 raq6 raq7 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRAQ8 raq7 raq8 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRAQ9 raq8 raq9 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRAQ10 raq9 vss vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+
+* AMPLITUDE DETECTOR
+XCD out dg sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; 130 fF
+XRDB1 db rdb1 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRDB2 rdb1 rdb2 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRDB3 rdb2 rdb3 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRDB4 rdb3 rdb4 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRDB5 rdb4 rdb5 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRDB6 rdb5 rdb6 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRDB7 rdb6 rdb7 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRDB8 rdb7 rdb8 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRDB9 rdb8 rdb9 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XRDB10 rdb9 dg vss sky130_fd_pr__res_high_po w=0.35 l=9.955
+XDB db db vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 10 uA/um, gm/ID 9 at L 0.5 um
+XDET dd dg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of XDB, its mean current grows with the swing
+XPDB db pbias spdb vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.25 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; a fifth of the pbias reference, 10 uA
+XRPDB vdd spdb vss sky130_fd_pr__res_high_po w=0.35 l=15.5 ; 15 kohm
+XPM1 dd dd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPM2 agc dd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSK agc nbias vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.5 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; 13 uA, the threshold at 1.3 times XDB
+XCAGC agc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, control pole
 .ends duftia_tia
