@@ -2,9 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked
-concrete cases by hand and reported only faults they could show. A second reading of the plan
-added cases 9 to 13. The table keeps each failing case, its severity, what we changed, and the
-test or run in this project that covers it.
+concrete cases by hand and reported only faults they could show. The table keeps each failing
+case, its severity, what we changed, and the test or run in this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -62,36 +61,109 @@ test or run in this project that covers it.
      - moderate
      - bias_start keeps both 1 pF ports and drops the motional branch.
      - CI run time, printed by .ci/run
-   * - 9
+
+Second reading of the plan
+--------------------------
+
+A second reading of the plan added five cases, kept here under S1 to S5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+
+   * - S1
      - The duty row uses a clean sine, while the real drive-port waveform is limited by the
        amplifier.
      - moderate
      - A steady bench runs the whole oscillator at its working amplitude and measures the
-       clock there. The duty moves to 53.8% at tt, inside 45 to 55%.
+       clock there. The duty was 51.5% at tt on the first circuit's schematic (steady bench,
+       ``signoff sim`` at tt).
      - buffer_duty_oscillating at every corner; supply_power_oscillating at tt
-   * - 10
+   * - S2
      - Trim code 11 raises every stage current by 75% and can collapse the input stack at
        1.62 V.
      - serious
      - The first-cut core lost its loop gain there (0.34 at ss_hot). The present core keeps
        4.7 or more, so the trim legs stay on ibias.
      - loop_gain_trim11 at ss_cold and ss_hot with an 800 ohm resonator
-   * - 11
+   * - S3
      - Input noise exceeds 10 pA/rtHz once the 530 ohm source and 1 pF are included.
      - serious
      - Held and still open. The mirrors carry the full input current for bandwidth, and the
        noise note shows why the boosted input would not lower the input device's term.
      - input_noise (missed, pending)
-   * - 12
+   * - S4
      - The planned poles give about 1.3 GHz, not 1.45 GHz, and a 0.1 mA mirror diode
        cannot reach 4 GHz beside a wide common-gate drain.
      - serious
      - Held for the plan. The bleed was dropped, and the NMOS mirror's bypassed degeneration
        lifts the response above 220 MHz.
      - tia_bandwidth at every corner; the crossing runs in the notes
-   * - 13
+   * - S5
      - A degenerated bleed needs its gate near ground at 1.62 V.
      - serious
      - The bleed was dropped. The pbias reference has 0.15 V of degeneration, and pbias is
        printed at every corner (0.31 V at ss_cold).
      - headroom.pbias_v and saturation_headroom at every corner
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was read as netlists, operating points and waveforms, with cases the
+project did not hold. Its findings 9 to 13 follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+
+   * - 9
+     - The oscillator does not run where the phase-zero row looks: -669 ppm at tt at 0.94 Vpp
+       against a phase zero of -149 ppm, because the loop gain of 6 is spent clipping the
+       class-A gain stage and overdriving the TIA.
+     - serious
+     - Amplitude control on the TIA (a switch near ground, AC-coupled across Rf, driven by a
+       swing detector at tia_out), so that no stage clips, and more lead in the NMOS mirror and
+       the gain stage to pay for its capacitance. Attempts are in the running-frequency note.
+     - running_ppm on the steady bench at every corner (own row)
+   * - 10
+     - The pre-amplifier's current gain is about 1.1, not 2, and the 441 MHz transimpedance
+       sits on a 3 dB peak, so the bandwidth against the peak is below the row's.
+     - moderate
+     - The tia bench prints the peaking, the -3 dB frequency against the peak and the current
+       gain at 10 MHz and 441 MHz. tia_bandwidth keeps the low-frequency reference, and the
+       README and datasheet give the other figures beside it. The input stage is redesigned
+       with the noise row.
+     - tia bench, printed figures (no gate)
+   * - 11
+     - The clock buffer chatters near 1 GHz with no signal, and clk_out carries a spurious
+       clock before the resonator starts.
+     - serious
+     - Open. It is repaired in the next piece of work, with a row of our own on a
+       package-like supply at every corner.
+     - none yet (listed as open)
+   * - 12
+     - The TIA source's servo is a feedback loop with no stability run.
+     - moderate
+     - A step-response bench on the wired core, with the overshoot held to 20% (a two-pole
+       loop that overshoots 20% keeps at least 48 degrees of margin).
+     - tia_servo_overshoot at every corner (own row)
+   * - 13
+     - The noise budget rested on the dropped bleed, and the noise note gave 2.5 times the
+       long-channel thermal noise for every device.
+     - serious
+     - input_noise stays pending with three recorded attempts until the input stage is
+       redesigned. The noise note now gives gamma_eff per device (1.2 for the PMOS mirror and
+       the input device, 1.8 for the NMOS mirror).
+     - input_noise (pending)

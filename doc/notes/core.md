@@ -68,3 +68,24 @@ it is the TIA: pbias settles 0.19 V under vdd because its diode carries no curre
 100 um header and the TIA device carry about 8.6 uA, and the PMOS sources about 1 uA.
 Pulling pbias and the servo fully off needs a level that is high when the bias is off, which
 the core's pins do not carry.
+
+## Amplitude control
+
+Without a level control the loop gain of 5 to 8 is spent in compression. The class-A gain stage
+cuts off for part of each cycle, the TIA is overdriven, and the oscillator runs 300 to 1,300 ppm
+below its phase zero (running-frequency note). The TIA now carries an amplitude control that
+keeps every stage near its small-signal phase.
+
+- XDET, a copy of the diode XDB, sees tia_out through 130 fF. Its mean current grows with the
+  swing, and XPM1 and XPM2 mirror it onto agc against the sink XSK, which is 1.3 times the
+  reference. At rest agc sits at ground.
+- Once the swing wins, agc rises and the switch XAG shunts Rf through 3.6 pF on the tia_out side
+  and 1.8 pF on the input side, until the loop gain is one.
+- The switch works near ground, where it has gate drive at 1.62 V. A PMOS or NMOS across Rf at
+  the TIA's 0.8 V had too little, and a device wide enough to work cost 7 degrees of phase
+  through its own capacitance across Rf.
+- The bottom plates of the coupling capacitors face the switch. On the input side a single unit
+  is used, because its bottom plate still loads the TIA input when the switch is off, which cost
+  about 55 ppm of phase zero for each 60 fF on the first drawing.
+- agc has 1 pF to ground, which with the resonator's envelope makes a loop that settles within
+  about 1.5 us. The steady bench's measure refuses a window whose swing or frequency still moves.

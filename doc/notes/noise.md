@@ -12,8 +12,22 @@ bench on the schematic. Three attempts are recorded here.
 
 The contributions at tt in attempt 3 (with a 6.5 pF bypass, before it became 8.7 pF), referred to the input: the PMOS mirror (14.7 and 11.6
 pA/rtHz for its two devices), the NMOS mirror (12.1 and 10.5), the TIA source (8.9), the
-input device (6.8) and the resistors (about 9 together). The short-channel devices show
-about 2.5 times the long-channel thermal noise in the kit's models.
+input device (6.8) and the resistors (about 9 together).
+
+The kit's channel noise is not 2.5 times the long-channel value for every device. We took each device's drain-noise term from the noise bench's circuit
+at tt (ngspice's per-device noise summary at 441 MHz, divided by the squared transfer from a unit
+current injected across that device) and divided it by 4kT gm at its operating point, on the
+schematic of the first circuit:
+
+| Device | gm (mS) | gamma_eff, channel | With the flicker part at 441 MHz |
+|---|---|---|---|
+| xmd, xmo (PMOS mirror) | 3.6, 3.3 | 1.23 | 1.24 |
+| xn1, xn2 (NMOS mirror, L 0.25 um) | 4.4, 8.6 | 1.76 | 2.25 |
+| xcg (input device) | 11.1 | 1.17 | 1.36 |
+
+That is about 1.8 times the long-channel 2/3 for the PMOS mirror and the input device, and about
+2.6 times for the NMOS mirror. The nfet's flicker noise is still 14 to 21% of its drain noise at
+441 MHz.
 
 Two terms set a floor for any common-gate input here. The input device's voltage noise times
 the admittance at res_sns (1/530 ohm, 1 pF and the device capacitance, about 4.3 mS at 441
