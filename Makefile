@@ -39,8 +39,8 @@ headroom-deck: setup
 
 headroom: setup
 	@set -e; mkdir -p build/headroom; for corner in $(HEADROOM_CORNERS); do \
-	  $(SIGNOFF) sim signoff/duftia.toml headroom --corner $$corner; \
-	  rm -rf build/headroom/$$corner; cp -r build/signoff/duftia.sim.headroom/spec/headroom/$$corner build/headroom/; \
+	  $(SIGNOFF) sim signoff/duftia_schematic.toml headroom --corner $$corner; \
+	  rm -rf build/headroom/$$corner; cp -r build/signoff/duftia_schematic.sim.headroom/spec/headroom/$$corner build/headroom/; \
 	done
 	$(PYTHON) -m duftia.headroom table $(addprefix build/headroom/,$(HEADROOM_CORNERS)) > build/headroom/table.md
 	@echo "wrote build/headroom/table.md"
