@@ -31,9 +31,10 @@ wrdata series.txt fseries
 let fstart = fseries*0.999
 let fstop = fseries*1.001
 
-save v(amp_out) v(res_drv) i(vtian) @m.xtop.xcore.xmirror.xmn0.msky130_fd_pr__nfet_01v8[id]
+save v(amp_out) v(res_drv) i(vtian) @m.xtop.xbias.xmout.msky130_fd_pr__pfet_01v8[id] @m.xtop.xbias.xmtrim1.msky130_fd_pr__pfet_01v8[id] @m.xtop.xbias.xmtrim0.msky130_fd_pr__pfet_01v8[id]
 op
-let ibias_ua = 1e6*@m.xtop.xcore.xmirror.xmn0.msky130_fd_pr__nfet_01v8[id]
+* ibias is the sum of the bias block's output legs, since the extracted core renumbers its devices.
+let ibias_ua = 1e6*(@m.xtop.xbias.xmout.msky130_fd_pr__pfet_01v8[id] + @m.xtop.xbias.xmtrim1.msky130_fd_pr__pfet_01v8[id] + @m.xtop.xbias.xmtrim0.msky130_fd_pr__pfet_01v8[id])
 echo "ibias_ua = $&ibias_ua"
 
 

@@ -20,9 +20,10 @@ ikick xres.m1 xres.m2 pulse(0 1u 0 50p 50p 200p 1)
 .nodeset v(xtop.ibias)=0.8 v(xtop.xcore.nbias)=0.8 v(xtop.xbias.ngate)=0.85 v(xtop.xbias.pgate)={vdd-1.2} v(xtop.xbias.nsrc)=0.17 v(xtop.xbias.sx)=0
 
 .control
-save v(res_drv) v(vdd) i(vdd) @m.xtop.xcore.xmirror.xmn0.msky130_fd_pr__nfet_01v8[id]
+save v(res_drv) v(vdd) i(vdd) @m.xtop.xbias.xmout.msky130_fd_pr__pfet_01v8[id] @m.xtop.xbias.xmtrim1.msky130_fd_pr__pfet_01v8[id] @m.xtop.xbias.xmtrim0.msky130_fd_pr__pfet_01v8[id]
 op
-let ibias_ua = 1e6*@m.xtop.xcore.xmirror.xmn0.msky130_fd_pr__nfet_01v8[id]
+* ibias is the sum of the bias block's output legs, since the extracted core renumbers its devices.
+let ibias_ua = 1e6*(@m.xtop.xbias.xmout.msky130_fd_pr__pfet_01v8[id] + @m.xtop.xbias.xmtrim1.msky130_fd_pr__pfet_01v8[id] + @m.xtop.xbias.xmtrim0.msky130_fd_pr__pfet_01v8[id])
 echo "ibias_ua = $&ibias_ua"
 
 * Cycle 30 and cycle 300 of 441 MHz, two cycles each.

@@ -21,13 +21,24 @@ vsns sns_in res_sns dc 0
 vshort xtop.tia tia_short dc 0
 cshort tia_short 0 0
 
+* GAIN-STAGE CURRENT
+* No DC current leaves res_drv, so the gain device carries exactly its 120 ohm load's current.
+* That load sits inside the extracted core, so a copy of it is held at the same terminal voltages
+* and read through vload. The copy must follow XRL1 and XRL2 in duftia_gain.
+eload_top load_top 0 vdd 0 1
+eload_out load_out 0 res_drv 0 1
+vload load_top load_in dc 0
+xload1 load_in load_out 0 sky130_fd_pr__res_high_po w=5.73 l=3.01
+xload2 load_in load_out 0 sky130_fd_pr__res_high_po w=5.73 l=3.01
+
 .nodeset v(xtop.ibias)=0.8 v(xtop.xcore.nbias)=0.8 v(xtop.xbias.ngate)=0.85 v(xtop.xbias.pgate)={vdd-1.2} v(xtop.xbias.nsrc)=0.17 v(xtop.xbias.sx)=0
 
 .control
-save v(xtop.xcore.tia_out) v(xtop.tia) v(res_drv) i(vsns) i(vshort) @m.xtop.xcore.xgain.xg.msky130_fd_pr__nfet_01v8[id] @m.xtop.xcore.xmirror.xmn0.msky130_fd_pr__nfet_01v8[id]
+save v(xtop.xcore.tia_out) v(xtop.tia) v(res_drv) i(vsns) i(vshort) i(vload) @m.xtop.xbias.xmout.msky130_fd_pr__pfet_01v8[id] @m.xtop.xbias.xmtrim1.msky130_fd_pr__pfet_01v8[id] @m.xtop.xbias.xmtrim0.msky130_fd_pr__pfet_01v8[id]
 op
-let ibias_ua = 1e6*@m.xtop.xcore.xmirror.xmn0.msky130_fd_pr__nfet_01v8[id]
-let gain_ma = 1e3*@m.xtop.xcore.xgain.xg.msky130_fd_pr__nfet_01v8[id]
+* ibias is the sum of the bias block's output legs, since the extracted core renumbers its devices.
+let ibias_ua = 1e6*(@m.xtop.xbias.xmout.msky130_fd_pr__pfet_01v8[id] + @m.xtop.xbias.xmtrim1.msky130_fd_pr__pfet_01v8[id] + @m.xtop.xbias.xmtrim0.msky130_fd_pr__pfet_01v8[id])
+let gain_ma = 1e3*i(vload)
 echo "ibias_ua = $&ibias_ua"
 echo "gain_ma = $&gain_ma"
 let tia_in_v = v(xtop.tia)

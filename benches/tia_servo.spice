@@ -9,7 +9,9 @@ rt0 trim0 0 1k
 rt1 trim1 0 1k
 
 * BLOCKS WIRED AS IN DUFTIA_TOP
-xbias vdd 0 en trim0 trim1 ibias duftia_bias
+* vib reads ibias between the bias and the core.
+xbias vdd 0 en trim0 trim1 ibias_b duftia_bias
+vib ibias_b ibias 0
 xcore vdd 0 ibias res_sns res_drv tia_in tia_fb duftia_core
 xbuffer vdd 0 en res_drv clk_out duftia_buffer
 csns res_sns 0 1p
@@ -25,9 +27,9 @@ istep 0 tia_in dc 0 pulse(0 10u 1u 1n 1n 1 2)
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vrf) @m.xcore.xmirror.xmn0.msky130_fd_pr__nfet_01v8[id]
+save i(vrf) i(vib)
 op
-let ibias_ua = 1e6*@m.xcore.xmirror.xmn0.msky130_fd_pr__nfet_01v8[id]
+let ibias_ua = 1e6*i(vib)
 echo "ibias_ua = $&ibias_ua"
 
 * CURRENT STEP
