@@ -29,6 +29,8 @@ NOT_SATURATED = {
     "xtop.xbias.xmsense": "start-up sense, in triode once running",
     "xtop.xbias.xmstart": "start-up device, off once running",
     "xtop.xbuffer.": "clock buffer, switching",
+    "xtop.xcore.xtia.xag": "amplitude-control switch, off at rest",
+    "xtop.xcore.xtia.xsk": "amplitude-control sink, holds agc at ground at rest",
 }
 
 

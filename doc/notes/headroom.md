@@ -29,24 +29,31 @@ Vds minus Vdsat of every MOS device of duftia_top in mV, at ss_cold and ss_hot o
 | xtop.xcore.xmirror.xmn0 | 681 | 623 |  |
 | xtop.xcore.xmirror.xmn1 | 183 | 175 |  |
 | xtop.xcore.xmirror.xmp0 | 1009 | 869 |  |
-| xtop.xcore.xmirror.xmp1 | 356 | 216 |  |
+| xtop.xcore.xmirror.xmp1 | 356 | 217 |  |
 | xtop.xcore.xmirror.xmr | 698 | 655 |  |
-| xtop.xcore.xpreamp.xcg | 290 | 275 |  |
+| xtop.xcore.xpreamp.xcg | 290 | 276 |  |
 | xtop.xcore.xpreamp.xmd | 843 | 689 |  |
-| xtop.xcore.xpreamp.xmo | 477 | 351 |  |
-| xtop.xcore.xpreamp.xn1 | 746 | 707 |  |
-| xtop.xcore.xpreamp.xn2 | 642 | 497 |  |
-| xtop.xcore.xtia.xtpa | 500 | 465 |  |
-| xtop.xcore.xtia.xtpb | 674 | 660 |  |
-| xtop.xcore.xtia.xsd | 968 | 826 |  |
-| xtop.xcore.xtia.xsn | 404 | 380 |  |
-| xtop.xcore.xtia.xt | 724 | 767 |  |
+| xtop.xcore.xpreamp.xmo | 383 | 215 |  |
+| xtop.xcore.xpreamp.xn1 | 761 | 728 |  |
+| xtop.xcore.xpreamp.xn2 | 569 | 391 |  |
+| xtop.xcore.xtia.xtpa | 488 | 447 |  |
+| xtop.xcore.xtia.xtpb | 697 | 691 |  |
+| xtop.xcore.xtia.xsd | 942 | 803 |  |
+| xtop.xcore.xtia.xsn | 505 | 512 |  |
+| xtop.xcore.xtia.xt | 652 | 670 |  |
 | xtop.xcore.xtia.xh |  |  | header, in triode by design |
+| xtop.xcore.xtia.xag |  |  | amplitude-control switch, off at rest |
+| xtop.xcore.xtia.xdb | 700 | 643 |  |
+| xtop.xcore.xtia.xdet | 248 | 279 |  |
+| xtop.xcore.xtia.xpdb | 433 | 349 |  |
+| xtop.xcore.xtia.xpm1 | 1026 | 889 |  |
+| xtop.xcore.xtia.xpm2 | 1026 | 1127 |  |
+| xtop.xcore.xtia.xsk |  |  | amplitude-control sink, holds agc at ground at rest |
 | xtop.xcore.xgain.xgn | 396 | 460 |  |
 | xtop.xcore.xgain.xgpd | 970 | 813 |  |
-| xtop.xcore.xgain.xgps | 313 | 169 |  |
-| xtop.xcore.xgain.xgr | 793 | 766 |  |
-| xtop.xcore.xgain.xg | 1006 | 802 |  |
+| xtop.xcore.xgain.xgps | 314 | 172 |  |
+| xtop.xcore.xgain.xgr | 776 | 739 |  |
+| xtop.xcore.xgain.xg | 997 | 797 |  |
 | xtop.xbuffer.xm1 |  |  | clock buffer, switching |
 | xtop.xbuffer.xm2 |  |  | clock buffer, switching |
 | xtop.xbuffer.xm3 |  |  | clock buffer, switching |
