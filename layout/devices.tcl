@@ -27,8 +27,8 @@ device rs res_high_po_2p85 w 2.85 l 2.54
 device cb cap_mim_m3_1 w 22.425 l 22.425 nx 2 ny 2
 device mpair pfet_01v8 w 8 l 0.15 nf 2
 device npair nfet_01v8 w 5 l 0.25 nf 2
-device re res_high_po_5p73 w 5.73 l 1.68 nx 3
-device ce cap_mim_m3_1 w 21.9 l 21.9 nx 3 ny 3
+device re res_high_po_5p73 w 5.73 l 6.72 nx 3
+device ce cap_mim_m3_1 w 11.1 l 11.1 nx 3 ny 3
 
 # TIA
 device tpa pfet_01v8 w 14.25 l 0.25 nf 8
@@ -45,17 +45,30 @@ device rd res_high_po_2p85 w 2.85 l 7.62
 device h pfet_01v8 w 12.5 l 0.15 nf 8
 device rf res_high_po_0p69 w 0.69 l 5.83
 
+# AMPLITUDE CONTROL AND DETECTOR
+device ag nfet_01v8 w 4 l 0.15 nf 1
+device ra res_high_po_0p35 w 0.35 l 9.955 nx 10
+device ca cap_mim_m3_1 w 30 l 30 nx 2
+device caq cap_mim_m3_1 w 30 l 30
+device cagc cap_mim_m3_1 w 22 l 22
+device cd cap_mim_m3_1 w 8 l 8
+device det nfet_01v8 w 1 l 0.5 nf 1
+device sk nfet_01v8 w 1.3 l 0.5 nf 1
+device pdb pfet_01v8 w 1.2 l 0.25 nf 1
+device rpdb res_high_po_0p35 w 0.35 l 15.5
+device pm pfet_01v8 w 2 l 0.5 nf 2
+
 # GAIN STAGE
 device gn nfet_01v8 w 6.25 l 0.5 nf 2
 device gp pfet_01v8 w 10 l 0.25 nf 4
-device gr nfet_01v8 w 5 l 0.15 nf 1
-device rgr res_high_po_0p69 w 0.69 l 6.47
+device gr nfet_01v8 w 7.5 l 0.15 nf 1
+device rgr res_high_po_0p69 w 0.69 l 7.31
 device rg res_high_po_0p69 w 0.69 l 9.62 nx 4
 device cc cap_mim_m3_1 w 22.3 l 22.3 nx 1 ny 2
-device g nfet_01v8 w 10 l 0.15 nf 10
+device g nfet_01v8 w 10 l 0.15 nf 15
 device rl res_high_po_5p73 w 5.73 l 3.01 nx 2
-device rsrc res_high_po_5p73 w 5.73 l 11.6 nx 4
-device cs cap_mim_m3_1 w 28.925 l 28.925 nx 2 ny 2
+device rsrc res_high_po_5p73 w 5.73 l 12.9 nx 4
+device cs cap_mim_m3_1 w 24.4 l 24.4 nx 2 ny 2
 
 # OUTPUT
 load duftia_devices -silent

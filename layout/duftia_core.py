@@ -21,12 +21,13 @@ GRID = 0.005
 # ROW HEIGHTS
 Y_N = 0.0     # ring bottoms of the NMOS and resistor row, on the vss rail
 Y_P = 27.0    # ring bottoms of the PMOS row, on the vdd rail
-Y_CAP = -11.5  # top edges of the capacitor arrays
+Y_CAP = -13.1  # top edges of the capacitor arrays
 RAIL = 1.5     # via stacks into a rail sit this far below its row
-BOTTOM = [-1.6 - 0.8 * step for step in range(8)]  # channel tracks above the capacitors
+BOTTOM = [-1.6 - 0.8 * step for step in range(10)]  # channel tracks above the capacitors
 MIDDLE = [19.0 + 0.8 * step for step in range(8)]  # channel tracks between the rows
 
 core = gdstk.Cell("duftia_core")
+spans = {}
 library = gdstk.read_gds(str(DEVICES))
 cells = {cell.name: cell for cell in library.cells}
 
@@ -76,6 +77,10 @@ def link(start, end):
 def comb(track, points):
     """Joins points (on m3) by m3 drops to one m4 track."""
     xs = [x for x, _ in points]
+    span = (min(xs) - 1.0, max(xs) + 1.0)
+    for other in spans.setdefault(track, []):
+        assert span[1] < other[0] or other[1] < span[0], f"nets overlap on the track at y {track}"
+    spans[track].append(span)
     for x, y in points:
         wire(M3, [(x, y), (x, track)])
         via(x, y, M3, M3)
@@ -118,8 +123,8 @@ class Device:
         self.metal = {layer: sorted((b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy)
                                     for p in polygons if (p.layer, p.datatype) == layer for b in [bbox(p)])
                       for layer in (M1, M4)}
-        tall = [b for b in self.metal[M1] if b[3] - b[1] > 1.0]
-        small = [b for b in self.metal[M1] if b[3] - b[1] <= 1.0]
+        tall = [b for b in self.metal[M1] if b[3] - b[1] > 0.5]
+        small = [b for b in self.metal[M1] if b[3] - b[1] <= 0.5]
         self.strips = sorted(tall)
         if tall:
             low, high = min(b[1] for b in tall), max(b[3] for b in tall)
@@ -310,8 +315,10 @@ def unit_row(name, x, y, count):
 # as two nets merged.
 T_NBIAS, T_VDD, T_PBIAS, T_E2, T_SRC, T_VCG, T_SF, T_OUT, T_SGF, T_GATE = \
     BOTTOM[0], BOTTOM[1], BOTTOM[2], BOTTOM[2], BOTTOM[2], BOTTOM[3], BOTTOM[3], BOTTOM[4], BOTTOM[5], BOTTOM[6]
+T_AQ, T_DG, T_FB, T_AGC, T_AP = BOTTOM[2], BOTTOM[3], BOTTOM[7], BOTTOM[8], BOTTOM[9]
 M_PBIAS, M_PD0, M_SP0, M_SP1, M_TOP, M_GB, M_SA, M_IN, M_SG, M_SGF = \
     MIDDLE[0], MIDDLE[1], MIDDLE[2], MIDDLE[3], MIDDLE[3], MIDDLE[3], MIDDLE[4], MIDDLE[5], MIDDLE[5], MIDDLE[6]
+M_DB, M_DD, M_AGC = MIDDLE[1], MIDDLE[2], MIDDLE[7]
 
 
 def mirror(x, band, nets):
@@ -470,20 +477,27 @@ def tia(x, band, nets):
     nets["tia_in"].append(tia_in)
     feedback = Device("rf", amplifier.x1 + 3.0, Y_N)
     load = Device("rd", feedback.x1 + 3.0, Y_N)
-    smoothing = Device("rsf", load.x1 + 3.0, Y_N)
-    first, last = series(smoothing)
-    wire(M2, [(ends["out"][1], line), (first[0], line)])
+    column = load.x1 + 1.5
+    wire(M2, [(ends["out"][1], line), (column, line)])
     for resistor in (feedback, load):
         via(resistor.ends(0)[0][0], line, M1, M2)
-    via(first[0], line, M1, M2)
     fb = pad(feedback.ends(0)[1])
     label("tia_fb", M3, *fb)
+    nets["fb"] = [fb]
     nets["top"] = [pad(load.ends(0)[1])]
-    column = load.x1 + 1.5
     via(column, line, M2, M3)
     nets["tia_out"] = [(column, line)]
+    n_amplitude, p_amplitude, right = amplitude(load.x1 + 3.0, band, nets)
+
+    # The gain stage's coupling capacitor is kept next to the TIA, to shorten tia_out.
+    (left, _), (edge, _) = cells["cc"].bounding_box()
+    band["coupling"] = band["x"]
+    band["x"] += edge - left + 3.0
 
     # SERVO SENSE AND FILTERS
+    smoothing = Device("rsf", right + 3.0, Y_N)
+    first, last = series(smoothing)
+    nets["tia_out"].append(pad(first))
     nets["sf"] = [pad(last)]
     sense = Device("sn", smoothing.x1 + 3.0, Y_N)
     ends = bars([sense], ["vss", "sg"], {"sg": line, "vss": Y_N + 3.5})
@@ -539,14 +553,85 @@ def tia(x, band, nets):
     nets["pbias"].append(gate_out(gate([header]), header.x0 - 2.0))
 
     # CAPACITORS
+    control = place("cagc", band)
+    nets["agc_cap"].append(top_plate(control, 6.0))
+    nets["vss_caps"].append(bottom_plate(control, 16.0))
     filter_cap = place("csf", band)
     nets["sf"].append(top_plate(filter_cap, 12.0))
     nets["vss_caps"].append(bottom_plate(filter_cap, 30.0))
     gate_cap = place("csg", band)
     nets["sgf_cap"].append(top_plate(gate_cap, 6.0))
     nets["vdd_caps"].append(bottom_plate(gate_cap, 16.0))
-    return ([amplifier, feedback, load, smoothing, sense, gate_filter, degeneration],
-            [source_a, source_b, servo, header], degeneration.x1 + 2.0)
+    return ([amplifier, feedback, load, *n_amplitude, smoothing, sense, gate_filter, degeneration],
+            [source_a, source_b, servo, header, *p_amplitude], degeneration.x1 + 2.0)
+
+
+def amplitude(x, band, nets):
+    # DETECTOR
+    bias = Device("ra", x, Y_N)  # XRDB1 to XRDB10
+    db, dg = series(bias)
+    nets["db"] = [pad(db)]
+    nets["dg"] = [pad(dg)]
+    pair = [Device("det", bias.x1 + 3.0, Y_N)]
+    pair.append(Device("det", pair[0].x1 - 0.17, Y_N))  # XDB, XDET
+    ends = bars(pair, ["db", "vss", "vss", "dd"], {"db": Y_N + 1.05, "dd": Y_N + 1.05, "vss": Y_N + 1.65})
+    ground(ends["vss"], pair[0].x0 - 2.0, Y_N)
+    diode(gate([pair[0]]), pair[0].column(0), ends["db"][2])
+    nets["db"].append(out(ends["db"], pair[0].x0 - 1.0))
+    nets["dg"].append(gate_out(gate([pair[1]]), pair[1].x1 + 1.0))
+    nets["dd"] = [out(ends["dd"], pair[1].x1 + 2.0)]
+
+    # THRESHOLD SINK
+    sink_n = Device("sk", pair[1].x1 + 3.0, Y_N)
+    ends = bars([sink_n], ["vss", "agc"], {"agc": Y_N + 1.05, "vss": Y_N + 1.75})
+    nets["agc"] = [out(ends["agc"], sink_n.x1 + 1.0)]
+    ground(ends["vss"], sink_n.x1 + 2.0, Y_N)
+    nets["nbias"].append(gate_out(gate([sink_n]), sink_n.x1 + 3.0))
+
+    # SHUNT AND ITS BIAS RESISTORS
+    bias_q = Device("ra", sink_n.x1 + 4.0, Y_N)  # XRAQ10 to XRAQ1
+    ground_q, aq = series(bias_q)
+    sink(ground_q, Y_N)
+    shunt = Device("ag", bias_q.x1 + 3.0, Y_N)
+    ends = bars([shunt], ["aq", "ap"], {"aq": Y_N + 1.5, "ap": Y_N + 3.5})
+    nets["aq"] = [pad(aq), out(ends["aq"], shunt.x0 - 1.0)]
+    agc = gate_out(gate([shunt]), shunt.x0 - 2.0)
+    nets["agc"].append(agc)
+    nets["agc_cap"] = [agc]
+    nets["ap"] = [out(ends["ap"], shunt.x1 + 1.0)]
+    bias_p = Device("ra", shunt.x1 + 3.0, Y_N)  # XRAP1 to XRAP10
+    ap, ground_p = series(bias_p)
+    nets["ap"].append(pad(ap))
+    sink(ground_p, Y_N)
+
+    # DETECTOR BIAS
+    degeneration = Device("rpdb", bias_p.x1 + 3.0, Y_N)
+    bottom, top = degeneration.ends(0)
+    wire(M1, [top, (top[0], Y_P)])
+    spdb = pad(bottom)
+    source = Device("pdb", bottom[0] + 1.0, Y_P)
+    ends = bars([source], ["spdb", "db"], {"spdb": Y_P + 1.2, "db": Y_P + 1.8})
+    wire(M3, [spdb, out(ends["spdb"], bottom[0])])
+    nets["db"].append(out(ends["db"], source.x1 + 1.0))
+    nets["pbias"].append(gate_out(gate([source]), source.x1 + 2.0))
+    loads = Device("pm", source.x0 - 4.0 - ring_width("pm"), Y_P)  # XPM1, XPM2
+    ends = bars([loads], ["dd", "vdd", "agc"], {"dd": Y_P + 1.2, "agc": Y_P + 1.2, "vdd": Y_P + 2.2})
+    diode(gate([loads]), loads.column(0), ends["dd"][2])
+    nets["dd"].append(out(ends["dd"], loads.x0 - 1.0))
+    ground(ends["vdd"], loads.x0 - 2.0, Y_P)
+    nets["agc"].append(out(ends["agc"], loads.x1 + 1.0))
+
+    # CAPACITORS
+    coupling = place("cd", band)
+    nets["tia_out"].append(top_plate(coupling, 3.0))
+    nets["dg"].append(bottom_plate(coupling, 6.0))
+    input_side = place("caq", band)
+    nets["fb"].append(top_plate(input_side, 2.0))
+    nets["aq"].append(bottom_plate(input_side, 4.0))
+    output_side = place("ca", band)
+    nets["tia_out"].append(top_plate(output_side, 12.0))
+    nets["ap"].append(bottom_plate(output_side, 4.0))
+    return [bias, *pair, sink_n, bias_q, shunt, bias_p, degeneration], [source, loads], degeneration.x1
 
 
 def gain(x, band, nets):
@@ -573,7 +658,7 @@ def gain(x, band, nets):
     # COMMON SOURCE
     line = Y_N + 2.3
     amplifier = Device("g", replica.x1 + 2.0, Y_N)
-    ends = bars([amplifier], ["src", "out"] * 5 + ["src"], {"out": line, "src": Y_N + 5.0})
+    ends = bars([amplifier], ["src", "out"] * 8, {"out": line, "src": Y_N + 5.0})
     col_gate = amplifier.x1 + 1.0
     nets["gate"] = [gate_out(gate([amplifier]), col_gate)]
     source = out(ends["src"], amplifier.x1 + 2.0)
@@ -638,11 +723,6 @@ def main():
     n_row, p_row, right = preamp(col_vcg + 1.5, col_vcg, band, nets)
     rows += [n_row, p_row]
 
-    # The gain stage's coupling capacitor is kept next to the TIA, to shorten tia_out.
-    (left, _), (edge, _) = cells["cc"].bounding_box()
-    band["coupling"] = band["x"]
-    band["x"] += edge - left + 3.0
-
     n_row, p_row, right = tia(right + 4.0, band, nets)
     rows += [n_row, p_row, [mirror_reference(p_row[0], nets)]]
     n_row, p_row, right = gain(right + 4.0, band, nets)
@@ -661,7 +741,9 @@ def main():
                         (M_SP1, "sp1"), (M_TOP, "top"), (M_SG, "sg"), (M_SGF, "sgf"), (M_SA, "sa"),
                         (M_GB, "gb"), (T_VCG, "vcg"), (T_NBIAS, "nbias"), (T_PBIAS, "pbias_cap"),
                         (T_VDD, "vdd_caps"), (T_SF, "sf"), (T_SGF, "sgf_cap"), (T_OUT, "tia_out"),
-                        (T_E2, "e2"), (T_GATE, "gate"), (T_SRC, "src")):
+                        (T_E2, "e2"), (T_GATE, "gate"), (T_SRC, "src"),
+                        (T_FB, "fb"), (T_AQ, "aq"), (T_AP, "ap"), (T_DG, "dg"), (T_AGC, "agc_cap"),
+                        (M_DB, "db"), (M_DD, "dd"), (M_AGC, "agc")):
         comb(track, nets[name])
     for x, y in nets["vss_caps"]:
         via(x, Y_N - RAIL, M1, M3)
