@@ -203,17 +203,17 @@ def fill(device):
     box(M1, left, device.y0 + 0.1, right, top)
 
 
-def capacitor(name, x):
-    """A capacitor array hung below Y_CAP with its plates brought up to two buses above it.
+def capacitor(name, x, edge_y=Y_CAP):
+    """A capacitor array hung below edge_y with its plates brought up to two buses above it.
 
     Returns the array and the heights of its top-plate bus (m4) and bottom-plate bus (m3)."""
     (left, bottom), (right, top) = cells[name].bounding_box()
-    array = Device(name, x, Y_CAP - (top - bottom))
+    array = Device(name, x, edge_y - (top - bottom))
     edge = max(b[3] for b in array.metal[M4])
     near = [b for b in array.metal[M4] if b[3] > edge - 1.0]
     tops = [b for b in near if b[3] - b[1] < 2.0 or b[2] - b[0] > 5.0]
     # The bottom-plate bus keeps 1.2 um from the plates' own m3 (capm.2b).
-    top_bus, bottom_bus = Y_CAP + 2.6, Y_CAP + 1.6
+    top_bus, bottom_bus = edge_y + 2.6, edge_y + 1.6
     for b in near:
         x_mid = (b[0] + b[2]) / 2
         if b in tops:
@@ -230,6 +230,18 @@ def place(name, band):
     """The next capacitor array in the band, 3 um after the last."""
     placed = capacitor(name, band["x"])
     band["x"] = placed[0].x1 + 3.0
+    return placed
+
+
+def hang(name, above, top_x, bottom_x):
+    """A second array hung under a shallow one, its buses carried out to risers at top_x and bottom_x.
+
+    A riser climbs in the gap beside the upper array, 1.5 um from its edge, so that it clears the
+    upper bottom plate by the 1.2 um of capm.2b."""
+    placed = capacitor(name, above.x0, above.y0 - 4.2)
+    array, top_bus, bottom_bus = placed
+    for layer, x, y in ((M4, top_x, top_bus), (M3, bottom_x, bottom_bus)):
+        wire(layer, [(min(max(x, array.x0 + 0.5), array.x1 - 0.5), y), (x, y)])
     return placed
 
 
@@ -383,11 +395,13 @@ def mirror(x, band, nets):
 
     # CAPACITORS
     filter_cap = place("cn", band)
+    band["x"] += 1.5  # two risers from the arrays hung below
     nets["nbias"].append(top_plate(filter_cap, 6.0))
     nets["vss_caps"].append(bottom_plate(filter_cap, 16.0))
     supply_cap = place("cp", band)
+    band["shallow"] = filter_cap[0], supply_cap[0]
     nets["vdd_caps"].append(top_plate(supply_cap, 6.0))
-    nets["pbias_cap"].append(bottom_plate(supply_cap, 16.0))
+    nets["pbias_cap"].append(bottom_plate(supply_cap, 14.5))
     return [degeneration_1, degeneration_0, filter_p, filter_n, *pair, sink_replica, replica], [source_1], col_vcg
 
 
@@ -553,15 +567,17 @@ def tia(x, band, nets):
     nets["pbias"].append(gate_out(gate([header]), header.x0 - 2.0))
 
     # CAPACITORS
-    control = place("cagc", band)
-    nets["agc_cap"].append(top_plate(control, 6.0))
-    nets["vss_caps"].append(bottom_plate(control, 16.0))
+    # XCAGC and XCSG hang under the mirror's bias capacitors, whose nets are slow.
+    upper_n, upper_p = band["shallow"]
+    control = hang("cagc", upper_n, upper_n.x1 + 1.5, upper_n.x0 - 1.5)
+    nets["agc_cap"].append(top_plate(control, upper_n.x1 + 1.5 - upper_n.x0))
+    nets["vss_caps"].append(bottom_plate(control, -1.5))
     filter_cap = place("csf", band)
     nets["sf"].append(top_plate(filter_cap, 12.0))
     nets["vss_caps"].append(bottom_plate(filter_cap, 30.0))
-    gate_cap = place("csg", band)
-    nets["sgf_cap"].append(top_plate(gate_cap, 6.0))
-    nets["vdd_caps"].append(bottom_plate(gate_cap, 16.0))
+    gate_cap = hang("csg", upper_p, upper_p.x0 - 1.5, upper_p.x1 + 1.5)
+    nets["sgf_cap"].append(top_plate(gate_cap, -1.5))
+    nets["vdd_caps"].append(bottom_plate(gate_cap, upper_p.x1 + 1.5 - upper_p.x0))
     return ([amplifier, feedback, load, *n_amplitude, smoothing, sense, gate_filter, degeneration],
             [source_a, source_b, servo, header, *p_amplitude], degeneration.x1 + 2.0)
 
@@ -627,7 +643,7 @@ def amplitude(x, band, nets):
     nets["dg"].append(bottom_plate(coupling, 6.0))
     input_side = place("caq", band)
     nets["fb"].append(top_plate(input_side, 2.0))
-    nets["aq"].append(bottom_plate(input_side, 4.0))
+    nets["aq"].append(bottom_plate(input_side, nets["aq"][1][0] - input_side[0].x0))
     output_side = place("ca", band)
     nets["tia_out"].append(top_plate(output_side, 12.0))
     nets["ap"].append(bottom_plate(output_side, 4.0))
