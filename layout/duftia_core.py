@@ -323,11 +323,11 @@ def unit_row(name, x, y, count):
 
 
 # CHANNEL TRACKS
-# Nets that share a track must not overlap in x. After a region is resized, LVS shows a clash
-# as two nets merged.
+# Nets that share a track must not overlap in x, and comb stops the script where they do. The
+# input (tia_fb), agc and servo tracks keep off the tracks beside tia_out and tia_fb.
 T_NBIAS, T_VDD, T_PBIAS, T_E2, T_SRC, T_VCG, T_SF, T_OUT, T_SGF, T_GATE = \
-    BOTTOM[0], BOTTOM[1], BOTTOM[2], BOTTOM[2], BOTTOM[2], BOTTOM[3], BOTTOM[3], BOTTOM[4], BOTTOM[5], BOTTOM[6]
-T_AQ, T_DG, T_FB, T_AGC, T_AP = BOTTOM[2], BOTTOM[3], BOTTOM[7], BOTTOM[8], BOTTOM[9]
+    BOTTOM[0], BOTTOM[1], BOTTOM[2], BOTTOM[2], BOTTOM[2], BOTTOM[3], BOTTOM[3], BOTTOM[4], BOTTOM[6], BOTTOM[5]
+T_AQ, T_DG, T_AGC, T_AP, T_FB = BOTTOM[2], BOTTOM[3], BOTTOM[7], BOTTOM[8], BOTTOM[9]
 M_PBIAS, M_PD0, M_SP0, M_SP1, M_TOP, M_GB, M_SA, M_IN, M_SG, M_SGF = \
     MIDDLE[0], MIDDLE[1], MIDDLE[2], MIDDLE[3], MIDDLE[3], MIDDLE[3], MIDDLE[4], MIDDLE[5], MIDDLE[5], MIDDLE[6]
 M_DB, M_DD, M_AGC = MIDDLE[1], MIDDLE[2], MIDDLE[7]
