@@ -18,12 +18,22 @@ The devices sit in two rows above one band of MIM arrays.
 - The MIM arrays hang below the NMOS row. Each array brings its top plates up to an m4 bus and
   its bottom plates to an m3 bus just above it, because the generator joins only the units of
   one column.
+- XCAGC and XCSG hang under XCN and XCP, whose arrays are only one unit deep. Their buses are
+  carried sideways to risers in the gaps beside XCN and XCP, and the gap between those two is
+  4.5 um wide to take two risers. A riser sits 1.5 um from the upper array, so it clears that
+  bottom plate by capm.2b.
 - Signals leave each device on m2 bars across its fingers, climb to m3 in the gaps between
-  devices, and run sideways on m4 tracks in the channel between the rows or above the arrays.
+  devices, and run sideways on m4 tracks in the channel between the rows (8 tracks) or above
+  the arrays (10 tracks). The script stops if two nets on one track overlap in x.
+- The script tells source and drain strips from gate pads by height. XDB and XDET have 1 um
+  fingers, so the limit is 0.5 um (gate pads are 0.23 um tall).
 
 From left to right the regions follow the signal: mirror, pre-amplifier, TIA, gain stage.
-Each has its own function in the script. The coupling capacitor (XCC) is placed in the band
-next to the TIA, so tia_out and the gain device's gate stay short.
+Each has its own function in the script. The amplitude control and detector have their own
+function too, which the TIA calls to place them between its load (XRD) and XRSF, close to
+tia_out. Below them the band holds XCD, XCAQ and the two XCAP units in that order, so that
+dg, aq and ap run about 10, 5 and 30 um from their devices to the arrays. The coupling
+capacitor (XCC) follows, so tia_out and the gain device's gate stay short.
 
 ## Matching
 
@@ -35,6 +45,8 @@ next to the TIA, so tia_out and the gain device's gate stay short.
 | XCG and XMR, XG and XGR | Same orientation, 3 um and 2 um apart |
 | XTPA and XMP0 | Same orientation, 3 um apart in the PMOS row |
 | XMN0, XMN1 | Abutted, sources in the middle |
+| XDB, XDET | Abutted, sources in the middle |
+| XPM1, XPM2 | One two-finger cell with a shared source |
 
 Dummies have gate, drain and source on one m1 plate tied to their rail, so LVS drops them.
 
@@ -45,16 +57,19 @@ the same total value at tt.
 
 - MIM capacitors above 30 um are split into equal units, since the generator stops at 30 um
   and LVS compares the units' w and l. The unit sides keep the total area with the model's
-  0.15 um edge growth: XCB in 4 of 22.425 um, XCE in 9 of 21.9 um, XCSF in 4 of 22.275 um,
-  XCC in 2 of 22.3 um and XCS in 4 of 28.925 um.
+  0.15 um edge growth: XCB in 4 of 22.425 um, XCSF in 4 of 22.275 um and XCC in 2 of 22.3 um.
+  The later cells give XCE (9 of 11.1 um), XCS (4 of 24.4 um) and XCAP (2 of 30 um) in units
+  already.
 - XRN, XRPF, XRR, XRG and XRSF are drawn as 2, 2, 2, 4 and 20 straight segments in series.
+  XRAP, XRAQ and XRDB came from the cells as 10 segments each.
   Every res_high_po instance adds a fixed end resistance (526 ohm at 0.69 um and 963 ohm at 0.35
   um, at tt), so the segments are shorter than an even split of the old length. The cells now
   list the same segments, so LVS compares like with like.
 
 An ngspice run of the kit's models puts the segmented XRR and XRSF within 0.2% of the single
 resistors at the low and high resistor corners. By the model's area formula, the split
-capacitors stay within 0.6% of the old ones at the low and high capacitor corners.
+capacitors stay within 0.6% of the old ones at the low and high capacitor corners. The redraw
+for the amplitude control changed no cell.
 
 ## Results
 
@@ -62,27 +77,47 @@ capacitors stay within 0.6% of the old ones at the low and high capacitor corner
 |---|---|
 | DRC, KLayout deck and Magic rules | No errors |
 | LVS | Match |
-| Bounding box | 359.5 x 125.3 um, 45,026 um2 |
-| MIM (capm) area | 14,109 um2, 31% of the box |
+| Bounding box | 408.3 x 108.4 um, 44,241 um2 |
+| MIM (capm) area | 13,183 um2, 30% of the box |
 | Planted fault layout_mirror_finger | Caught by LVS |
 
 The core_zt row of signoff/duftia_core.toml, on the extracted core:
 
-| Corner | core_zt (dBohm) |
-|---|---|
-| tt | 71.7 |
-| ss_cold | 73.6 |
-| ss_hot | 73.4 |
-| ff_cold | 70.0 |
-| ff_hot | 69.1 |
+| Corner | core_zt (dBohm) | Supply current (mA) |
+|---|---|---|
+| tt | 71.3 | 5.70 |
+| ss_cold | 73.9 | 4.90 |
+| ss_hot | 73.8 | 5.08 |
+| ff_cold | 68.4 | 6.51 |
+| ff_hot | 67.8 | 6.81 |
 
-The limit is 66 dBohm. The schematic without wire loads gives 71.5 dBohm at tt.
+The limit is 66 dBohm. The first drawing gave 71.7 dBohm at tt and 69.1 dBohm at ff_hot,
+before the cells gained the amplitude control.
+
+Extracted capacitance of the nets that set the loop phase, in fF:
+
+| Net | Total | Largest parts |
+|---|---|---|
+| tia_in | 44 | XTPA source 17, vss 7, e2 6, vdd 5 |
+| tia_fb | 94 | aq 80 (XCAQ edge), vss 6.5, agc 2.7 |
+| tia_out | 307 | ap 163 (XCAP edge), gate 91 (XCC edge), vss 26, dg 9, sf 7, sgf 6 |
+| aq | 105 | tia_fb 80, vss 20 (XCAQ bottom plate) |
+| ap | 206 | tia_out 163, vss 37 (XCAP bottom plates) |
+| xpreamp d1 | 60 | res_sns 39, vdd 13 |
+| xpreamp d2 | 26 | vss 9, vdd 7, e1 4 |
+| xgain gate | 130 | tia_out 91, vss 27, src 5 |
+
+The parts between the plates of one capacitor only add to that capacitor. The tracks on
+either side of tia_fb are free over its run, and agc and sgf keep off the tracks next to
+tia_out. In the first redraw they were neighbours, with 5.2 fF from tia_fb to agc and 10.3 fF
+from tia_out to sgf. The bottom plates of XCAQ and XCAP (20 and 37 fF to the substrate) load
+tia_fb and tia_out in series with 1.8 and 3.6 pF.
 
 ## Extracted core in the oscillator benches
 
-We ran the tia and loop benches with the extracted core through a scratch configuration that
-adds the layout key to duftia_core. The decks were copied without their device-current
-probes (see below).
+These runs are from the first drawing and were not repeated for the redraw. We ran the tia
+and loop benches with the extracted core through a scratch configuration that adds the layout
+key to duftia_core. The decks were copied without their device-current probes (see below).
 
 | Corner | tia bandwidth (GHz) | drive phase at 441 MHz (deg) | loop_gain | f_offset_ppm |
 |---|---|---|---|---|
@@ -131,6 +166,11 @@ are kept at least 0.8 um apart. Later the tia_in columns of XT and of XTPA came 
 **Segments raised the resistance.** Splitting the 17.25 um of XRR into two equal halves added
 one end resistance, 6% of the replica's source resistor, and the core's supply current went
 from 5.79 to 5.86 mA. The segment lengths now make up for the extra ends, as described above.
+
+**Risers too close to columns.** Widening the gap after XCN moved every later array by 1.5 um,
+which put the aq riser from XCAQ 0.5 um from the agc column of XAG and the pbias riser from
+XCP 0.6 um from the vcg column (m3.2). The aq riser now lines up with XAG's own aq column, and
+the pbias riser went back to its old place.
 
 **Extracted core too slow in the first floorplan.** With the mirror between the
 pre-amplifier and the TIA, tia_in ran about 100 um and the PMOS row stood 36 um above the
