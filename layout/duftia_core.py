@@ -324,7 +324,7 @@ def unit_row(name, x, y, count):
 
 # CHANNEL TRACKS
 # Nets that share a track must not overlap in x, and comb stops the script where they do. The
-# input (tia_fb), agc and servo tracks keep off the tracks beside tia_out and tia_fb.
+# tracks beside tia_fb stay free over its run, and the slow agc and sgf keep away from tia_out.
 T_NBIAS, T_VDD, T_PBIAS, T_E2, T_SRC, T_VCG, T_SF, T_OUT, T_SGF, T_GATE = \
     BOTTOM[0], BOTTOM[1], BOTTOM[2], BOTTOM[2], BOTTOM[2], BOTTOM[3], BOTTOM[3], BOTTOM[4], BOTTOM[6], BOTTOM[5]
 T_AQ, T_DG, T_AGC, T_AP, T_FB = BOTTOM[2], BOTTOM[3], BOTTOM[7], BOTTOM[8], BOTTOM[9]
@@ -638,9 +638,9 @@ def amplitude(x, band, nets):
     nets["agc"].append(out(ends["agc"], loads.x1 + 1.0))
 
     # CAPACITORS
-    coupling = place("cd", band)
-    nets["tia_out"].append(top_plate(coupling, 3.0))
-    nets["dg"].append(bottom_plate(coupling, 6.0))
+    detector_cap = place("cd", band)
+    nets["tia_out"].append(top_plate(detector_cap, 3.0))
+    nets["dg"].append(bottom_plate(detector_cap, 6.0))
     input_side = place("caq", band)
     nets["fb"].append(top_plate(input_side, 2.0))
     nets["aq"].append(bottom_plate(input_side, nets["aq"][1][0] - input_side[0].x0))
