@@ -82,7 +82,10 @@ XRAQ9 raq8 raq9 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
 XRAQ10 raq9 vss vss sky130_fd_pr__res_high_po w=0.35 l=9.955
 
 * AMPLITUDE DETECTOR
-XCD out dg sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; 130 fF
+* XDET, XSK and the mirror are all ratioed to XDB and sized for matching, because a rest current
+* of XDET above XSK's would switch the control on with no swing. Sized at a sixteenth of this
+* area, 4 of 30 mismatch samples lost their loop gain that way.
+XCD out dg sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 400 fF, nine times XDET's gate
 XRDB1 db rdb1 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
 XRDB2 rdb1 rdb2 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
 XRDB3 rdb2 rdb3 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
@@ -93,12 +96,12 @@ XRDB7 rdb6 rdb7 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
 XRDB8 rdb7 rdb8 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
 XRDB9 rdb8 rdb9 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
 XRDB10 rdb9 dg vss sky130_fd_pr__res_high_po w=0.35 l=9.955
-XDB db db vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 10 uA/um, gm/ID 9 at L 0.5 um
-XDET dd dg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of XDB, its mean current grows with the swing
-XPDB db pbias spdb vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.25 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; a fifth of the pbias reference, 10 uA
-XRPDB vdd spdb vss sky130_fd_pr__res_high_po w=0.35 l=15.5 ; 15 kohm
-XPM1 dd dd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPM2 agc dd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSK agc nbias vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.5 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; 13 uA, the threshold at 1.3 times XDB
+XDB db db vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 5 uA/um at L 1 um, the detector's reference
+XDET dd dg vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of XDB, its mean current grows with the swing
+XPDB db pbias spdb vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 ; 0.8 of the pbias reference, 40 uA
+XRPDB vdd spdb vss sky130_fd_pr__res_high_po w=0.69 l=6.8 ; 3.75 kohm
+XPM1 dd dd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+XPM2 agc dd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+XSK agc db vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=1 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78 ; 1.2 times XDB, the threshold
 XCAGC agc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, control pole
 .ends duftia_tia
