@@ -588,24 +588,28 @@ def amplitude(x, band, nets):
     db, dg = series(bias)
     nets["db"] = [pad(db)]
     nets["dg"] = [pad(dg)]
-    pair = [Device("det", bias.x1 + 3.0, Y_N)]
+    # The rings of XSK and XDB differ in height, so their tap contacts would collide on a shared side.
+    sink_n = Device("sk", bias.x1 + 4.0, Y_N)
+    pair = [Device("det", sink_n.x1 + 1.0, Y_N)]
     pair.append(Device("det", pair[0].x1 - 0.17, Y_N))  # XDB, XDET
-    ends = bars(pair, ["db", "vss", "vss", "dd"], {"db": Y_N + 1.05, "dd": Y_N + 1.05, "vss": Y_N + 1.65})
-    ground(ends["vss"], pair[0].x0 - 2.0, Y_N)
-    diode(gate([pair[0]]), pair[0].column(0), ends["db"][2])
-    nets["db"].append(out(ends["db"], pair[0].x0 - 1.0))
-    nets["dg"].append(gate_out(gate([pair[1]]), pair[1].x1 + 1.0))
-    nets["dd"] = [out(ends["dd"], pair[1].x1 + 2.0)]
+    ends = bars([sink_n, *pair], ["agc", "vss", "db", "vss", "vss", "dd"],
+                {"agc": Y_N + 2.0, "db": Y_N + 2.0, "dd": Y_N + 2.0, "vss": Y_N + 3.5})
+    ground(ends["vss"], sink_n.x0 - 2.0, Y_N)
+    nets["agc"] = [out(ends["agc"], sink_n.x0 - 1.0)]
+    reference = gate([pair[0]])
+    diode(reference, pair[0].column(0), ends["db"][2])
+    nets["db"].append((pair[0].column(0), reference[1] + 0.05))
+    nets["dg"].append(gate_out(gate([pair[1]]), pair[1].x1 + 2.0))
+    nets["dd"] = [out(ends["dd"], pair[1].x1 + 1.0)]
 
     # THRESHOLD SINK
-    sink_n = Device("sk", pair[1].x1 + 3.0, Y_N)
-    ends = bars([sink_n], ["vss", "agc"], {"agc": Y_N + 1.05, "vss": Y_N + 1.75})
-    nets["agc"] = [out(ends["agc"], sink_n.x1 + 1.0)]
-    ground(ends["vss"], sink_n.x1 + 2.0, Y_N)
-    nets["nbias"].append(gate_out(gate([sink_n]), sink_n.x1 + 3.0))
+    # XSK mirrors XDB through a bridge between their bottom gate bars.
+    gate([sink_n])
+    bottom = (sink_n.gate_bottom[0][1] + sink_n.gate_bottom[0][3]) / 2
+    wire(M1, [(sink_n.gate_bottom[0][2] - 0.115, bottom), (pair[0].x0 + 0.085, bottom)], 0.23)
 
     # SHUNT AND ITS BIAS RESISTORS
-    bias_q = Device("ra", sink_n.x1 + 4.0, Y_N)  # XRAQ10 to XRAQ1
+    bias_q = Device("ra", pair[1].x1 + 3.0, Y_N)  # XRAQ10 to XRAQ1
     ground_q, aq = series(bias_q)
     sink(ground_q, Y_N)
     shunt = Device("ag", bias_q.x1 + 3.0, Y_N)
@@ -631,8 +635,8 @@ def amplitude(x, band, nets):
     nets["db"].append(out(ends["db"], source.x1 + 1.0))
     nets["pbias"].append(gate_out(gate([source]), source.x1 + 2.0))
     loads = Device("pm", source.x0 - 4.0 - ring_width("pm"), Y_P)  # XPM1, XPM2
-    ends = bars([loads], ["dd", "vdd", "agc"], {"dd": Y_P + 1.2, "agc": Y_P + 1.2, "vdd": Y_P + 2.2})
-    diode(gate([loads]), loads.column(0), ends["dd"][2])
+    ends = bars([loads], ["vdd", "dd", "vdd", "agc", "vdd"], {"dd": Y_P + 1.2, "agc": Y_P + 1.2, "vdd": Y_P + 2.2})
+    diode(gate([loads]), loads.column(1), ends["dd"][2])
     nets["dd"].append(out(ends["dd"], loads.x0 - 1.0))
     ground(ends["vdd"], loads.x0 - 2.0, Y_P)
     nets["agc"].append(out(ends["agc"], loads.x1 + 1.0))
@@ -643,7 +647,7 @@ def amplitude(x, band, nets):
     nets["dg"].append(bottom_plate(detector_cap, 6.0))
     input_side = place("caq", band)
     nets["fb"].append(top_plate(input_side, 2.0))
-    nets["aq"].append(bottom_plate(input_side, nets["aq"][1][0] - input_side[0].x0))
+    nets["aq"].append(bottom_plate(input_side, 8.0))
     output_side = place("ca", band)
     nets["tia_out"].append(top_plate(output_side, 12.0))
     nets["ap"].append(bottom_plate(output_side, 4.0))
