@@ -22,7 +22,7 @@ device cn cap_mim_m3_1 w 22 l 22
 device cp cap_mim_m3_1 w 22 l 22
 
 # PRE-AMPLIFIER
-device cg nfet_01v8 w 10 l 0.15 nf 24
+device cg nfet_01v8 w 10 l 0.15 nf 24 viasrc +35
 device rs res_high_po_2p85 w 2.85 l 2.54
 device cb cap_mim_m3_1 w 22.425 l 22.425 nx 2 ny 2
 device mpair pfet_01v8 w 8 l 0.15 nf 2
@@ -31,7 +31,7 @@ device re res_high_po_5p73 w 5.73 l 6.72 nx 3
 device ce cap_mim_m3_1 w 11.1 l 11.1 nx 3 ny 3
 
 # TIA
-device tpa pfet_01v8 w 14.25 l 0.25 nf 8
+device tpa pfet_01v8 w 14.25 l 0.25 nf 8 viasrc +30
 device rta res_high_po_5p73 w 5.73 l 4.37 nx 2
 device tpb pfet_01v8 w 12.5 l 0.25 nf 2
 device sd pfet_01v8 w 12.4 l 0.25 nf 1
