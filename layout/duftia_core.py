@@ -649,6 +649,7 @@ def amplitude(x, band, nets):
     nets["fb"].append(top_plate(input_side, 2.0))
     nets["aq"].append(bottom_plate(input_side, 8.0))
     output_side = place("ca", band)
+    band["output_side"] = output_side[0]
     nets["tia_out"].append(top_plate(output_side, 12.0))
     nets["ap"].append(bottom_plate(output_side, 4.0))
     return [bias, *pair, sink_n, bias_q, shunt, bias_p, degeneration], [source, loads], degeneration.x1
@@ -726,8 +727,9 @@ def gain(x, band, nets):
     ground(ends["vdd"], pmos[1].x1 + 1.0, Y_P)
 
     # CAPACITORS
+    # XCC's top plates join XCAP's on their own bus, which keeps tia_out off the long channel track.
     coupling = capacitor("cc", band["coupling"])
-    nets["tia_out"].append(top_plate(coupling, 6.0))
+    wire(M4, [(band["output_side"].x1 - 0.5, coupling[1]), (coupling[0].x0 + 0.5, coupling[1])])
     nets["gate"].append(bottom_plate(coupling, 16.0))
     source_cap = place("cs", band)
     nets["src"].append(top_plate(source_cap, 8.0))
