@@ -7,6 +7,9 @@ proc device {name type args} {
 
 set devices {}
 
+# A viasrc below 100 leaves metal on only one end of the generator's odd fingers, which are
+# the drains of XCG, XN1, XN2, XTPA and XT. It cuts their side coupling to the source strips.
+
 # MIRROR
 device mn0 nfet_01v8 w 5 l 0.5 nf 1
 device mn1 nfet_01v8 w 5 l 0.5 nf 1
@@ -26,7 +29,7 @@ device cg nfet_01v8 w 10 l 0.15 nf 24 viasrc +35
 device rs res_high_po_2p85 w 2.85 l 2.54
 device cb cap_mim_m3_1 w 22.425 l 22.425 nx 2 ny 2
 device mpair pfet_01v8 w 8 l 0.15 nf 2
-device npair nfet_01v8 w 5 l 0.25 nf 2
+device npair nfet_01v8 w 5 l 0.25 nf 2 viasrc -55
 device re res_high_po_5p73 w 5.73 l 6.72 nx 3
 device ce cap_mim_m3_1 w 11.1 l 11.1 nx 3 ny 3
 
@@ -40,7 +43,7 @@ device rsf res_high_po_0p35 w 0.35 l 9.955 nx 20
 device csf cap_mim_m3_1 w 22.275 l 22.275 nx 2 ny 2
 device rsg res_high_po_0p69 w 0.69 l 9.74
 device csg cap_mim_m3_1 w 22 l 22
-device t nfet_01v8 w 11 l 0.15 nf 4
+device t nfet_01v8 w 11 l 0.15 nf 4 viasrc +35
 device rd res_high_po_2p85 w 2.85 l 7.62
 device h pfet_01v8 w 12.5 l 0.15 nf 8
 device rf res_high_po_0p69 w 0.69 l 5.83
