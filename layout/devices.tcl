@@ -8,7 +8,7 @@ proc device {name type args} {
 set devices {}
 
 # A viasrc below 100 leaves metal on only one end of the generator's odd fingers, which are
-# the drains of XCG, XN1, XN2, XTPA and XT. It cuts their side coupling to the source strips.
+# the drains of XCG, XN1, XN2, XTPA, XTPB and XT. It cuts their side coupling to the source strips.
 
 # MIRROR
 device mn0 nfet_01v8 w 5 l 0.5 nf 1
@@ -34,9 +34,9 @@ device re res_high_po_5p73 w 5.73 l 6.72 nx 3
 device ce cap_mim_m3_1 w 11.1 l 11.1 nx 3 ny 3
 
 # TIA
-device tpa pfet_01v8 w 14.25 l 0.25 nf 8 viasrc +30
+device tpa pfet_01v8 w 14.25 l 0.25 nf 8 viasrc +15
 device rta res_high_po_5p73 w 5.73 l 4.37 nx 2
-device tpb pfet_01v8 w 12.5 l 0.25 nf 2
+device tpb pfet_01v8 w 12.5 l 0.25 nf 2 viasrc +15
 device sd pfet_01v8 w 12.4 l 0.25 nf 1
 device sn nfet_01v8 w 3.7 l 0.5 nf 1
 device rsf res_high_po_0p35 w 0.35 l 9.955 nx 20

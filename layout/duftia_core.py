@@ -546,12 +546,12 @@ def tia(x, band, nets):
     # PMOS SOURCES AND HEADER
     col_in = tia_in[0]
     source_a = Device("tpa", col_in - 1.5 - ring_width("tpa"), Y_P)
-    ends = bars([source_a], ["sa", "in"] * 4 + ["sa"], {"sa": Y_P + 2.0, "in": Y_P + 4.0})
+    ends = bars([source_a], ["sa", "in"] * 4 + ["sa"], {"sa": Y_P + 3.6, "in": Y_P + 1.8})
     nets["pbias"].append(gate_out(gate([source_a]), source_a.x0 - 1.0))
     nets["sa"].append(out(ends["sa"], source_a.x0 - 2.0))
     nets["tia_in"].append(out(ends["in"], col_in))
     source_b = Device("tpb", source_a.x1 + 3.0, Y_P)
-    ends = bars([source_b], ["vdd", "in", "vdd"], {"vdd": Y_P + 2.0, "in": Y_P + 4.0})
+    ends = bars([source_b], ["vdd", "in", "vdd"], {"vdd": Y_P + 3.6, "in": Y_P + 1.8})
     out(ends["in"], col_in)
     ground(ends["vdd"], source_b.x1 + 1.0, Y_P)
     nets["sgf"].append(gate_out(gate([source_b]), source_a.x1 + 2.3))
