@@ -7,8 +7,8 @@ proc device {name type args} {
 
 set devices {}
 
-# A viasrc below 100 leaves metal on only one end of the generator's odd fingers, which are
-# the drains of XCG, XN1, XN2, XTPA, XTPB and XT. It cuts their side coupling to the source strips.
+# A viasrc below 100 leaves metal on only one end of the generator's odd fingers, which are the
+# drains of XCG, XMD, XMO, XN1, XN2, XTPA, XTPB and XT. It cuts their coupling to the source strips.
 
 # MIRROR
 device mn0 nfet_01v8 w 5 l 0.5 nf 1
@@ -28,7 +28,7 @@ device cp cap_mim_m3_1 w 22 l 22
 device cg nfet_01v8 w 10 l 0.15 nf 24 viasrc +35
 device rs res_high_po_2p85 w 2.85 l 2.54
 device cb cap_mim_m3_1 w 22.425 l 22.425 nx 2 ny 2
-device mpair pfet_01v8 w 8 l 0.15 nf 2
+device mpair pfet_01v8 w 8 l 0.15 nf 2 viasrc +35
 device npair nfet_01v8 w 5 l 0.25 nf 2 viasrc -55
 device re res_high_po_5p73 w 5.73 l 6.72 nx 3
 device ce cap_mim_m3_1 w 11.1 l 11.1 nx 3 ny 3

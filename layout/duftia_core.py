@@ -463,7 +463,7 @@ def preamp(x, col_vcg, band, nets):
     roles = {"dummy": ["vdd"] * 3, "XMD": ["vdd", "d1", "vdd"], "XMO": ["vdd", "d2", "vdd"]}
     order = ["dummy", "XMD", "XMO", "XMO", "XMD", "dummy"]
     ends = bars(loads, sum((roles[name] for name in order), []),
-                {"vdd": Y_P + 1.6, "d2": Y_P + 3.6, "d1": Y_P + 5.6})
+                {"vdd": Y_P + 7.4, "d2": Y_P + 1.4, "d1": Y_P + 2.6})
     fill(loads[0])
     fill(loads[-1])
     diode(gate(loads[1:-1]), loads[1].column(1), ends["d1"][2])
