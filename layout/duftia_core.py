@@ -436,7 +436,7 @@ def preamp(x, col_vcg, band, nets):
     roles = {"dummy": ["-"] * 3, "XN1": ["e1", "d2", "e1"], "XN2": ["e2", "out", "e2"]}
     order = ["dummy", "XN2", "XN1", "XN2", "XN2", "XN1", "XN2", "dummy"]
     ends = bars(sinks, sum((roles[name] for name in order), []),
-                {"e2": Y_N + 1.4, "e1": Y_N + 2.4, "out": Y_N + 3.4, "d2": Y_N + 4.4})
+                {"e1": Y_N + 1.2, "d2": Y_N + 3.2, "e2": Y_N + 4.2, "out": Y_N + 5.2})
     fill(sinks[0])
     fill(sinks[-1])
     diode(gate(sinks[1:-1]), sinks[2].column(1), ends["d2"][2])
