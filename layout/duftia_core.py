@@ -260,7 +260,9 @@ def gate(devices):
     """Joins the gate contacts of devices in a row by m1 bars above and below the fingers.
 
     The bottom bar is drawn even where every finger has a top contact, since a lone bottom
-    contact pad is under the m1 minimum area. Returns the top bar's left end."""
+    contact pad is under the m1 minimum area. The side bar that joins the two is left out where
+    every finger has both contacts, because it runs along the guard ring and loads the gate.
+    Returns the top bar's left end."""
     first = devices[0]
     side = first.x0 + 0.085
     tops = [b for device in devices for b in device.gate_top]
@@ -270,7 +272,8 @@ def gate(devices):
     if bottoms:
         bottom = (bottoms[0][1] + bottoms[0][3]) / 2
         wire(M1, [(side, bottom), (max(b[2] for b in bottoms) - 0.115, bottom)], 0.23)
-        wire(M1, [(side, bottom), (side, top)], 0.23)
+        if sorted(round(b[0] + b[2], 3) for b in tops) != sorted(round(b[0] + b[2], 3) for b in bottoms):
+            wire(M1, [(side, bottom), (side, top)], 0.23)
     return side, top
 
 
