@@ -326,12 +326,12 @@ def unit_row(name, x, y, count):
 
 
 # CHANNEL TRACKS
-# Nets that share a track must not overlap in x, and comb stops the script where they do. Only aq
-# runs beside tia_fb and only ap near tia_out, since coupling to them just adds to XCAQ and XCAP.
+# Nets that share a track must not overlap in x, and comb stops the script where they do. aq runs
+# beside tia_fb and ap beside tia_out, because coupling between them only adds to XCAQ and XCAP.
 # The slow agc and sgf keep away from tia_out.
 T_NBIAS, T_VDD, T_PBIAS, T_E2, T_SRC, T_VCG, T_SF, T_OUT, T_SGF, T_GATE = \
-    BOTTOM[0], BOTTOM[1], BOTTOM[2], BOTTOM[2], BOTTOM[2], BOTTOM[3], BOTTOM[3], BOTTOM[4], BOTTOM[6], BOTTOM[5]
-T_AQ, T_DG, T_AGC, T_AP, T_FB = BOTTOM[8], BOTTOM[3], BOTTOM[7], BOTTOM[2], BOTTOM[9]
+    BOTTOM[0], BOTTOM[6], BOTTOM[2], BOTTOM[2], BOTTOM[2], BOTTOM[3], BOTTOM[3], BOTTOM[4], BOTTOM[1], BOTTOM[5]
+T_AQ, T_DG, T_AGC, T_AP, T_FB = BOTTOM[8], BOTTOM[3], BOTTOM[7], BOTTOM[5], BOTTOM[9]
 M_PBIAS, M_PD0, M_SP0, M_SP1, M_TOP, M_GB, M_SA, M_IN, M_SG, M_SGF = \
     MIDDLE[0], MIDDLE[1], MIDDLE[2], MIDDLE[3], MIDDLE[3], MIDDLE[3], MIDDLE[4], MIDDLE[5], MIDDLE[5], MIDDLE[6]
 M_DB, M_DD, M_AGC = MIDDLE[1], MIDDLE[2], MIDDLE[7]
