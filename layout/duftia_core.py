@@ -734,7 +734,7 @@ def gain(x, band, nets):
     # XCC's top plates join XCAP's on their own bus, which keeps tia_out off the long channel track.
     coupling = capacitor("cc", band["coupling"])
     wire(M4, [(band["output_side"].x1 - 0.5, coupling[1]), (coupling[0].x0 + 0.5, coupling[1])])
-    nets["gate"].append(bottom_plate(coupling, 16.0))
+    nets["gate"].append(bottom_plate(coupling, 1.5))
     source_cap = place("cs", band)
     nets["src"].append(top_plate(source_cap, 8.0))
     nets["vss_caps"].append(bottom_plate(source_cap, 24.0))
