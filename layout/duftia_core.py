@@ -272,7 +272,8 @@ def gate(devices):
     if bottoms:
         bottom = (bottoms[0][1] + bottoms[0][3]) / 2
         wire(M1, [(side, bottom), (max(b[2] for b in bottoms) - 0.115, bottom)], 0.23)
-        if sorted(round(b[0] + b[2], 3) for b in tops) != sorted(round(b[0] + b[2], 3) for b in bottoms):
+        centres = [sorted(round(b[0] + b[2], 3) for b in pads) for pads in (tops, bottoms)]
+        if centres[0] != centres[1]:
             wire(M1, [(side, bottom), (side, top)], 0.23)
     return side, top
 
@@ -639,7 +640,8 @@ def amplitude(x, band, nets):
     nets["db"].append(out(ends["db"], source.x1 + 1.0))
     nets["pbias"].append(gate_out(gate([source]), source.x1 + 2.0))
     loads = Device("pm", source.x0 - 4.0 - ring_width("pm"), Y_P)  # XPM1, XPM2
-    ends = bars([loads], ["vdd", "dd", "vdd", "agc", "vdd"], {"dd": Y_P + 1.2, "agc": Y_P + 1.2, "vdd": Y_P + 2.2})
+    ends = bars([loads], ["vdd", "dd", "vdd", "agc", "vdd"],
+                {"dd": Y_P + 1.2, "agc": Y_P + 1.2, "vdd": Y_P + 2.2})
     diode(gate([loads]), loads.column(1), ends["dd"][2])
     nets["dd"].append(out(ends["dd"], loads.x0 - 1.0))
     ground(ends["vdd"], loads.x0 - 2.0, Y_P)

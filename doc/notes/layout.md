@@ -25,15 +25,23 @@ The devices sit in two rows above one band of MIM arrays.
 - Signals leave each device on m2 bars across its fingers, climb to m3 in the gaps between
   devices, and run sideways on m4 tracks in the channel between the rows (8 tracks) or above
   the arrays (10 tracks). The script stops if two nets on one track overlap in x.
-- The script tells source and drain strips from gate pads by height. XDB and XDET have 1 um
-  fingers, so the limit is 0.5 um (gate pads are 0.23 um tall).
+- The script tells source and drain strips from gate pads by height. Anything taller than
+  0.5 um is a strip (gate pads are 0.23 um tall).
+- On the devices whose drains carry the signal (XCG, XMD, XMO, XN1, XN2, XTPA, XTPB and XT),
+  the generator puts metal on only the end of each drain finger where its bar lands (viasrc in
+  devices.tcl). The rest of the finger is li, which cuts the side coupling to the source strips.
+  The series resistance this adds sits in the drains, where it does not matter, and is not in
+  the extraction (capacitance only).
+- The side bar that joins a device's top and bottom gate bars runs along its guard ring. It is
+  left out where every finger has both contacts, and kept where the generator alternates them.
 
 From left to right the regions follow the signal: mirror, pre-amplifier, TIA, gain stage.
 Each has its own function in the script. The amplitude control and detector have their own
 function too, which the TIA calls to place them between its load (XRD) and XRSF, close to
 tia_out. Below them the band holds XCD, XCAQ and the two XCAP units in that order, so that
-dg, aq and ap run about 10, 5 and 30 um from their devices to the arrays. The coupling
-capacitor (XCC) follows, so tia_out and the gain device's gate stay short.
+dg, aq and ap stay short. The coupling capacitor (XCC) follows, and its top plates join XCAP's
+on the m4 bus, so tia_out needs no channel track beyond XCAP. The gain device's gate is taken
+from XCC's near end.
 
 ## Matching
 
@@ -46,7 +54,8 @@ capacitor (XCC) follows, so tia_out and the gain device's gate stay short.
 | XTPA and XMP0 | Same orientation, 3 um apart in the PMOS row |
 | XMN0, XMN1 | Abutted, sources in the middle |
 | XDB, XDET | Abutted, sources in the middle |
-| XPM1, XPM2 | One two-finger cell with a shared source |
+| XSK and XDB | Same orientation, rings 1 um apart, bottom gate bars joined |
+| XPM1, XPM2 | One four-finger cell, vdd dd vdd agc vdd |
 
 Dummies have gate, drain and source on one m1 plate tied to their rail, so LVS drops them.
 
@@ -77,19 +86,19 @@ for the amplitude control changed no cell.
 |---|---|
 | DRC, KLayout deck and Magic rules | No errors |
 | LVS | Match |
-| Bounding box | 408.3 x 108.4 um, 44,241 um2 |
-| MIM (capm) area | 13,183 um2, 30% of the box |
+| Bounding box | 414.3 x 108.4 um, 44,891 um2 |
+| MIM (capm) area | 13,315 um2, 30% of the box |
 | Planted fault layout_mirror_finger | Caught by LVS |
 
 The core_zt row of signoff/duftia_core.toml, on the extracted core:
 
-| Corner | core_zt (dBohm) | Supply current (mA) |
-|---|---|---|
-| tt | 71.3 | 5.70 |
-| ss_cold | 73.9 | 4.90 |
-| ss_hot | 73.8 | 5.08 |
-| ff_cold | 68.4 | 6.51 |
-| ff_hot | 67.8 | 6.81 |
+| Corner | core_zt (dBohm) |
+|---|---|
+| tt | 71.3 |
+| ss_cold | 74.0 |
+| ss_hot | 73.8 |
+| ff_cold | 68.6 |
+| ff_hot | 68.0 |
 
 The limit is 66 dBohm. The first drawing gave 71.7 dBohm at tt and 69.1 dBohm at ff_hot,
 before the cells gained the amplitude control.
@@ -98,20 +107,49 @@ Extracted capacitance of the nets that set the loop phase, in fF:
 
 | Net | Total | Largest parts |
 |---|---|---|
-| tia_in | 44 | XTPA source 17, vss 7, e2 6, vdd 5 |
-| tia_fb | 94 | aq 80 (XCAQ edge), vss 6.5, agc 2.7 |
-| tia_out | 307 | ap 163 (XCAP edge), gate 91 (XCC edge), vss 26, dg 9, sf 7, sgf 6 |
-| aq | 105 | tia_fb 80, vss 20 (XCAQ bottom plate) |
-| ap | 206 | tia_out 163, vss 37 (XCAP bottom plates) |
-| xpreamp d1 | 60 | res_sns 39, vdd 13 |
-| xpreamp d2 | 26 | vss 9, vdd 7, e1 4 |
-| xgain gate | 130 | tia_out 91, vss 27, src 5 |
+| tia_in | 33 | XTPA source 10, vss 7.5, e2 5.5, vdd 3.5, pbias 2.7 |
+| tia_fb | 95 | aq 81 (XCAQ edge), vss 6.5, agc 2.6 |
+| tia_out | 310 | ap 167 (XCAP edge), gate 90 (XCC edge), vss 22.5, dg 21 (XCD edge) |
+| aq | 107 | tia_fb 81, vss 20 (XCAQ bottom plate) |
+| ap | 208 | tia_out 167, vss 37 (XCAP bottom plates) |
+| xpreamp d1 | 45 | res_sns 26, vdd 11 |
+| xpreamp d2 | 24 | vss 8.3, vdd 5.5, e2 3.9, e1 3.8, tia_in 1.4 |
+| xgain gate | 128 | tia_out 90, vss 27 (XCC bottom plates), src 5 |
+| dg | 36 | tia_out 21, vss 10.5 (XCD bottom plate) |
 
-The parts between the plates of one capacitor only add to that capacitor. The tracks on
-either side of tia_fb are free over its run, and agc and sgf keep off the tracks next to
-tia_out. In the first redraw they were neighbours, with 5.2 fF from tia_fb to agc and 10.3 fF
-from tia_out to sgf. The bottom plates of XCAQ and XCAP (20 and 37 fF to the substrate) load
-tia_fb and tia_out in series with 1.8 and 3.6 pF.
+The parts between the plates of one capacitor only add to that capacitor. For the same reason
+aq runs on the track beside tia_fb and ap on the one beside tia_out, while sgf and agc keep off
+the tracks next to tia_out. The bottom plates of XCAQ and XCAP (20 and 37 fF to the substrate)
+load tia_fb and tia_out in series with 1.8 and 3.6 pF.
+
+## TIA bandwidth on the extracted core
+
+The larger XCD (400 fF) costs bandwidth on the schematic too, which gives 1.51 GHz at ss_hot.
+The extracted core started at 1.1415 GHz after the detector redraw. We then removed extracted
+capacitors from a copy of the ss_hot tia deck one pair of nets at a time to rank them, and
+changed the layout where it allowed. Each change was kept only if bw_ghz rose and DRC and LVS
+stayed clean.
+
+| Change | bw_ghz at ss_hot |
+|---|---|
+| Detector redraw (start) | 1.1415 |
+| Partial drain metal on XTPA and XCG | 1.1459 |
+| XCC's top plates on XCAP's bus, no tia_out track beyond XCAP | 1.1515 |
+| Partial drain metal on XT and the NMOS mirror | 1.1581 |
+| Same on XTPB, tia_in bars of XTPA and XTPB lowered | 1.1619 |
+| PMOS mirror bars moved, partial drain metal on XMD and XMO | 1.1646 |
+| XN2's tia_in bar kept off the d2 bar, e2 between them | 1.1698 |
+| Gate side bars left out where both contacts exist | 1.1711 |
+| aq and ap tracks swapped | 1.1887 |
+| sgf moved off the tracks near tia_out, ap beside tia_out | 1.1900 |
+| Gain gate taken from XCC's near end | 1.1906 |
+
+The last layout gives 67.09 dBohm for zt_dbohm at ff_hot (limit 66) and -348 ppm for
+f_offset_ppm in the loop bench at ss_hot (limit 500 ppm either way). The tia_bandwidth row
+(1.2 GHz) is still missed at ss_hot by about 9 MHz. What remains is mostly fixed by the
+devices and the capacitors. In the copied deck the bottom plates of XCAP and XCAQ are each
+worth about 32 MHz, tia_out to vss (22.5 fF, mostly the m4 buses and track) 20 MHz and tia_in
+to d2 (1.4 fF across XN2) 14 MHz.
 
 ## Extracted core in the oscillator benches
 
@@ -135,10 +173,8 @@ net's extracted capacitance removed at a time shows where the lag comes from: ti
 the side coupling between the generators' full-length m1 strips (tia_in to XTPA's source 17
 fF, d1 to res_sns 39 fF across XCG), not the routing.
 
-Note that the tia, loop, loop_trim11, noise, oscillator, enable and headroom decks read
-device currents or operating points inside xcore (@m.xtop.xcore...). The extracted netlist
-renumbers its devices, so these decks stop with an ngspice error once duftia_core has its
-layout key, until they take ibias from another device or run with --schematic.
+Since then the tia and loop benches of signoff/duftia.toml run on the extracted core directly
+(`signoff sim signoff/duftia.toml tia --corner ss_hot --samples 0`), as in the section above.
 
 ## Failures met
 
@@ -178,3 +214,18 @@ NMOS row for 26 um tall resistors. The extracted core gave 1.16 GHz and -46 deg 
 The TIA now sits beside the NMOS mirror, XMP0 moved to the TIA's PMOS row, the long resistors
 were folded into shorter segments and the PMOS row came down to 27 um. That gave 1.21 GHz and
 -42.5 deg.
+
+**Rings of different height abutted.** XSK (9.6 um fingers) first shared a ring side with XDB
+(8 um). The two generators space the tap contacts on that side differently, which gave 26
+licon.2 errors. At 0.6 um apart the p+ implants broke psdm.1, so the rings now stand 1 um apart.
+
+**Diode via beside the gate bar.** With db on XDB's right strip, the diode via landed 5 nm past
+the end of the top gate bar. That broke m1.2, and LVS found db's gates on a net of their own.
+XDB now has db on its left strip, under the bar, as before the resize.
+
+**Aq riser outside XCAQ.** The larger XCD moved XCAQ to the right of XAG's aq column, where the
+riser had been lined up. The riser now sits 8 um into XCAQ and the aq track joins the two.
+
+**Gate side bars removed everywhere.** Some generators place gate contacts on alternate ends
+of the fingers, so without the side bar their top and bottom bars were separate nets in LVS.
+The side bar is now left out only where the top and bottom pads line up finger by finger.
