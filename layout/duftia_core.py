@@ -648,15 +648,16 @@ def amplitude(x, band, nets):
     nets["agc"].append(out(ends["agc"], loads.x1 + 1.0))
 
     # CAPACITORS
-    detector_cap = place("cd", band)
-    nets["tia_out"].append(top_plate(detector_cap, 3.0))
-    nets["dg"].append(bottom_plate(detector_cap, 6.0))
+    # XCD sits next to XCAP so that their top plates share one bus.
     input_side = place("caq", band)
     nets["fb"].append(top_plate(input_side, 2.0))
-    nets["aq"].append(bottom_plate(input_side, 8.0))
+    nets["aq"].append(bottom_plate(input_side, nets["aq"][1][0] - input_side[0].x0))
+    detector_cap = place("cd", band)
+    nets["tia_out"].append(top_plate(detector_cap, 3.0))
+    nets["dg"].append(bottom_plate(detector_cap, 10.0))
     output_side = place("ca", band)
     band["output_side"] = output_side[0]
-    nets["tia_out"].append(top_plate(output_side, 12.0))
+    wire(M4, [(detector_cap[0].x1 - 0.5, detector_cap[1]), (output_side[0].x0 + 0.5, output_side[1])])
     nets["ap"].append(bottom_plate(output_side, 4.0))
     return [bias, *pair, sink_n, bias_q, shunt, bias_p, degeneration], [source, loads], degeneration.x1
 
