@@ -38,10 +38,11 @@ The devices sit in two rows above one band of MIM arrays.
 From left to right the regions follow the signal: mirror, pre-amplifier, TIA, gain stage.
 Each has its own function in the script. The amplitude control and detector have their own
 function too, which the TIA calls to place them between its load (XRD) and XRSF, close to
-tia_out. Below them the band holds XCD, XCAQ and the two XCAP units in that order, so that
-dg, aq and ap stay short. The coupling capacitor (XCC) follows, and its top plates join XCAP's
-on the m4 bus, so tia_out needs no channel track beyond XCAP. The gain device's gate is taken
-from XCC's near end.
+tia_out. Below them the band holds XCAQ, XCD and the two XCAP units in that order. XCAQ's
+bottom-plate riser lines up with XAG's own aq column, and tia_fb reaches XCAQ's near end. The
+coupling capacitor (XCC) follows. XCD, XCAP and XCC join their top plates on one m4 bus, so
+tia_out needs a channel track only as far as XCD and never runs beside tia_fb's track. The gain
+device's gate is taken from XCC's near end.
 
 ## Matching
 
@@ -94,11 +95,11 @@ The core_zt row of signoff/duftia_core.toml, on the extracted core:
 
 | Corner | core_zt (dBohm) |
 |---|---|
-| tt | 71.3 |
-| ss_cold | 74.0 |
-| ss_hot | 73.8 |
+| tt | 71.4 |
+| ss_cold | 74.1 |
+| ss_hot | 73.9 |
 | ff_cold | 68.6 |
-| ff_hot | 68.0 |
+| ff_hot | 68.1 |
 
 The limit is 66 dBohm. The first drawing gave 71.7 dBohm at tt and 69.1 dBohm at ff_hot,
 before the cells gained the amplitude control.
@@ -108,14 +109,14 @@ Extracted capacitance of the nets that set the loop phase, in fF:
 | Net | Total | Largest parts |
 |---|---|---|
 | tia_in | 33 | XTPA source 10, vss 7.5, e2 5.5, vdd 3.5, pbias 2.7 |
-| tia_fb | 95 | aq 81 (XCAQ edge), vss 6.5, agc 2.6 |
-| tia_out | 310 | ap 167 (XCAP edge), gate 90 (XCC edge), vss 22.5, dg 21 (XCD edge) |
-| aq | 107 | tia_fb 81, vss 20 (XCAQ bottom plate) |
-| ap | 208 | tia_out 167, vss 37 (XCAP bottom plates) |
+| tia_fb | 92 | aq 80 (XCAQ edge), vss 6.5, agc 2.3, tia_out 0.3 |
+| tia_out | 308 | ap 165 (XCAP edge), gate 90 (XCC edge), dg 25 (XCD edge), vss 22 |
+| aq | 106 | tia_fb 80, vss 21 (XCAQ bottom plate) |
+| ap | 207 | tia_out 165, vss 38 (XCAP bottom plates) |
 | xpreamp d1 | 45 | res_sns 26, vdd 11 |
 | xpreamp d2 | 24 | vss 8.3, vdd 5.5, e2 3.9, e1 3.8, tia_in 1.4 |
 | xgain gate | 128 | tia_out 90, vss 27 (XCC bottom plates), src 5 |
-| dg | 36 | tia_out 21, vss 10.5 (XCD bottom plate) |
+| dg | 43 | tia_out 25, vss 11 (XCD bottom plate), sgf 3.4 |
 
 The parts between the plates of one capacitor only add to that capacitor. For the same reason
 aq runs on the track beside tia_fb and ap on the one beside tia_out, while sgf and agc keep off
@@ -143,13 +144,16 @@ stayed clean.
 | aq and ap tracks swapped | 1.1887 |
 | sgf moved off the tracks near tia_out, ap beside tia_out | 1.1900 |
 | Gain gate taken from XCC's near end | 1.1906 |
+| XCAQ before XCD, XCD on XCAP's top bus | 1.2086 |
 
-The last layout gives 67.09 dBohm for zt_dbohm at ff_hot (limit 66) and -348 ppm for
-f_offset_ppm in the loop bench at ss_hot (limit 500 ppm either way). The tia_bandwidth row
-(1.2 GHz) is still missed at ss_hot by about 9 MHz. What remains is mostly fixed by the
-devices and the capacitors. In the copied deck the bottom plates of XCAP and XCAQ are each
-worth about 32 MHz, tia_out to vss (22.5 fF, mostly the m4 buses and track) 20 MHz and tia_in
-to d2 (1.4 fF across XN2) 14 MHz.
+The last step gained most because it took XCD's top-plate bus (tia_out) away from the tia_fb
+track. Before it, about 1 fF from tia_fb to tia_out and 1 fF from tia_out to aq cost some 14
+MHz between them in the copied deck. The last layout gives 67.17 dBohm for zt_dbohm at ff_hot
+(limit 66) and -326 ppm for f_offset_ppm in the loop bench at ss_hot (limit 500 ppm either
+way). The margin on the tia_bandwidth row (1.2 GHz) at ss_hot is only 9 MHz. Most of what
+remains is fixed by the devices and the capacitors. In the copied deck the bottom plates of
+XCAP and XCAQ are each worth about 32 MHz, tia_out to vss (mostly the m4 buses and track) 20
+MHz and tia_in to d2 (1.4 fF across XN2) 14 MHz.
 
 ## Extracted core in the oscillator benches
 
@@ -223,8 +227,9 @@ licon.2 errors. At 0.6 um apart the p+ implants broke psdm.1, so the rings now s
 the end of the top gate bar. That broke m1.2, and LVS found db's gates on a net of their own.
 XDB now has db on its left strip, under the bar, as before the resize.
 
-**Aq riser outside XCAQ.** The larger XCD moved XCAQ to the right of XAG's aq column, where the
-riser had been lined up. The riser now sits 8 um into XCAQ and the aq track joins the two.
+**Aq riser outside XCAQ.** The larger XCD first moved XCAQ to the right of XAG's aq column,
+where the riser had been lined up, so the riser left the array. XCAQ now comes before XCD, and
+the riser lines up again.
 
 **Gate side bars removed everywhere.** Some generators place gate contacts on alternate ends
 of the fingers, so without the side bar their top and bottom bars were separate nets in LVS.
