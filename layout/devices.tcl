@@ -8,7 +8,7 @@ proc device {name type args} {
 set devices {}
 
 # A viasrc below 100 leaves metal on only one end of the generator's odd fingers, which are the
-# drains of XCG, XMD, XMO, XN1, XN2, XTPA, XTPB and XT. It cuts their coupling to the source strips.
+# drains of XCG, XMD, XMO, XN1, XN2, XTPA, XTPB, XT and XG. It cuts their coupling to the sources.
 
 # MIRROR
 device mn0 nfet_01v8 w 5 l 0.5 nf 1
@@ -68,7 +68,7 @@ device gr nfet_01v8 w 7.5 l 0.15 nf 1
 device rgr res_high_po_0p69 w 0.69 l 7.31
 device rg res_high_po_0p69 w 0.69 l 9.62 nx 4
 device cc cap_mim_m3_1 w 22.3 l 22.3 nx 1 ny 2
-device g nfet_01v8 w 10 l 0.15 nf 15
+device g nfet_01v8 w 10 l 0.15 nf 15 viasrc +25
 device rl res_high_po_5p73 w 5.73 l 3.01 nx 2
 device rsrc res_high_po_5p73 w 5.73 l 12.9 nx 4
 device cs cap_mim_m3_1 w 24.4 l 24.4 nx 2 ny 2

@@ -27,7 +27,7 @@ The devices sit in two rows above one band of MIM arrays.
   the arrays (10 tracks). The script stops if two nets on one track overlap in x.
 - The script tells source and drain strips from gate pads by height. Anything taller than
   0.5 um is a strip (gate pads are 0.23 um tall).
-- On the devices whose drains carry the signal (XCG, XMD, XMO, XN1, XN2, XTPA, XTPB and XT),
+- On the devices whose drains carry the signal (XCG, XMD, XMO, XN1, XN2, XTPA, XTPB, XT, XG),
   the generator puts metal on only the end of each drain finger where its bar lands (viasrc in
   devices.tcl). The rest of the finger is li, which cuts the side coupling to the source strips.
   The series resistance this adds sits in the drains, where it does not matter, and is not in
@@ -145,12 +145,13 @@ stayed clean.
 | sgf moved off the tracks near tia_out, ap beside tia_out | 1.1900 |
 | Gain gate taken from XCC's near end | 1.1906 |
 | XCAQ before XCD, XCD on XCAP's top bus | 1.2086 |
+| Partial drain metal on XG | 1.2099 |
 
 The last step gained most because it took XCD's top-plate bus (tia_out) away from the tia_fb
 track. Before it, about 1 fF from tia_fb to tia_out and 1 fF from tia_out to aq cost some 14
 MHz between them in the copied deck. The last layout gives 67.17 dBohm for zt_dbohm at ff_hot
-(limit 66) and -326 ppm for f_offset_ppm in the loop bench at ss_hot (limit 500 ppm either
-way). The margin on the tia_bandwidth row (1.2 GHz) at ss_hot is only 9 MHz. Most of what
+(limit 66) and -323 ppm for f_offset_ppm in the loop bench at ss_hot (limit 500 ppm either
+way). The margin on the tia_bandwidth row (1.2 GHz) at ss_hot is only 10 MHz. Most of what
 remains is fixed by the devices and the capacitors. In the copied deck the bottom plates of
 XCAP and XCAQ are each worth about 32 MHz, tia_out to vss (mostly the m4 buses and track) 20
 MHz and tia_in to d2 (1.4 fF across XN2) 14 MHz.
