@@ -30,8 +30,8 @@ The devices sit in two rows above one band of MIM arrays.
 - On the devices whose drains carry the signal (XCG, XMD, XMO, XN1, XN2, XTPA, XTPB, XT, XG),
   the generator puts metal on only the end of each drain finger where its bar lands (viasrc in
   devices.tcl). The rest of the finger is li, which cuts the side coupling to the source strips.
-  The series resistance this adds sits in the drains, where it does not matter, and is not in
-  the extraction (capacitance only).
+  The li adds some series resistance in the drains. It is not in the extraction (capacitance
+  only) and has not been simulated.
 - The side bar that joins a device's top and bottom gate bars runs along its guard ring. It is
   left out where every finger has both contacts, and kept where the generator alternates them.
 
