@@ -20,16 +20,16 @@ XN2 out d2 e2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8 ad=7.25 as=7.25 pd=52
 XRE1 e1 vss vss sky130_fd_pr__res_high_po w=5.73 l=6.72 ; 660 ohm, 0.37 V, gm Rs near 3
 XRE2A e2 vss vss sky130_fd_pr__res_high_po w=5.73 l=6.72 ; two in parallel, 330 ohm
 XRE2B e2 vss vss sky130_fd_pr__res_high_po w=5.73 l=6.72
-* The output's degeneration is bypassed from 216 MHz, so the mirror gain rises by 1 + gm Rs
-* and peaks in phase near 441 MHz. Its lead pays for the input pole and the drawn core's wiring,
+* The output's degeneration is bypassed from 170 MHz, so the mirror gain rises by 1 + gm Rs
+* toward 441 MHz. Its lead pays for the input pole and the drawn core's wiring,
 * and the peak holds the TIA bandwidth at ss.
-XCE1 e2 vss sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1 ; 2.2 pF in nine units, zero at 216 MHz
-XCE2 e2 vss sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
-XCE3 e2 vss sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
-XCE4 e2 vss sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
-XCE5 e2 vss sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
-XCE6 e2 vss sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
-XCE7 e2 vss sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
-XCE8 e2 vss sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
-XCE9 e2 vss sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
+XCE1 e2 vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 ; 2.8 pF in nine units, zero at 170 MHz
+XCE2 e2 vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XCE3 e2 vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XCE4 e2 vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XCE5 e2 vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XCE6 e2 vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XCE7 e2 vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XCE8 e2 vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XCE9 e2 vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 .ends duftia_preamp

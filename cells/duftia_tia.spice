@@ -47,7 +47,7 @@ XRD top out vss sky130_fd_pr__res_high_po w=2.85 l=7.62 ; 1 kohm load
 XH top pbias vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=8 ad=18.125 as=18.125 pd=127.9 ps=127.9 ; 42 mV across it at 0.78 mA (tt), deep in triode
 
 * FEEDBACK
-XRF out fb vss sky130_fd_pr__res_high_po w=0.69 l=5.83 ; 3.3 kohm
+XRF out fb vss sky130_fd_pr__res_high_po w=0.69 l=5.42 ; 3.1 kohm
 
 * AMPLITUDE CONTROL
 * Without it the loop gain of 5 to 8 is spent clipping the gain stage, whose lead and pull-up
@@ -56,9 +56,8 @@ XRF out fb vss sky130_fd_pr__res_high_po w=0.69 l=5.83 ; 3.3 kohm
 * stage stays near its small-signal phase. XAG sits near ground to keep gate drive at 1.62 V,
 * which is why both of its sides are AC-coupled.
 XAG ap agc aq vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 150 ohm fully on
-XCAP1 out ap sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 3.6 pF in two units
-XCAP2 out ap sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* One unit on the input side, since its bottom plate loads the TIA input when XAG is off.
+* One unit on each side, since their bottom plates load the TIA when XAG is off.
+XCAP out ap sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF
 XCAQ fb aq sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF
 XRAP1 ap rap1 vss sky130_fd_pr__res_high_po w=0.35 l=9.955 ; 100 kohm in ten straight segments
 XRAP2 rap1 rap2 vss sky130_fd_pr__res_high_po w=0.35 l=9.955

@@ -31,7 +31,7 @@ device cb cap_mim_m3_1 w 22.425 l 22.425 nx 2 ny 2
 device mpair pfet_01v8 w 8 l 0.15 nf 2 viasrc +35
 device npair nfet_01v8 w 5 l 0.25 nf 2 viasrc -55
 device re res_high_po_5p73 w 5.73 l 6.72 nx 3
-device ce cap_mim_m3_1 w 11.1 l 11.1 nx 3 ny 3
+device ce cap_mim_m3_1 w 12.5 l 12.5 nx 3 ny 3
 
 # TIA
 device tpa pfet_01v8 w 14.25 l 0.25 nf 8 viasrc +15
@@ -46,12 +46,12 @@ device csg cap_mim_m3_1 w 22 l 22
 device t nfet_01v8 w 11 l 0.15 nf 4 viasrc +35
 device rd res_high_po_2p85 w 2.85 l 7.62
 device h pfet_01v8 w 12.5 l 0.15 nf 8
-device rf res_high_po_0p69 w 0.69 l 5.83
+device rf res_high_po_0p69 w 0.69 l 5.42
 
 # AMPLITUDE CONTROL AND DETECTOR
 device ag nfet_01v8 w 4 l 0.15 nf 1
 device ra res_high_po_0p35 w 0.35 l 9.955 nx 10
-device ca cap_mim_m3_1 w 30 l 30 nx 2
+device ca cap_mim_m3_1 w 30 l 30 nx 1
 device caq cap_mim_m3_1 w 30 l 30
 device cagc cap_mim_m3_1 w 22 l 22
 device cd cap_mim_m3_1 w 14 l 14
