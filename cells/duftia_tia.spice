@@ -56,8 +56,10 @@ XRF out fb vss sky130_fd_pr__res_high_po w=0.69 l=5.42 ; 3.1 kohm
 * stage stays near its small-signal phase. XAG sits near ground to keep gate drive at 1.62 V,
 * which is why both of its sides are AC-coupled.
 XAG ap agc aq vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 150 ohm fully on
-* One unit on each side, since their bottom plates load the TIA when XAG is off.
-XCAP out ap sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF
+* A single unit on the input side, since its bottom plate loads the TIA input when XAG is off.
+* The output side keeps two, because with one the shunt turns capacitive and lags at ss_hot.
+XCAP1 out ap sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 3.6 pF in two units
+XCAP2 out ap sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCAQ fb aq sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF
 XRAP1 ap rap1 vss sky130_fd_pr__res_high_po w=0.35 l=9.955 ; 100 kohm in ten straight segments
 XRAP2 rap1 rap2 vss sky130_fd_pr__res_high_po w=0.35 l=9.955
@@ -101,6 +103,6 @@ XPDB db pbias spdb vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 nf=1 ad=1.392 as=1.3
 XRPDB vdd spdb vss sky130_fd_pr__res_high_po w=0.69 l=6.8 ; 3.75 kohm
 XPM1 dd dd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
 XPM2 agc dd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
-XSK agc db vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=1 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78 ; 1.2 times XDB, the threshold
+XSK agc db vss vss sky130_fd_pr__nfet_01v8 w=9.2 l=1 nf=1 ad=2.668 as=2.668 pd=18.98 ps=18.98 ; 1.15 times XDB, the threshold
 XCAGC agc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, control pole
 .ends duftia_tia

@@ -51,12 +51,12 @@ device rf res_high_po_0p69 w 0.69 l 5.42
 # AMPLITUDE CONTROL AND DETECTOR
 device ag nfet_01v8 w 4 l 0.15 nf 1
 device ra res_high_po_0p35 w 0.35 l 9.955 nx 10
-device ca cap_mim_m3_1 w 30 l 30 nx 1
+device ca cap_mim_m3_1 w 30 l 30 nx 2
 device caq cap_mim_m3_1 w 30 l 30
 device cagc cap_mim_m3_1 w 22 l 22
 device cd cap_mim_m3_1 w 14 l 14
 device det nfet_01v8 w 8 l 1 nf 1
-device sk nfet_01v8 w 9.6 l 1 nf 1
+device sk nfet_01v8 w 9.2 l 1 nf 1
 device pdb pfet_01v8 w 4.8 l 0.25 nf 1
 device rpdb res_high_po_0p69 w 0.69 l 6.8
 device pm pfet_01v8 w 8 l 1 nf 4

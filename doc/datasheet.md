@@ -3,9 +3,9 @@
 Duftia sustains a 441 MHz MEMS resonator connected between res_drv and res_sns, and squares
 the drive-port sine into clk_out. The amplifier from the current into res_sns to the voltage
 at res_drv is non-inverting, so the loop has positive feedback at series resonance. Every
-figure here comes from the schematic (the core is drawn, but signoff/duftia.toml still
-simulates its schematic), from `signoff sim` runs of the named bench on signoff/duftia.toml.
-They were taken while the core's cells still carried their wire loads.
+figure here comes from `signoff sim` runs of the named bench on signoff/duftia.toml, with the
+core drawn and extracted (Magic, capacitance only), unless it says schematic. The bias and the
+buffer are schematics with estimated wire loads.
 
 ## Pins
 
@@ -15,7 +15,7 @@ They were taken while the core's cells still carried their wire loads.
 | en | input | CMOS level. Low turns every branch off and holds clk_out low |
 | trim1, trim0 | input | CMOS levels. Raise ibias by 50% and 25% for resonators of higher Rm. Figures are at 00 |
 | res_sns | analog | Sense port, about 80 ohm at 441 MHz, sits at 0.27 V |
-| res_drv | analog | Drive port, 120 ohm load, sits at 1.5 V |
+| res_drv | analog | Drive port, 120 ohm load, sits at 1.5 V, about 0.2 to 0.35 Vpp when running |
 | clk_out | output | Clock into a sky130_fd_sc_hd__inv_8 plus 50 fF |
 
 ## How it works

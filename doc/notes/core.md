@@ -77,15 +77,17 @@ below its phase zero (running-frequency note). The TIA now carries an amplitude 
 keeps every stage near its small-signal phase.
 
 - XDET, a copy of the diode XDB, sees tia_out through 130 fF. Its mean current grows with the
-  swing, and XPM1 and XPM2 mirror it onto agc against the sink XSK, which is 1.2 times the
+  swing, and XPM1 and XPM2 mirror it onto agc against the sink XSK, which is 1.15 times the
   diode XDB and so sets the threshold. At rest agc sits at ground.
-- Once the swing wins, agc rises and the switch XAG shunts Rf through 1.8 pF on each side,
-  until the loop gain is one.
+- Once the swing wins, agc rises and the switch XAG shunts Rf through 3.6 pF on the tia_out
+  side and 1.8 pF on the input side, until the loop gain is one.
 - The switch works near ground, where it has gate drive at 1.62 V. A PMOS or NMOS across Rf at
   the TIA's 0.8 V had too little, and a device wide enough to work cost 7 degrees of phase
   through its own capacitance across Rf.
-- The bottom plates of the coupling capacitors face the switch. Each side has a single unit,
-  because a bottom plate still loads the TIA when the switch is off. On the first drawing 60 fF
+- The bottom plates of the coupling capacitors face the switch. The input side has a single
+  unit, because a bottom plate still loads the TIA when the switch is off. A single unit on the
+  tia_out side as well gave 55 MHz more bandwidth at ss_hot, but the shunt then turned
+  capacitive and the oscillator ran at -472 ppm at ss_hot (extracted), so that side keeps two. On the first drawing 60 fF
   cost about 55 ppm of phase zero on the input side and 22 ppm on tia_out, and the two plates'
   37 fF and 20 fF to the substrate cost 65 MHz of TIA bandwidth at ss_hot.
 - agc has 1 pF to ground, which with the resonator's envelope makes a loop that settles within

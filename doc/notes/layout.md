@@ -87,8 +87,8 @@ for the amplitude control changed no cell.
 |---|---|
 | DRC, KLayout deck and Magic rules | No errors |
 | LVS | Match |
-| Bounding box | 385.4 x 108.4 um, 41,764 um2 |
-| MIM (capm) area | 12,712 um2, 30% of the box (union of the capm layer, from the GDS) |
+| Bounding box | 418.5 x 108.4 um, 45,346 um2 |
+| MIM (capm) area | 13,612 um2, 30% of the box (union of the capm layer, from the GDS) |
 | Planted fault layout_mirror_finger | Caught by LVS |
 
 The core_zt row of signoff/duftia_core.toml, on the extracted core:
@@ -123,8 +123,8 @@ aq runs on the track beside tia_fb and ap on the one beside tia_out, while sgf a
 the tracks next to tia_out. The bottom plates of XCAQ and XCAP (20 and 37 fF to the substrate)
 load tia_fb and tia_out in series with 1.8 and 3.6 pF.
 
-After these tables were taken, XCAP went to one unit (1.8 pF), which halves its bottom plate on
-ap, and the NMOS mirror's bypass units grew from 11.1 to 12.5 um with Rf at 3.1 kohm. The core_zt
+After these tables were taken, the NMOS mirror's bypass units grew from 11.1 to 12.5 um, Rf
+went to 3.1 kohm and XSK to 9.2 um. The core_zt
 and capacitance tables above are from the drawing just before that change; the README gives the
 figures of the present drawing.
 

@@ -61,5 +61,13 @@ and 19 in the gain stage, which at a loaded Q near 860 is the 500 ppm seen at tt
    stage got a wider device (150 um, higher gm/ID) with 200 ohm and a zero at 167 MHz. The
    threshold was set at 1.3 times the detector's reference; 1.5 left ss_hot at -533 ppm because
    the gain stage still clipped at 0.44 Vpp.
+5. Mismatch. With the detector's devices at 1 um by 0.5 um and its threshold taken from nbias,
+   4 of 30 mismatch samples at tt had a rest current above the threshold, so the control was on
+   with no swing and the loop gain fell to 0.34. The detector, its mirror and its sink are now
+   ratioed to one diode and sized 8 by 1 um and 16 by 1 um (loop gain 5.4 to 5.7 over the same
+   30 samples, extracted), with the threshold at 1.15 times the reference.
+6. One coupling unit on the tia_out side of the switch (1.8 pF) gave 55 MHz more TIA bandwidth
+   at ss_hot, but the shunt turned capacitive and the oscillator ran at -472 ppm at ss_hot on
+   the extracted core. That side keeps two units.
 
 The figures of the present circuit are in the README and the datasheet, each with its run.
