@@ -1,8 +1,10 @@
 # Input noise
 
-The input_noise row (10 pA/rtHz at 441 MHz with the 530 ohm source) is missed. The best
-figure is 26.1 pA/rtHz at ss_cold and 28.6 pA/rtHz at tt (33.8 at ff_hot), from the noise
-bench on the schematic. Three attempts are recorded here.
+The input_noise row (10 pA/rtHz at 441 MHz with the 530 ohm source) is missed. On the present
+circuit with the drawn core extracted, the noise bench gives 25.8 pA/rtHz at tt, 23.2 at ss_cold
+(the best) and 31.4 at ff_hot. The larger NMOS-mirror degeneration that the running frequency
+needed lowered it from 28.6 at tt. Three attempts on the first circuit's schematic are
+recorded here.
 
 | Attempt | Change | in_pa at tt | Other rows |
 |---|---|---|---|
