@@ -95,11 +95,11 @@ The core_zt row of signoff/duftia_core.toml, on the extracted core:
 
 | Corner | core_zt (dBohm) |
 |---|---|
-| tt | 71.4 |
-| ss_cold | 74.1 |
-| ss_hot | 73.9 |
-| ff_cold | 68.6 |
-| ff_hot | 68.1 |
+| tt | 71.9 |
+| ss_cold | 74.6 |
+| ss_hot | 74.4 |
+| ff_cold | 69.1 |
+| ff_hot | 68.5 |
 
 The limit is 66 dBohm. The first drawing gave 71.7 dBohm at tt and 69.1 dBohm at ff_hot,
 before the cells gained the amplitude control.
@@ -124,9 +124,9 @@ the tracks next to tia_out. The bottom plates of XCAQ and XCAP (20 and 37 fF to 
 load tia_fb and tia_out in series with 1.8 and 3.6 pF.
 
 After these tables were taken, the NMOS mirror's bypass units grew from 11.1 to 12.5 um, Rf
-went to 3.1 kohm and XSK to 9.2 um. The core_zt
-and capacitance tables above are from the drawing just before that change; the README gives the
-figures of the present drawing.
+went to 3.1 kohm and XSK to 9.2 um. The capacitance
+table above is from the drawing just before that change. The core_zt table is from the present
+drawing (`signoff run signoff/duftia_core.toml`).
 
 ## TIA bandwidth on the extracted core
 
