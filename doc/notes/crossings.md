@@ -20,6 +20,17 @@ the same cells with `--schematic`. The bias and buffer crossings are in their ow
 | fs_hot | fs, 1.98 V, 70 C, nominal passives | extracted | 72.01 | 1.50 | 5.85 | -63 | 84.2 |
 
 
+The steady bench at the same crossings, extracted core (running frequency, swing at res_drv
+and clock duty at the working amplitude):
+
+| Crossing | run_ppm | run_vpp (V) | duty_pct |
+|---|---|---|---|
+| ff_hot_low | -46 | 0.382 | 49.2 |
+| ss_cold_low_rc | -100 | 0.304 | 46.3 |
+| ff_hot_high_rc | -230 | 0.274 | 49.4 |
+| sf_cold | -161 | 0.239 | 45.3 |
+| fs_hot | -146 | 0.290 | 50.9 |
+
 Saturation headroom at the same crossings, from the headroom bench on the schematic. The
 extraction adds capacitance only, and the extracted operating point was within 3 mV of the
 schematic's at tt and ss_hot:
@@ -34,6 +45,8 @@ schematic's at tt and ss_hot:
 
 Every row of the specification holds at every crossing, on both views. The least margin is the
 transimpedance at ff_hot_low (66.8 dBohm extracted against 66), where tia_out sits at 0.54 V.
+The clock duty at working amplitude comes within 0.3 points of our own 45% bound at sf_cold, as
+it misses it at ff_cold (listed in signoff/pending).
 
 An earlier run on the first circuit (schematic, with wire loads) gave 65.46 dBohm at ff_hot_low
 with a 6.5 pF bypass on the NMOS mirror and the whole TIA source on the servo, a miss that the
