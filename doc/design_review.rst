@@ -130,13 +130,15 @@ project did not hold. Its findings 9 to 13 follow.
 
    * - 9
      - The oscillator does not run where the phase-zero row looks: -669 ppm at tt at 0.94 Vpp
-       against a phase zero of -149 ppm, because the loop gain of 6 is spent clipping the
-       class-A gain stage and overdriving the TIA.
+       against a phase zero of -149 ppm (steady and loop benches on the first circuit's
+       schematic), because the loop gain of 6 is spent clipping the class-A gain stage and
+       overdriving the TIA.
      - serious
      - Amplitude control on the TIA (a switch near ground, AC-coupled across Rf, driven by a
        swing detector at tia_out), so that no stage clips, and more lead in the NMOS mirror and
        the gain stage to pay for its capacitance. Attempts are in the running-frequency note.
-     - running_ppm on the steady bench at every corner (own row)
+     - running_ppm on the steady bench at every corner (own row): -392 to +63 ppm on the
+       extracted core
    * - 10
      - The pre-amplifier's current gain is about 1.1, not 2, and the 441 MHz transimpedance
        sits on a 3 dB peak, so the bandwidth against the peak is below the row's.
