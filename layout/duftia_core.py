@@ -297,6 +297,15 @@ def sink(point, rail_y):
     wire(M1, [point, (point[0], rail_y)])
 
 
+def to_vdd(point, column):
+    """A resistor terminal over on m4 to column, then up on m3 into the vdd rail."""
+    wire(M4, [point, (column, point[1])])
+    via(*point, M1, M4)
+    via(column, point[1], M3, M4)
+    wire(M3, [(column, point[1]), (column, Y_P - RAIL)])
+    via(column, Y_P - RAIL, M1, M3)
+
+
 def rail(y, x0, x1, name):
     """A row's supply rail: m1 over the guard rings' bottom sides, strapped by m2 below them."""
     box(M1, x0, y - 2.5, x1, y + 0.23)
@@ -346,10 +355,7 @@ def mirror(x, band, nets):
         bottom, top = resistor.ends(0)
         nets[name] = [pad(top)]
         column = resistor.x1 + 1.0
-        link((column, bottom[1]), bottom)
-        via(*bottom, M1, M4)
-        wire(M3, [(column, bottom[1]), (column, Y_P - RAIL)])
-        via(column, Y_P - RAIL, M1, M3)
+        to_vdd(bottom, column)
     nets["vdd_caps"] = [(column, bottom[1])]
 
     # BIAS FILTERS
@@ -541,12 +547,7 @@ def tia(x, band, nets):
     wire(M1, [top_a, top_b])
     wire(M1, [bottom_a, bottom_b])
     nets["sa"] = [pad(top_a)]
-    column = degeneration.x1 + 1.0
-    wire(M4, [bottom_b, (column, bottom_b[1])])
-    via(*bottom_b, M1, M4)
-    via(column, bottom_b[1], M3, M4)
-    wire(M3, [(column, bottom_b[1]), (column, Y_P - RAIL)])
-    via(column, Y_P - RAIL, M1, M3)
+    to_vdd(bottom_b, degeneration.x1 + 1.0)
 
     # PMOS SOURCES AND HEADER
     col_in = tia_in[0]
@@ -708,12 +709,7 @@ def gain(x, band, nets):
         via(point[0], line, M1, M2)
     label("res_drv", M2, bottom_b[0], line)
     wire(M1, [top_a, top_b])
-    column = loads.x1 + 1.5
-    wire(M4, [top_b, (column, top_b[1])])
-    via(*top_b, M1, M4)
-    via(column, top_b[1], M3, M4)
-    wire(M3, [(column, top_b[1]), (column, Y_P - RAIL)])
-    via(column, Y_P - RAIL, M1, M3)
+    to_vdd(top_b, loads.x1 + 1.5)
 
     degeneration = Device("rsrc", loads.x1 + 4.0, Y_N)
     pads = [degeneration.ends(index) for index in range(4)]
