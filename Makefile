@@ -6,7 +6,7 @@ HEADROOM_CORNERS := ss_cold ss_hot
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup run test pytest signoff tables headroom headroom-deck plots layout layout-plot clean
+.PHONY: setup run test pytest signoff tables headroom headroom-deck plots layout layout-plot model model-record clean
 
 setup: $(VENV)/done
 
@@ -26,7 +26,7 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup layout
+signoff: setup layout model
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config; done
 
 # DESIGN AIDS
@@ -52,6 +52,25 @@ plots: setup
 	  rm -rf build/plots/$$bench; cp -r build/signoff/duftia.sim.$$bench/spec/$$bench/tt build/plots/$$bench; \
 	done
 	$(PYTHON) -m duftia.plots build/plots/tia build/plots/loop build/plots/oscillator doc/plots
+
+# MODEL
+MODEL := build/model/duftia_amp.osdi
+
+model: $(MODEL)
+
+$(MODEL): model/duftia_amp.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# Outside CI: the fitted model against Rm at every trim code, one corner at a time (four
+# ngspice runs at once). Results are recorded in the model note.
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+model-record: setup layout model
+	@set -e; mkdir -p build/records; for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim records/model.toml model_sweep --corner $$corner; \
+	  cp build/signoff/model.sim.model_sweep/spec/model_sweep/$$corner/sweep.md build/records/model_sweep_$$corner.md; \
+	done
 
 # LAYOUT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
