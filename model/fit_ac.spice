@@ -1,6 +1,5 @@
 Duftia amplifier small-signal responses for the model fit, tia bench circuit
 .include cells/duftia_top.spice
-.param trim0_level=0 trim1_level=0
 
 * SUPPLY AND PINS
 vdd vdd 0 {vdd}

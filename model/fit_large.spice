@@ -1,6 +1,5 @@
 Duftia amplifier large-signal response for the model's limit, tia bench circuit
 .include cells/duftia_top.spice
-.param trim0_level=0 trim1_level=0
 
 * SUPPLY AND PINS
 vdd vdd 0 {vdd}

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -208,3 +210,11 @@ def test_failed_simulation_fails(tmp_path):
     deck.write_text("broken deck\nr1 a 0 1k\nxmissing a b nosuchcell\n.op\n.end\n")
     with pytest.raises(ModelError, match="ngspice failed"):
         model.run_ngspice(deck)
+
+
+def test_model_decks_hold_no_param_defaults():
+    # ngspice keeps the last .param of a name, so a default in a deck would override the
+    # trim levels, Rm and run length that the bench puts after the title
+    for deck in ("fit_ac", "fit_large", "tia", "loop", "start"):
+        lines = (Path(__file__).parents[1] / "model" / f"{deck}.spice").read_text().splitlines()
+        assert not [line for line in lines if line.lower().startswith(".param")], deck
