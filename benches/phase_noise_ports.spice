@@ -1,0 +1,42 @@
+Duftia port impedances for the phase-noise estimate
+.include cells/duftia_top.spice
+
+* SUPPLY AND PINS
+vdd vdd 0 {vdd}
+ven en_src 0 {vdd}
+ren en_src en 1k
+rt0 trim0 0 1k
+rt1 trim1 0 1k
+
+* PORTS
+* Both ports carry the resonator's 1 pF and no motional branch, which is an open circuit away
+* from series resonance. One port at a time is driven with 1 A.
+isns 0 res_sns dc 0 ac 1
+idrv 0 res_drv dc 0 ac 0
+csns res_sns 0 1p
+cdrv res_drv 0 1p
+
+* CIRCUIT
+xtop vdd 0 en trim0 trim1 res_sns res_drv clk_out duftia_top
+
+.nodeset v(xtop.ibias)=0.8 v(xtop.xcore.nbias)=0.8 v(xtop.xbias.ngate)=0.85 v(xtop.xbias.pgate)={vdd-1.2} v(xtop.xbias.nsrc)=0.17 v(xtop.xbias.sx)=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(res_sns) v(res_drv)
+ac lin 1 441e6 441e6
+let zsns_re = real(v(res_sns))
+let zsns_im = imag(v(res_sns))
+let zt_re = real(v(res_drv))
+let zt_im = imag(v(res_drv))
+wrdata ports_sns.txt zsns_re zsns_im zt_re zt_im
+
+alter @isns[acmag] = 0
+alter @idrv[acmag] = 1
+ac lin 1 441e6 441e6
+let zdrv_re = real(v(res_drv))
+let zdrv_im = imag(v(res_drv))
+wrdata ports_drv.txt zdrv_re zdrv_im
+.endc
+.end
