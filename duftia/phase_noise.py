@@ -326,7 +326,9 @@ def report(figures, core="extracted core"):
     lines = []
     for name, value in figures.items():
         unit, words = DESCRIPTIONS[name]
-        lines.append(f"{name} = {value:.6g} {unit}".rstrip() + f", {words.format(core=core)}; {LABEL}")
+        # signoff reads a number only when a space follows it, so the words go in parentheses.
+        number = f"{value:.6g} {unit}".rstrip()
+        lines.append(f"{name} = {number} ({words.format(core=core)}; {LABEL})")
     print("\n".join(lines))
 
 

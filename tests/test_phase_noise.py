@@ -193,7 +193,7 @@ def test_report_lines_parse_and_say_estimate(capsys):
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == len(figures)
     for line in lines:
-        assert re.match(r"^[a-z0-9_]+ = -?[0-9.]+(e[-+]?[0-9]+)?[ ,]", line)
+        assert re.match(r"^[a-z0-9_]+ = -?[0-9.]+(e[-+]?[0-9]+)? ", line)
         assert "estimate" in line
     assert "schematic core" in next(line for line in lines if line.startswith("run_vpp"))
 
