@@ -1,10 +1,3 @@
-"""Leeson-type phase-noise estimate of the Duftia oscillator, from .noise, AC and a transient.
-
-The model follows the LTI phase-noise model for series-resonant lateral MEMS oscillators in
-"Design and Phase-Noise Modeling of Temperature-Compensated High Frequency MEMS-CMOS Reference
-Oscillators" (Miri Lavasani, 2010), chapter 6, sections 6.4.1 to 6.4.3.
-"""
-
 import math
 import os
 import subprocess
@@ -19,7 +12,6 @@ BOLTZMANN = 1.380649e-23
 CARRIER_HZ = 441e6
 MOTIONAL_R = 530.0
 UNLOADED_Q = 1100.0
-PORT_C = 1e-12  # resonator shunt capacitance at each port
 
 OFFSET_HZ = 1e3
 LIVE_BIAS_A = 5e-6  # the beta-multiplier's zero-current state gives far less
@@ -167,6 +159,9 @@ def carrier_current(drive_vpp, motional_r=MOTIONAL_R):
 
 
 # LEESON, FIRST ORDER
+# The model is the LTI phase-noise model for series-resonant lateral MEMS oscillators of "Design
+# and Phase-Noise Modeling of Temperature-Compensated High Frequency MEMS-CMOS Reference
+# Oscillators" (Miri Lavasani, 2010), chapter 6, sections 6.4.1 to 6.4.3.
 
 def loaded_q(r_in, r_out, motional_r=MOTIONAL_R, unloaded_q=UNLOADED_Q):
     """Q loaded by the amplifier's input and output resistance, section 6.4.2."""
@@ -314,7 +309,7 @@ DESCRIPTIONS = {
     "q_loaded_first": ("", "input: Q loaded by Rin and Rout (section 6.4.2)"),
     "q_loaded": ("", "input: Q from the phase slope of the Fig. 6.6 loop with C0"),
     "loop_gain": ("", "check: small-signal loop gain of the Fig. 6.6 loop at its phase zero"),
-    "osc_ppm": ("ppm", "input: phase-zero frequency of the Fig. 6.6 loop from series resonance"),
+    "osc_ppm": ("ppm", "check: phase-zero frequency of the Fig. 6.6 loop from series resonance"),
     "carrier_dbm": ("dBm", "input: available carrier power Ps from run_vpp"),
     "run_vpp": ("V", "input: res_drv amplitude, {core}, transient of the whole oscillator"),
     "run_ppm": ("ppm", "check: running frequency of that transient from series resonance"),

@@ -1,0 +1,142 @@
+# Phase-noise estimate
+
+The phase_noise bench gives a Leeson-type estimate of the oscillator's phase noise. It follows
+the LTI phase-noise model for series-resonant lateral MEMS oscillators in "Design and
+Phase-Noise Modeling of Temperature-Compensated High Frequency MEMS-CMOS Reference Oscillators"
+(S. H. Miri Lavasani, Georgia Institute of Technology, 2010), chapter 6, sections 6.4.1 to
+6.4.3. ngspice has no periodic noise analysis, and its devices make no noise in a transient, so
+we cannot simulate the spectrum of the running oscillator. The estimate combines a .noise run, an
+AC run on the ports and the amplitude of a transient instead. Every line that the bench prints
+says that it is an estimate.
+
+The locked rows phase_noise_1khz (at most -85 dBc/Hz) and phase_noise_floor (at most -150
+dBc/Hz) are stretch rows and gate nothing.
+
+## The bench
+
+phase_noise is a command bench (`python3 -m duftia.phase_noise`) whose `cell` lists
+duftia_bias, duftia_core and duftia_buffer, so $SIGNOFF_NETLIST holds all three blocks (with one
+block listed it holds that block alone). At each corner the command runs three decks, one after
+another, in the run's folder. Each deck is copied there with $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST included after its title line, and every deck instantiates
+cells/duftia_top.spice. The clock load of the steady deck (sky130_fd_sc_hd__inv_8) is copied
+from the kit's standard-cell netlist. A non-zero ngspice exit, any log line with "error", a
+missing or garbled result file or a dead bias ends the command with status 2 and no figures.
+
+| Deck | Analysis | Gives |
+|---|---|---|
+| benches/phase_noise_noise.spice | operating point, .noise at 441 MHz, .noise from 10 Hz to 1 GHz with device parts | ibias, in_pa, flicker corner |
+| benches/phase_noise_ports.spice | AC at 441 MHz, 1 A into one port at a time, 1 pF on each port | Rin, Rout, C0 at each port, RF |
+| benches/phase_noise_steady.spice | 2.4 us transient of the whole oscillator with the resonator model and the clock load | run_vpp, run_ppm (duftia.running) |
+
+The noise deck repeats the noise bench's source (noiseless 530 ohm, DC-blocked, 1 pF). The
+steady deck is the steady bench's circuit through duftia_top, so the core is the extracted one
+unless `--schematic` is given, and the run_vpp line names which. signoff takes the number after
+"name =" and ignores the words behind it, which `signoff sim` confirmed, so the label can stay on
+the same line. A run takes about 13 minutes, nearly all of it in the transient.
+
+## Equations
+
+The noise is the amplifier's input-referred current noise density at 441 MHz plus the motional
+resistance's own noise, S = in^2 + 4kT/Rm, with T the corner temperature. The noise factor is
+F = S / (4kT/Rm), referred to that temperature rather than 290 K.
+
+The carrier is the short-circuit current of the motional branch at series resonance,
+I = run_vpp / (2 Rm), peak. Its available power is Ps = I^2 Rm / 8 (carrier_dbm). The available
+noise power of the same Norton source is FkT = S Rm / 4, so FkT / 2Ps = S / I^2.
+
+First order, section 6.4.2 (its equations for L(f) and QL):
+
+    L(f) = 10 log10[ FkT/(2 Ps) (1 + fc/f) (1 + (f0 / (2 QL f))^2) ]
+    QL = Q Rm / (Rm + Rin + Rout)
+
+with f0 = 441 MHz, Q = 1,100 and Rm = 530 ohm. The bench prints this at 1 kHz as
+l_1khz_first_dbc, and QL as q_loaded_first. With Rin = Rout = 0 it is the ideal-resonator form
+of section 6.4.1.
+
+Second order, section 6.4.3: we solve the network of its Fig. 6.6 numerically rather than use
+the closed forms that follow from it, which assume C0 much larger than the amplifier's own
+capacitances. The amplifier is a Thevenin source RF i_x behind Rout, with i_x the current into
+Rin. Each port carries C0, the 1 pF of the resonator model plus the amplifier's own capacitance,
+which section 6.4.3 also absorbs into C0. The loop transmission T(w) is normalised to exactly 1 at
+its phase zero w_osc, since the loop gain has compressed to one in steady state (RF equal to the
+total loss in the dissertation). Then
+
+    L(f) = 10 log10[ FkT/(2 Ps) (1 + fc/f) |1 / (1 - T(w_osc + 2 pi f))|^2 ]
+
+averaged over the two sidebands. The bench prints this at 1 kHz as l_1khz_dbc, the row's
+figure. q_loaded is (w_osc / 2) |d phase(T) / dw|. For a loop with no C0 and a real RF the two
+forms agree exactly, which the pytest cases check. floor_dbc is the far-out asymptote of both,
+10 log10(S / I^2).
+
+The port figures come from the AC deck. Each port's admittance Y = 1/Z gives R = 1 / Re(Y) and
+C0 = Im(Y) / w. RF = Zf Rin Rout / (Zsns Zdrv), with Zf the open-loop res_drv voltage per ampere
+into res_sns. RF is complex, and we keep its phase in T. With it, the model's phase zero and
+small-signal loop gain (osc_ppm and loop_gain) land on the loop bench's f_offset_ppm and
+loop_gain, which checks the port figures.
+
+The flicker corner fc is the highest frequency at which the devices' flicker parts of the output
+noise at res_drv (the *1overf vectors of ngspice's noise parts, summed in power) equal the rest
+of it. We did not take the corner from the input-referred spectrum. Below some tens of MHz that
+spectrum rises with the amplifier's falling low-frequency gain rather than with flicker noise
+(0.53 nA/rtHz at 1 MHz and 0.33 mA/rtHz at 100 Hz at tt), and it would put the corner near
+45 MHz.
+
+## Results
+
+Extracted core, bias and buffer from their schematics (they have no layout). tt ran in the
+project's configuration, `signoff sim signoff/duftia.toml phase_noise --corner tt`. ff_hot and
+ss_hot ran the same command at the same corners from scratch configurations outside the
+repository, with the bench renamed so that they could run beside the tt run. ss_cold and ff_cold
+were not run.
+
+| Figure | tt | ff_hot | ss_hot |
+|---|---|---|---|
+| l_1khz_dbc (dBc/Hz, row at most -85) | -56.4 | -57.4 | SSH1 |
+| floor_dbc (dBc/Hz, row at most -150) | -139.1 | -139.0 | SSH2 |
+| l_1khz_first_dbc (dBc/Hz) | -56.2 | -57.2 | SSH3 |
+| in_pa (pA/rtHz) | 25.8 | 31.4 | SSH4 |
+| noise_factor_db (dB) | 13.5 | 14.6 | SSH5 |
+| flicker_khz (kHz) | 2551 | 2196 | SSH6 |
+| r_in_ohm / c0_sns_pf | 78.1 / 1.32 | 64.3 / 1.33 | SSH7 |
+| r_out_ohm / c0_drv_pf | 116.8 / 1.37 | 100.5 / 1.46 | SSH8 |
+| rf_kohm / rf_phase_deg | 4.54 / 28.6 | 2.30 / 35.7 | SSH9 |
+| q_loaded_first / q_loaded | 804 / 802 | 839 / 861 | SSH10 |
+| loop_gain / osc_ppm (model) | 5.60 / -64.4 | 3.06 / 45.2 | SSH11 |
+| run_vpp (V) / run_ppm | 0.252 / -144.5 | 0.302 / 14.3 | SSH12 |
+| carrier_dbm (dBm) | -24.3 | -22.7 | SSH13 |
+| ibias_ua (uA) | 50.4 | 77.4 | SSH14 |
+
+The model's loop gain and phase zero agree with the loop bench's loop_gain and f_offset_ppm
+(5.60 and -64 at tt, 3.06 and 45 at ff_hot in the datasheet), and run_vpp and run_ppm with the
+steady bench's, which checks the port and amplitude inputs.
+
+Both stretch rows are missed. A reader can redo l_1khz_dbc from the printed inputs as floor_dbc
++ 10 log10(fc / 1 kHz) + 20 log10(f0 / (2 q_loaded 1 kHz)), which at tt is -139.1 + 34.1 + 48.8.
+
+- The floor is set by the noise against a small carrier. The amplitude control holds res_drv
+  near 0.25 to 0.30 Vpp, about -24 dBm of available carrier power. At that swing the motional
+  resistance's own noise alone gives -152.6 dBc/Hz at tt, so -150 needs F below about 2.6 dB
+  (in near 4 pA/rtHz) or a larger swing. Each doubling of the swing gains 6 dB.
+- At 1 kHz the flicker corner near 2.5 MHz, far above f0 / (2 QL) of about 275 kHz, puts the
+  whole close-in region on the 1/f^3 slope. The flicker comes through the bias. At tt and 2.5
+  MHz, the core's nfet bias mirror (the ibias diode and its copy XMN1 in duftia_mirror, 5/0.5 um)
+  gives 38% of the output noise, and the bias block's nfet diode XM1 another 5%. The stretch
+  target of -85 dBc/Hz would need fc near 2.4 kHz at the present floor and Q.
+
+## What the estimate leaves out
+
+- There is no simulated spectrum. The figures follow from small-signal .noise and AC at the
+  operating point and from one amplitude. The large-signal cycle, in which the amplitude control
+  compresses the gain stage, changes Rin, Rout and the noise, and none of that is seen.
+- Flicker noise reaches the close-in phase noise through the corner fc, as in Leeson's model.
+  The real upconversion depends on the waveform's symmetry and the amplifier's nonlinearity (the
+  LTV and NLTI models of sections 6.2 and 6.3), which the LTI model does not have. l_1khz_dbc is
+  dominated by fc and is the least certain figure.
+- The resonator contributes its thermal noise only. Its mechanical noise, its nonlinearity and
+  temperature fluctuation are left out, as is the feedthrough capacitance (below 10 fF, as
+  section 6.4.3 argues).
+- The noise of the supply, of the bias through the enable and trim pins, and of the clock buffer
+  at clk_out is not part of the estimate, although the buffer loads res_drv in all three decks.
+- The carrier current assumes the motional branch at series resonance. At the running offsets
+  (within 500 ppm) its reactance is at most about 580 ohm, which is ignored.
