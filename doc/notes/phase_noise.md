@@ -31,9 +31,9 @@ missing or garbled result file or a dead bias ends the command with status 2 and
 
 The noise deck repeats the noise bench's source (noiseless 530 ohm, DC-blocked, 1 pF). The
 steady deck is the steady bench's circuit through duftia_top, so the core is the extracted one
-unless `--schematic` is given, and the run_vpp line names which. signoff takes the number after
-"name =" and ignores the words behind it, which `signoff sim` confirmed, so the label can stay on
-the same line. A run takes about 13 minutes, nearly all of it in the transient.
+unless `--schematic` is given, and the run_vpp line names which. signoff reads the number after
+"name =" when a space follows it and ignores the words behind it. A comma straight after the
+number left the value unread in a `signoff sim` run, so the words go in parentheses. A run took 13 to 17 minutes on the shared machine, nearly all of it in the transient.
 
 ## Equations
 
@@ -87,39 +87,42 @@ spectrum rises with the amplifier's falling low-frequency gain rather than with 
 Extracted core, bias and buffer from their schematics (they have no layout). tt ran in the
 project's configuration, `signoff sim signoff/duftia.toml phase_noise --corner tt`. ff_hot and
 ss_hot ran the same command at the same corners from scratch configurations outside the
-repository, with the bench renamed so that they could run beside the tt run. ss_cold and ff_cold
-were not run.
+repository, with the bench renamed so that they could run beside the tt run. ff_hot ran before
+the words moved into parentheses, so its q_loaded_first, q_loaded and loop_gain come from the
+command's log rather than from signoff's table. ss_cold and ff_cold were not run.
 
 | Figure | tt | ff_hot | ss_hot |
 |---|---|---|---|
-| l_1khz_dbc (dBc/Hz, row at most -85) | -56.4 | -57.4 | SSH1 |
-| floor_dbc (dBc/Hz, row at most -150) | -139.1 | -139.0 | SSH2 |
-| l_1khz_first_dbc (dBc/Hz) | -56.2 | -57.2 | SSH3 |
-| in_pa (pA/rtHz) | 25.8 | 31.4 | SSH4 |
-| noise_factor_db (dB) | 13.5 | 14.6 | SSH5 |
-| flicker_khz (kHz) | 2551 | 2196 | SSH6 |
-| r_in_ohm / c0_sns_pf | 78.1 / 1.32 | 64.3 / 1.33 | SSH7 |
-| r_out_ohm / c0_drv_pf | 116.8 / 1.37 | 100.5 / 1.46 | SSH8 |
-| rf_kohm / rf_phase_deg | 4.54 / 28.6 | 2.30 / 35.7 | SSH9 |
-| q_loaded_first / q_loaded | 804 / 802 | 839 / 861 | SSH10 |
-| loop_gain / osc_ppm (model) | 5.60 / -64.4 | 3.06 / 45.2 | SSH11 |
-| run_vpp (V) / run_ppm | 0.252 / -144.5 | 0.302 / 14.3 | SSH12 |
-| carrier_dbm (dBm) | -24.3 | -22.7 | SSH13 |
-| ibias_ua (uA) | 50.4 | 77.4 | SSH14 |
+| l_1khz_dbc (dBc/Hz, row at most -85) | -56.4 | -57.4 | -58.1 |
+| floor_dbc (dBc/Hz, row at most -150) | -139.1 | -139.0 | -140.7 |
+| l_1khz_first_dbc (dBc/Hz) | -56.2 | -57.2 | -59.2 |
+| in_pa (pA/rtHz) | 25.8 | 31.4 | 25.8 |
+| noise_factor_db (dB) | 13.5 | 14.6 | 12.9 |
+| flicker_khz (kHz) | 2551 | 2196 | 1735 |
+| r_in_ohm / c0_sns_pf | 78.1 / 1.32 | 64.3 / 1.33 | 86.3 / 1.33 |
+| r_out_ohm / c0_drv_pf | 116.8 / 1.37 | 100.5 / 1.46 | 137.0 / 1.36 |
+| rf_kohm / rf_phase_deg | 4.54 / 28.6 | 2.30 / 35.7 | 7.35 / 11.7 |
+| q_loaded_first / q_loaded | 804 / 802 | 839 / 861 | 774 / 571 |
+| loop_gain / osc_ppm (model) | 5.60 / -64.4 | 3.06 / 45.2 | 7.27 / -332.1 |
+| run_vpp (V) / run_ppm | 0.252 / -144.5 | 0.302 / 14.3 | 0.302 / -393.2 |
+| carrier_dbm (dBm) | -24.3 | -22.7 | -22.7 |
+| ibias_ua (uA) | 50.4 | 77.4 | 45.5 |
 
 The model's loop gain and phase zero agree with the loop bench's loop_gain and f_offset_ppm
-(5.60 and -64 at tt, 3.06 and 45 at ff_hot in the datasheet), and run_vpp and run_ppm with the
-steady bench's, which checks the port and amplitude inputs.
+(5.60 and -64 at tt, 3.06 and 45 at ff_hot, 7.27 and -332 at ss_hot in the datasheet), and
+run_vpp and run_ppm with the steady bench's, which checks the port and amplitude inputs. At
+ss_hot the phase zero lies furthest from series resonance, and there C0 lowers the loaded Q from
+774 to 571.
 
 Both stretch rows are missed. A reader can redo l_1khz_dbc from the printed inputs as floor_dbc
-+ 10 log10(fc / 1 kHz) + 20 log10(f0 / (2 q_loaded 1 kHz)), which at tt is -139.1 + 34.1 + 48.8.
++ 10 log10(fc / 1 kHz) + 20 log10(f0 / (2 q_loaded 1 kHz)), which at tt is -139.1 + 34.1 + 48.8 = -56.2 (the loop itself gives -56.4).
 
 - The floor is set by the noise against a small carrier. The amplitude control holds res_drv
-  near 0.25 to 0.30 Vpp, about -24 dBm of available carrier power. At that swing the motional
+  near 0.25 to 0.30 Vpp, -24 to -23 dBm of available carrier power. At that swing the motional
   resistance's own noise alone gives -152.6 dBc/Hz at tt, so -150 needs F below about 2.6 dB
-  (in near 4 pA/rtHz) or a larger swing. Each doubling of the swing gains 6 dB.
-- At 1 kHz the flicker corner near 2.5 MHz, far above f0 / (2 QL) of about 275 kHz, puts the
-  whole close-in region on the 1/f^3 slope. The flicker comes through the bias. At tt and 2.5
+  (in near 5 pA/rtHz) or a larger swing. Each doubling of the swing gains 6 dB.
+- At 1 kHz the flicker corner of 1.7 to 2.6 MHz, far above f0 / (2 QL) of 256 to 386 kHz, puts
+  the whole close-in region on the 1/f^3 slope. The flicker comes through the bias. At tt and 2.5
   MHz, the core's nfet bias mirror (the ibias diode and its copy XMN1 in duftia_mirror, 5/0.5 um)
   gives 38% of the output noise, and the bias block's nfet diode XM1 another 5%. The stretch
   target of -85 dBc/Hz would need fc near 2.4 kHz at the present floor and Q.
@@ -138,5 +141,7 @@ Both stretch rows are missed. A reader can redo l_1khz_dbc from the printed inpu
   section 6.4.3 argues).
 - The noise of the supply, of the bias through the enable and trim pins, and of the clock buffer
   at clk_out is not part of the estimate, although the buffer loads res_drv in all three decks.
-- The carrier current assumes the motional branch at series resonance. At the running offsets
-  (within 500 ppm) its reactance is at most about 580 ohm, which is ignored.
+- The carrier current assumes the motional branch at series resonance and is not corrected for
+  the running offset. At tt (-145 ppm) the branch's reactance is 168 ohm, so the current is 0.4
+  dB below the one assumed. At ss_hot (-393 ppm) it is 458 ohm and 2.4 dB, so the figures there
+  are that much optimistic.
