@@ -45,13 +45,22 @@ headroom: setup
 	$(PYTHON) -m duftia.headroom table $(addprefix build/headroom/,$(HEADROOM_CORNERS)) > build/headroom/table.md
 	@echo "wrote build/headroom/table.md"
 
-# Committed PNGs in doc/plots come from this target.
-plots: setup
-	@set -e; mkdir -p build/plots; for bench in tia loop oscillator; do \
-	  $(SIGNOFF) sim signoff/duftia.toml $$bench --corner tt --samples 0; \
-	  rm -rf build/plots/$$bench; cp -r build/signoff/duftia.sim.$$bench/spec/$$bench/tt build/plots/$$bench; \
+# Committed PNGs in doc/plots come from this target. Each bench's runs are copied to
+# build/plots/BENCH_CORNER; the benches run three at a time.
+PLOT_BENCHES := tia model loop oscillator steady phase_noise
+CORNERS_tia := tt ss_hot ff_hot
+CORNERS_model := tt ss_hot ff_hot
+
+plots: setup layout model
+	@mkdir -p build/plots
+	$(MAKE) -j3 $(addprefix plot-,$(PLOT_BENCHES))
+	$(PYTHON) -m duftia.plots build/plots doc/plots
+
+plot-%:
+	@set -e; for corner in $(or $(CORNERS_$*),tt); do \
+	  $(SIGNOFF) sim signoff/duftia.toml $* --corner $$corner --samples 0; \
+	  rm -rf build/plots/$*_$$corner; cp -r build/signoff/duftia.sim.$*/spec/$*/$$corner build/plots/$*_$$corner; \
 	done
-	$(PYTHON) -m duftia.plots build/plots/tia build/plots/loop build/plots/oscillator doc/plots
 
 # MODEL
 MODEL := build/model/duftia_amp.osdi

@@ -409,6 +409,39 @@ def environment():
     return values
 
 
+def read_run(folder):
+    """Inputs of the estimate from the files that the three decks wrote in a run folder."""
+    folder = Path(folder)
+    bias = read_bias(folder / "noise_bias.txt")
+    try:
+        swing = running.measure(*running.load(folder / running.DATA_FILE),
+                                running.read_series(folder / running.SERIES_FILE))
+    except running.RunningError as error:
+        raise PhaseNoiseError(f"amplitude: {error}") from None
+    inputs = {"amplifier_noise": read_carrier_noise(folder / "noise_carrier.txt"),
+              "noise_parts": read_noise_parts(folder / "noise_parts.txt"),
+              "z_sns": read_port(folder / "ports_sns.txt", "zsns_re", "zsns_im"),
+              "z_drv": read_port(folder / "ports_drv.txt", "zdrv_re", "zdrv_im"),
+              "z_forward": read_port(folder / "ports_sns.txt", "zt_re", "zt_im"),
+              "drive_vpp": swing["run_vpp"]}
+    return inputs, swing, bias
+
+
+def spectrum(folder, temperature_c, offsets_hz):
+    """Second-order estimate at each offset, from a finished run folder (datasheet plot)."""
+    inputs, _, _ = read_run(folder)
+    kelvin = temperature_c + 273.15
+    noise_a2 = inputs["amplifier_noise"] ** 2 + 4 * BOLTZMANN * kelvin / MOTIONAL_R
+    corner = flicker_corner(*inputs["noise_parts"])
+    r_in, c_in = port(inputs["z_sns"])
+    r_out, c_out = port(inputs["z_drv"])
+    rf = transimpedance(inputs["z_sns"], inputs["z_drv"], inputs["z_forward"])
+    network = Network(r_in, c_in, r_out, c_out, rf_phase=np.angle(rf))
+    carrier_a = carrier_current(inputs["drive_vpp"])
+    return np.array([second_order(offset, noise_a2, carrier_a, corner, network)
+                     for offset in offsets_hz])
+
+
 def run():
     settings = environment()
     folder = Path(settings["SIGNOFF_DIR"])
@@ -416,18 +449,10 @@ def run():
         simulate(prepare(deck, folder, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]),
                  folder)
 
-    bias = read_bias(folder / "noise_bias.txt")
-    try:
-        swing = running.measure(*running.load(folder / running.DATA_FILE),
-                                running.read_series(folder / running.SERIES_FILE))
-    except running.RunningError as error:
-        raise PhaseNoiseError(f"amplitude: {error}") from None
-    figures = estimate(read_carrier_noise(folder / "noise_carrier.txt"),
-                       read_noise_parts(folder / "noise_parts.txt"),
-                       read_port(folder / "ports_sns.txt", "zsns_re", "zsns_im"),
-                       read_port(folder / "ports_drv.txt", "zdrv_re", "zdrv_im"),
-                       read_port(folder / "ports_sns.txt", "zt_re", "zt_im"),
-                       swing["run_vpp"], settings["SIGNOFF_TEMP"])
+    inputs, swing, bias = read_run(folder)
+    figures = estimate(inputs["amplifier_noise"], inputs["noise_parts"], inputs["z_sns"],
+                       inputs["z_drv"], inputs["z_forward"], inputs["drive_vpp"],
+                       settings["SIGNOFF_TEMP"])
     figures["run_vpp"] = swing["run_vpp"]
     figures["run_ppm"] = swing["run_ppm"]
     figures["ibias_ua"] = bias * 1e6
