@@ -55,3 +55,37 @@ With the Rf fault (tests/faults/rf_quarter.patch, Rf drawn at a quarter of its l
 - The phase that moves with amplitude (about -6 degrees at 220 uA and -19 degrees at 320 uA at tt, from the same stepped transient) is left out, so the model runs at its small-signal phase zero.
 - The gain stage's one-sided clipping, the second harmonic at res_drv, and the reverse transfer from res_drv to the TIA (below 0.2% of the forward transimpedance).
 - Noise and supply dependence. The model has no temperature of its own; each corner has its own fit.
+
+## Sweep of Rm and trim code (long record)
+
+`make model-record` runs `signoff sim records/model.toml model_sweep` at each corner in turn. At every trim code it fits the model to the extracted core as the model bench does, then runs the fitted model with the resonator at Rm of 300, 530, 700, 900, 1,100, 1,300 and 1,500 ohm (unloaded Q 1,100 at 530 ohm, the motional L and C unchanged): the loop bench's Tian break for the loop gain and phase zero, and a transient from a 1 mV kick, 20 ps step, for the running swing and the start-up time (from the kick to the first cycle whose swing reaches 90% of the settled swing). The run stops at 40 us. Swing is twice the fundamental over the last 50 cycles. Run on main at d47815a, 2026-12-22, about 5 minutes a corner with four runs at once; the full tables are written to build/records.
+
+| Corner | Trim | ibias (uA) | Loop gain at 300 / 530 / 1,500 ohm | Phase zero at 530 / 1,500 ohm (ppm) | Drive port at 530 / 1,500 ohm (Vpp) | Start at 530 / 1,500 ohm (us) |
+|---|---|---|---|---|---|---|
+| tt | 00 | 50.4 | 8.34 / 5.60 / 2.35 | -62 / -222 | 0.262 / 0.271 | 0.85 / 1.12 |
+| tt | 01 | 63.0 | 8.61 / 5.75 / 2.40 | -3 / -81 | 0.309 / 0.320 | 0.87 / 1.13 |
+| tt | 10 | 75.5 | 8.61 / 5.73 / 2.37 | 40 / 24 | 0.360 / 0.371 | 0.93 / 1.19 |
+| tt | 11 | 88.1 | 8.38 / 5.56 / 2.30 | 71 / 102 | 0.421 / 0.431 | 1.00 / 1.29 |
+| ss_cold | 00 | 35.6 | 10.43 / 7.10 / 3.03 | -294 / -779 | 0.240 / 0.252 | 0.50 / 0.67 |
+| ss_cold | 01 | 44.5 | 12.13 / 8.22 / 3.48 | -184 / -523 | 0.290 / 0.309 | 0.45 / 0.59 |
+| ss_cold | 10 | 53.4 | 13.12 / 8.86 / 3.73 | -114 / -355 | 0.354 / 0.378 | 0.45 / 0.56 |
+| ss_cold | 11 | 62.2 | 13.52 / 9.10 / 3.83 | -71 / -253 | 0.429 / 0.458 | 0.46 / 0.57 |
+| ss_hot | 00 | 45.5 | 10.75 / 7.30 / 3.10 | -326 / -858 | 0.333 / 0.351 | 0.51 / 0.69 |
+| ss_hot | 01 | 56.8 | 11.69 / 7.90 / 3.34 | -225 / -621 | 0.415 / 0.441 | 0.51 / 0.66 |
+| ss_hot | 10 | 68.1 | 11.79 / 7.95 / 3.35 | -164 / -478 | 0.518 / 0.552 | 0.54 / 0.69 |
+| ss_hot | 11 | 79.4 | 11.47 / 7.72 / 3.25 | -134 / -405 | 0.607 / 0.647 | 0.58 / 0.75 |
+| ff_cold | 00 | 58.7 | 5.64 / 3.72 / 1.53 | 147 / 300 | 0.232 / 0.206 | 1.71 / 2.68 |
+| ff_cold | 01 | 73.3 | 5.45 / 3.58 / 1.46 | 180 / 386 | 0.267 / 0.229 | 1.87 / 3.11 |
+| ff_cold | 10 | 87.9 | 5.21 / 3.41 / 1.39 | 203 / 446 | 0.299 / 0.245 | 2.04 / 3.73 |
+| ff_cold | 11 | 102.5 | 4.91 / 3.21 / 1.30 | 218 / 483 | 0.328 / 0.249 | 2.26 / 4.79 |
+| ff_hot | 00 | 77.4 | 4.63 / 3.06 / 1.26 | 47 / 54 | 0.302 / 0.224 | 2.24 / 5.44 |
+| ff_hot | 01 | 96.7 | 4.28 / 2.81 / 1.15 | 73 / 119 | 0.354 / 0.216 | 2.62 / 9.20 |
+| ff_hot | 10 | 116.0 | 3.90 / 2.56 / 1.04 | 93 / 168 | 0.413 / 0.146 | 3.11 / 30.03 |
+| ff_hot | 11 | 135.2 | 3.42 / 2.24 / 0.91 | 102 / 193 | none | none |
+
+At 530 ohm and code 00 the model's swing is within 10% of the transistors' run_vpp on the steady bench (0.262 against 0.252 V at tt, 0.333 against 0.302 at ss_hot, 0.302 against 0.302 at ff_hot). Its raw peak-to-peak is 30 to 50% higher, for the reason given above.
+
+What the record found, and which stands in signoff/pending:
+
+- The trim codes raise the loop gain only at the ss corners. At tt they leave it within 3%, and at the ff corners they lower it: at ff_hot and 530 ohm from 3.06 at code 00 to 2.24 at code 11. At ff_hot and 1,500 ohm code 11 leaves 0.91, so that resonator does not start, while code 00 gives 1.26 and starts in 5.4 us. The fit shows the cause's place but not its mechanism: the TIA's low-frequency transimpedance falls from 1,573 to 1,198 ohm with code 11 at ff_hot, while the input and output resistances move by under 15%.
+- At code 00 the phase zero leaves 500 ppm at the ss corners once Rm passes about 900 ohm (-779 ppm at ss_cold and -858 at ss_hot for 1,500 ohm), because the loaded Q falls with Rm and the same loop phase then moves the frequency further. Codes 10 and 11 bring it back within 500 ppm there. Only the 530 ohm resonator is specified.
