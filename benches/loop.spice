@@ -4,16 +4,22 @@ Duftia loop gain at the phase-zero frequency, Tian's method at the drive port
 .csparam lm = {lm}
 .csparam cm = {cm}
 
+* RESONATOR RM AND TRIM CODE
+* Rows of other resonators and trim codes set these (0 or 1 for each trim pin).
+.param rm_ohm=530 trim0_level=0 trim1_level=0
+
 * SUPPLY AND PINS
 vdd vdd 0 {vdd}
 ven en_src 0 {vdd}
 ren en_src en 1k
-rt0 trim0 0 1k
-rt1 trim1 0 1k
+vtrim0 trim0_src 0 {trim0_level*vdd}
+vtrim1 trim1_src 0 {trim1_level*vdd}
+rt0 trim0_src trim0 1k
+rt1 trim1_src trim1 1k
 
 * CIRCUIT AND RESONATOR
 xtop vdd 0 en trim0 trim1 res_sns amp_out clk_out duftia_top
-xres res_drv res_sns duftia_resonator
+xres res_drv res_sns duftia_resonator rm={rm_ohm}
 
 * LOOP BREAK
 * The loop returns at amp_out and leaves into the resonator's drive port, so both ports keep their loads.

@@ -1,7 +1,7 @@
 # Trim code 11
 
-Trim code 11 raises ibias by 75% at every stage. With an 800 ohm resonator the loop_trim11
-bench on the schematic gave a loop gain of 1.22 at tt, 0.41 at ss_cold and 0.34 at ss_hot
+Trim code 11 raises ibias by 75% at every stage. With an 800 ohm resonator the loop bench at
+trim code 11 on the schematic gave a loop gain of 1.22 at tt, 0.41 at ss_cold and 0.34 at ss_hot
 (first-cut core, before the TIA servo and the degenerated NMOS mirror). The loop gain fell
 when trim should raise it, which is the second review's case. The review's reading is that
 the sink's drop grows from 0.3 to 0.52 V and squeezes the common-gate device at 1.62 V.
@@ -13,3 +13,26 @@ causes (the input stack, or the TIA input imbalance that the servo removed, whic
 with current), and the headroom table was not run at trim code 11. The row stays in our
 configuration (loop_gain_trim11, at ss_cold and ss_hot) so that a later change that brings
 the collapse back fails CI.
+
+The loop bench takes the resonator's Rm and each trim pin's level as parameters (rm_ohm,
+trim0_level and trim1_level, default 530 ohm and code 00), and the row sets them with
+`at = {rm_ohm = 800, trim0_level = 1, trim1_level = 1}`. To rerun one corner:
+
+```
+signoff sim signoff/duftia.toml loop --corner ss_cold --at rm_ohm=800 --at trim0_level=1 --at trim1_level=1
+```
+
+Note that `--at` takes one parameter each time, since a comma makes a sweep of one parameter.
+signoff keeps the runs of each row apart. In a `signoff sim` of the whole loop bench (extracted
+core, all rows) the trim runs gave 6.57 at ss_cold and 5.57 at ss_hot, equal to the copied deck
+that the row used before. The other loop rows took their own runs at code 00 only:
+
+| Row | Runs judged | Worst |
+|---|---|---|
+| loop_gain | five corners, code 00 | 3.06 (ff_hot) |
+| phase_zero_ppm | five corners, code 00 | -332 ppm (ss_hot) |
+| loop_gain_mismatch | 30 samples at tt, code 00 | 5.38 (sample 9) |
+| loop_gain_trim11 | ss_cold and ss_hot, code 11, 800 ohm | 5.57 (ss_hot) |
+
+The loop gain at tt is 5.60, unchanged by the parameters. The phase-zero offset at code 11 is
+-126 ppm at ss_cold and -215 ppm at ss_hot, and no row judges it.
