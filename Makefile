@@ -1,7 +1,7 @@
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
-CONFIGS := $(filter-out %.limits.toml signoff/scratch%,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 HEADROOM_CORNERS := ss_cold ss_hot
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)

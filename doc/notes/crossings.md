@@ -1,7 +1,7 @@
 # Crossing runs of the core
 
 The core's shortest benches were run once outside CI at five crossings that the specification's
-ranges allow, at trim 00, with `signoff sim signoff/scratch_crossings.toml BENCH --corner
+ranges allow, at trim 00, with `signoff sim records/crossings.toml BENCH --corner
 CROSSING`. That configuration holds the crossings as corners and is left out of `make test`.
 The extracted rows simulate the drawn core (Magic, capacitance only), and the schematic rows
 the same cells with `--schematic`. The bias and buffer crossings are in their own notes.
