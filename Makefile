@@ -3,10 +3,11 @@ PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 HEADROOM_CORNERS := ss_cold ss_hot
+START_CORNERS := tt ss_cold ff_hot
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup run test pytest signoff tables headroom headroom-deck plots layout layout-plot clean
+.PHONY: setup run test pytest signoff tables headroom headroom-deck plots start-record layout layout-plot clean
 
 setup: $(VENV)/done
 
@@ -52,6 +53,18 @@ plots: setup
 	  rm -rf build/plots/$$bench; cp -r build/signoff/duftia.sim.$$bench/spec/$$bench/tt build/plots/$$bench; \
 	done
 	$(PYTHON) -m duftia.plots build/plots/tia build/plots/loop build/plots/oscillator doc/plots
+
+# RECORDS OUTSIDE CI
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+# About half an hour of one core for each corner, two corners at a time.
+start-record: setup layout
+	$(SIGNOFF) sim records/start.toml start_ramp -j 2 --out build/start \
+	  --corner $(subst $(space),$(comma),$(START_CORNERS))
+	$(PYTHON) -m duftia.start table $(addprefix build/start/spec/start_ramp/,$(START_CORNERS)) > build/start/table.md
+	@echo "wrote build/start/table.md"
 
 # LAYOUT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
