@@ -59,7 +59,7 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 
-# About half an hour of one core for each corner, two corners at a time.
+# About 35 minutes of one core a corner, two corners at a time.
 start-record: setup layout
 	$(SIGNOFF) sim records/start.toml start_ramp -j 2 --out build/start \
 	  --corner $(subst $(space),$(comma),$(START_CORNERS))
