@@ -1,12 +1,13 @@
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
-CONFIGS := $(filter-out %.limits.toml signoff/scratch%,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 HEADROOM_CORNERS := ss_cold ss_hot
+START_CORNERS := tt ss_cold ff_hot
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup run test pytest signoff tables headroom headroom-deck plots layout layout-plot model model-record clean
+.PHONY: setup run test pytest signoff tables headroom headroom-deck plots start-record layout layout-plot model model-record clean
 
 setup: $(VENV)/done
 
@@ -80,6 +81,18 @@ model-record: setup layout model
 	  $(SIGNOFF) sim records/model.toml model_sweep --corner $$corner; \
 	  cp build/signoff/model.sim.model_sweep/spec/model_sweep/$$corner/sweep.md build/records/model_sweep_$$corner.md; \
 	done
+
+# RECORDS OUTSIDE CI
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+# About 35 minutes of one core a corner, two corners at a time.
+start-record: setup layout
+	$(SIGNOFF) sim records/start.toml start_ramp -j 2 --out build/start \
+	  --corner $(subst $(space),$(comma),$(START_CORNERS))
+	$(PYTHON) -m duftia.start table $(addprefix build/start/spec/start_ramp/,$(START_CORNERS)) > build/start/table.md
+	@echo "wrote build/start/table.md"
 
 # LAYOUT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
