@@ -167,29 +167,37 @@ The project needs these on the machine:
 - ngspice (45 was used), and the sky130A PDK under `$PDK_ROOT`.
 - Magic (8.3.629 was used), which draws the core's devices from the kit's generators, and
   netgen and KLayout, which `signoff` drives with Magic for DRC, LVS and extraction.
-- Python 3.11 or newer with venv. The Makefile installs numpy, pytest, matplotlib and gdstk
-  from PyPI into `.venv`.
+- OpenVAF, which compiles the Verilog-A model of the amplifier for ngspice.
+- Python 3.11 or newer with venv. The Makefile installs numpy, scipy, pytest, matplotlib and
+  gdstk from PyPI into `.venv`.
+
+The specification holds no logic: en, trim0 and trim1 are static pins that switch analog
+branches. There is therefore no logic bench, no Verilog and no OpenROAD flow.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make run` | Sets up, then simulates the whole oscillator at typical (oscillator and loop benches) and prints the figures |
-| `make test` | Sets up, runs pytest, draws the layout, then `signoff run` on each configuration in signoff/ |
+| `make test` | Sets up, runs pytest, draws the layout, compiles the model, then `signoff run` on each configuration in signoff/ |
+| `make model` | Compiles model/duftia_amp.va with OpenVAF into build/model |
 | `make tables` | gm/ID and inverter delay tables from kit sweeps, into build/tables |
 | `make headroom` | Vds minus Vdsat of every device at ss_cold and ss_hot on the schematic (signoff/duftia_schematic.toml), into build/headroom/table.md |
 | `make headroom-deck` | Regenerates benches/headroom.spice after a device is added or renamed |
-| `make plots` | Reruns three benches at tt on the extracted core and writes the datasheet plots to doc/plots |
+| `make plots` | Reruns the tia and model benches at three corners and the loop, oscillator, steady and phase_noise benches at tt on the extracted core, then writes the datasheet plots to doc/plots |
 | `make layout` | Draws the devices with Magic, then writes build/gds/duftia_core.gds |
 | `make layout-plot` | Draws the layout, then writes doc/plots/layout.png |
+| `make model-record` | Long record, outside CI: the fitted model against Rm from 300 to 1,500 ohm at every trim code and corner (model note) |
+| `make start-record` | Long record, outside CI: the whole oscillator on the extracted core started by its supply ramp alone at tt, ss_cold and ff_hot (start note) |
 
-CI runs `.ci/run`, which installs what is missing, stops if Magic, netgen or KLayout is
-absent, calls `make test` and prints the pending list and its own run time.
+CI runs `.ci/run`, which installs what is missing, stops if Magic, netgen, KLayout or OpenVAF
+is absent, calls `make test` and prints the pending list and its own run time.
 
 The configurations in signoff/ are duftia.toml (every row of the specification and our own,
 on the extracted core), duftia_core.toml (the drawn core's DRC, LVS, core_zt and layout fault)
-and duftia_schematic.toml (the headroom row, which needs device names). scratch_crossings.toml
-holds the crossing runs and is left out of CI.
+and duftia_schematic.toml (the headroom row, which needs device names). CI runs each of them
+whole. records/ holds the configurations of the long records and of the crossing runs, which
+are run with `signoff sim` only.
 
 ## Layout of the repository
 
@@ -198,7 +206,9 @@ holds the crossing runs and is left out of CI.
 | cells/ | One block a file, hand-written SPICE |
 | layout/ | The core's layout script, its device list for Magic and the layout plot |
 | benches/ | ngspice decks, and the resonator's bench model |
-| duftia/ | Python: tables, measurements run as post steps, plots |
+| duftia/ | Python: tables, measurements run as post steps, the model fit and the phase-noise estimate (command benches), plots |
+| model/ | The amplifier's Verilog-A model and the decks that its fit runs |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
+| records/ | Configurations of the long records and the crossing runs, outside CI |
 | tests/ | pytest cases, their inputs in tests/cases, planted faults in tests/faults |
 | doc/ | Datasheet, design review, design notes |
