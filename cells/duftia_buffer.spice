@@ -9,8 +9,8 @@ XR1 gate stage1 vss sky130_fd_pr__res_high_po w=0.35 l=300 ; 300 kohm at 1 kohm/
 * low and no branch conducts.
 XM1 stage1 gate foot1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16 ; trip point at gm/ID 8 (tt) to 17 (ss_cold), L 0.15 um
 XM2 foot1 en vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; twice XM1 to keep the stack's loss small
-XM3 stage1 gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; twice XM1, trip point 0.88 V at tt
-XM4 stage1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, holds stage1 high
+XM3 stage1 gate vddf vddf sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; twice XM1, trip point 0.88 V at tt
+XM4 stage1 en vddf vddf sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, holds stage1 high
 
 * SECOND STAGE
 * Stage 2 repeats the first stage's 1 um and 2 um fingers, footer and pull-up included, so
@@ -18,8 +18,18 @@ XM4 stage1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.
 * by tens of millivolts through the narrow-width shift of the threshold.
 XM5 stage2 stage1 foot2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one finger of XM1
 XM6 foot2 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one finger of XM2
-XM7 stage2 stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one finger of XM3
-XM8 stage2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XM4
+XM7 stage2 stage1 vddf vddf sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one finger of XM3
+XM8 stage2 en vddf vddf sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XM4
+
+* HYSTERESIS
+* A copy of the second stage whose pull-down is enabled only while stage2 is low and whose
+* pull-up only while it is high. With no signal the chain therefore latches with clk_out at a
+* rail instead of resting at its trip point. The copy scales with the stage it helps, so the
+* hysteresis tracks the corner, and its two halves match, so the duty does not move.
+XM15 stage2 stage1 hold_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XM5
+XM16 hold_n stage3 foot2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; through XM6, so en low releases stage2
+XM17 stage2 stage1 hold_p vddf sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XM7
+XM18 hold_p stage3 vddf vddf sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * TAPER
 XM9 stage3 stage2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small, so stage 2 swings fast while still near linear
@@ -31,10 +41,21 @@ XM12 stage4 stage3 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.
 XM13 out stage4 vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=2 ad=1.595 as=1.595 pd=12.16 ps=12.16 ; fanout 3.3, fixed-load fall 78 ps at W 4 (ss_cold)
 XM14 out stage4 vdd vdd sky130_fd_pr__pfet_01v8 w=16.5 l=0.15 nf=6 ad=3.19 as=3.19 pd=24.32 ps=24.32 ; fixed-load rise 123 ps at W 4 (ss_cold), ratio 3
 
+* FIRST STAGES' SUPPLY
+* The first two stages are linear at rest, so their supply is filtered to keep bond-wire
+* bounce out of the chain and their own current out of the package.
+XRF vdd vddf vss sky130_fd_pr__res_high_po w=1.41 l=1.4 ; 600 ohm, 1.2 ns with XCF
+XCF vddf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 2 pF
+
 * SUPPLY DECOUPLING
-* With no signal the self-biased chain chatters near 1 GHz. The local decoupling keeps that
-* off the shared supply, where it moved ibias by 6% in one mismatch sample.
-XCD vdd vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 ; 4 pF
+* Undamped, 4 pF and a 1 nH bond wire in each rail resonate near 1.8 GHz with a Q of about 20,
+* and the ring reaches res_drv through the core and restarts the chain. A 25 ohm series
+* resistance, near the resonance's characteristic impedance, damps it.
+XCD vdd damp sky130_fd_pr__cap_mim_m3_1 w=45 l=45 ; 4 pF
+XRD1 damp vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5 ; 101 ohm each, four in parallel
+XRD2 damp vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRD3 damp vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRD4 damp vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 
 * WIRE LOADS
 Cw_in in vss 5f ; wire load
@@ -43,6 +64,10 @@ Cw_stage1 stage1 vss 2f ; wire load
 Cw_foot1 foot1 vss 1f ; wire load
 Cw_stage2 stage2 vss 2f ; wire load
 Cw_foot2 foot2 vss 1f ; wire load
+Cw_hold_n hold_n vss 1f ; wire load
+Cw_hold_p hold_p vss 1f ; wire load
+Cw_vddf vddf vss 2f ; wire load
+Cw_damp damp vss 2f ; wire load
 Cw_stage3 stage3 vss 2f ; wire load
 Cw_stage4 stage4 vss 3f ; wire load
 Cw_out out vss 5f ; wire load

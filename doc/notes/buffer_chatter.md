@@ -1,0 +1,20 @@
+# Clock buffer chatter with no signal
+
+## Failure
+
+With no signal on res_drv, duftia_buffer toggled clk_out near 1.4 to 1.9 GHz. Every stage of the self-biased chain rested at its trip point, so the chain was a linear amplifier of very high gain. On a package-like supply (1 nH and 0.5 ohm in each rail) the output stage's current rang the bond wires against the cell's undamped 4 pF decoupling capacitor, the ring reached res_drv through the core, and res_drv carried it back into the buffer's input. The loop settled into a full-swing oscillation with about 0.3 Vpp on res_drv, more than the 0.2 Vpp that the buffer is specified for, and clk_out carried a spurious clock while the chain drew crowbar current. Before the resonator starts, or with it missing, that clock reaches the load.
+
+The quiet bench shows it (whole circuit, no motional branch, extracted core), with the figures in the buffer note.
+
+## Cause
+
+- The chain had no state of its own at rest. Any disturbance at its input was amplified to the output.
+- The supply resonance of the bond wires with the cell's 4 pF (about 1.8 GHz, Q about 20) gave the loop both gain and a frequency.
+
+## Fix
+
+- A hold copy of the second stage latches the chain with clk_out at a rail. Its pull-down is enabled by stage3 while stage2 is low and its pull-up while stage2 is high, so the hysteresis scales with the stage it helps at every corner and is symmetric, which keeps the duty.
+- The decoupling capacitor has 25 ohm in series, close to the resonance's characteristic impedance, which damps the ring.
+- The first two stages, which are still linear at rest, take their supply through 600 ohm and 2 pF.
+
+The hold copy without the damping, the damping with the old chain and a plain keeper inverter each left the chatter in place at one corner or more. The buffer note lists these attempts with their figures.
