@@ -2,7 +2,7 @@
 
 ## Failure
 
-With no signal on res_drv, duftia_buffer toggled clk_out near 1.4 to 1.9 GHz. Every stage of the self-biased chain rested at its trip point, so the chain was a linear amplifier of very high gain. On a package-like supply (1 nH and 0.5 ohm in each rail) the output stage's current rang the bond wires against the cell's undamped 4 pF decoupling capacitor, the ring reached res_drv through the core, and res_drv carried it back into the buffer's input. The loop settled into a full-swing oscillation with about 0.3 Vpp on res_drv, more than the 0.2 Vpp that the buffer is specified for, and clk_out carried a spurious clock while the chain drew crowbar current. Before the resonator starts, or with it missing, that clock reaches the load.
+With no signal on res_drv, duftia_buffer toggled clk_out at 1.6 to 2.1 GHz. Every stage of the self-biased chain rested at its trip point, so the chain was a linear amplifier of very high gain. On a package-like supply (1 nH and 0.5 ohm in each rail) the output stage's current rang the bond wires against the cell's undamped 4 pF decoupling capacitor, the ring reached res_drv through the core, and res_drv carried it back into the buffer's input. The loop settled into a full-swing oscillation with about 0.3 Vpp on res_drv, more than the 0.2 Vpp that the buffer is specified for, and clk_out carried a spurious clock while the chain drew crowbar current. Before the resonator starts, or with it missing, that clock reaches the load.
 
 The quiet bench shows it (whole circuit, no motional branch, extracted core), with the figures in the buffer note.
 
