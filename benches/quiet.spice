@@ -33,7 +33,7 @@ set wr_vecnames
 save v(vdd) v(vss) v(clk_out) v(res_drv)
 
 * RAMP, THEN A 300 NS WINDOW
-* Only the window is kept. The 20 ps step resolves chatter near 1 GHz.
+* Only the window is kept. The 20 ps step resolves chatter near 2 GHz.
 tran 20p 2u 1.7u 20p
 
 * Every level is taken between the chip's own rails.

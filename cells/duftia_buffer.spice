@@ -25,7 +25,7 @@ XM8 stage2 en vddf vddf sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=
 * A copy of the second stage whose pull-down is enabled only while stage2 is low and whose
 * pull-up only while it is high. With no signal the chain therefore latches with clk_out at a
 * rail instead of resting at its trip point. The copy scales with the stage it helps, so the
-* hysteresis tracks the corner, and its two halves match, so the duty does not move.
+* hysteresis tracks the corner, and its two halves match, so the duty moves little.
 XM15 stage2 stage1 hold_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XM5
 XM16 hold_n stage3 foot2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; through XM6, so en low releases stage2
 XM17 stage2 stage1 hold_p vddf sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XM7
@@ -42,8 +42,8 @@ XM13 out stage4 vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=2 ad=1.595 as=1.
 XM14 out stage4 vdd vdd sky130_fd_pr__pfet_01v8 w=16.5 l=0.15 nf=6 ad=3.19 as=3.19 pd=24.32 ps=24.32 ; fixed-load rise 123 ps at W 4 (ss_cold), ratio 3
 
 * FIRST STAGES' SUPPLY
-* The first two stages are linear at rest, so their supply is filtered to keep bond-wire
-* bounce out of the chain and their own current out of the package.
+* The first stage stays linear at rest, so the first two stages take a filtered supply that
+* keeps bond-wire bounce out of the chain and their own current out of the package.
 XRF vdd vddf vss sky130_fd_pr__res_high_po w=1.41 l=1.4 ; 600 ohm, 1.2 ns with XCF
 XCF vddf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 2 pF
 
