@@ -150,11 +150,16 @@ project did not hold. Its findings 9 to 13 follow.
      - tia bench, printed figures (no gate)
    * - 11
      - The clock buffer chatters near 1 GHz with no signal, and clk_out carries a spurious
-       clock before the resonator starts.
+       clock before the resonator starts. On a supply with 1 nH and 0.5 ohm in each rail the
+       old buffer toggled clk_out 936 to 1,253 times in 300 ns at four corners (quiet bench,
+       extracted core).
      - serious
-     - Open. It is repaired in the next piece of work, with a row of our own on a
-       package-like supply at every corner.
-     - none yet (listed as open)
+     - A hold copy of the second stage latches the chain with clk_out at a rail, the 4 pF
+       decoupling capacitor gets 25 ohm in series against the bond-wire ring, and the first two
+       stages take a filtered supply (buffer note and its chatter note).
+     - buffer_quiet on the quiet bench at every corner (own row, at most 10% of vdd): 0.00 to
+       0.01% on the extracted core, and the buffer bench rows
+
    * - 12
      - The TIA source's servo is a feedback loop with no stability run.
      - moderate
