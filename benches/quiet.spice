@@ -16,12 +16,12 @@ rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
 
 * CIRCUIT WITHOUT THE MOTIONAL BRANCH
-* The port capacitances return to the chip's ground, as in the other benches. Returned to the
-* board ground instead, they let the chip's ground bounce into res_sns, and the core then rings
-* near 1.9 GHz on its own.
+* The port capacitances belong to the resonator's die, so they return to the board's ground.
+* The chip's ground bounce then drives res_sns through csns. Without the buffer's damped
+* decoupling the core rang near 1.9 GHz on its own in this case.
 xtop vdd vss en trim0 trim1 res_sns res_drv clk_out duftia_top
-csns res_sns vss 1p
-cdrv res_drv vss 1p
+csns res_sns 0 1p
+cdrv res_drv 0 1p
 
 * CLOCK LOAD
 xload clk_out vss vss vdd vdd load_out sky130_fd_sc_hd__inv_8

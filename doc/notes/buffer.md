@@ -97,6 +97,18 @@ The present cell:
 
 clk_out rests low at some corners and high at others, whichever state the chain latched in during the ramp. Both are rails.
 
+The quiet bench now returns the two 1 pF port capacitances to the board's ground, below the package, since they belong to the resonator's die. The table above has them on the chip's ground. With the board return, one `signoff sim` run a corner of the same deck (extracted core, present cell, main after ed04dae) gave:
+
+| Corner | Distance from rail (%) | Crossings | Supply p-p (mV) | res_drv p-p (mV) |
+|---|---|---|---|---|
+| tt | 0.00002 | 0 | 0.06 | 6.0 |
+| ss_cold | 0.00000 | 0 | 0.00 | 0.2 |
+| ss_hot | 0.00003 | 0 | 0.00 | 0.1 |
+| ff_cold | 0.00004 | 0 | 0.28 | 10.3 |
+| ff_hot | 0.0047 | 0 | 0.20 | 3.2 |
+
+The res_drv swing in the window is the bias and the servo still settling, not a ring.
+
 On the schematic core at ff_cold, the core alone rings at 2.5 to 4 GHz on this supply, with the buffer replaced by a 27 fF load (res_drv 0.23 to 0.32 Vpp, with or without a 4 pF capacitor on the rails). The buffer then passes that ring as a clock, which it must. With the extracted core the whole circuit is quiet at ff_cold (table above). The extracted core alone was not run on this supply.
 
 ## Duty at working amplitude
