@@ -107,7 +107,7 @@ The quiet bench now returns the two 1 pF port capacitances to the board's ground
 | ff_cold | 0.00004 | 0 | 0.28 | 10.3 |
 | ff_hot | 0.0047 | 0 | 0.20 | 3.2 |
 
-The res_drv swing in the window is the bias and the servo still settling, not a ring.
+The res_drv swing in the window is 10 mV at most and leaves clk_out at its rail. Its spectrum was not looked at, so a small ring is not ruled out.
 
 On the schematic core at ff_cold, the core alone rings at 2.5 to 4 GHz on this supply, with the buffer replaced by a 27 fF load (res_drv 0.23 to 0.32 Vpp, with or without a 4 pF capacitor on the rails). The buffer then passes that ring as a clock, which it must. With the extracted core the whole circuit is quiet at ff_cold (table above). The extracted core alone was not run on this supply.
 
