@@ -71,8 +71,10 @@ def edges(time, vdd, out):
     """Mid-level crossings as (time, +1 rising or -1 falling), with hysteresis."""
     mid = 0.5 * vdd
     state = np.zeros(len(out), dtype=int)
-    state[out > ARM_HIGH * vdd] = 1
-    state[out < ARM_LOW * vdd] = -1
+    # A supply at or below zero, as at a ramp's first point, arms neither level.
+    powered = vdd > 0
+    state[powered & (out > ARM_HIGH * vdd)] = 1
+    state[powered & (out < ARM_LOW * vdd)] = -1
     known = np.flatnonzero(state)
     if len(known) == 0:
         return []

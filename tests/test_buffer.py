@@ -67,6 +67,16 @@ def test_edges_that_miss_a_rail_give_no_edge_time():
     assert figures["duty_pct"] == pytest.approx(50.0, abs=0.05)
 
 
+def test_supply_below_zero_at_the_ramp_start_arms_no_edge():
+    time, vdd, out, current = clock([0.5] * 80)
+    # Taken from a ramp whose first steps left vdd at -1e-17 V: the second point lies
+    # below 0.4 vdd and above 0.5 vdd at once.
+    vdd[1:3] = [-6.04e-19, -7.96e-18]
+    out[1:3] = [8.44e-19, -3.67e-18]
+    figures = buffer.measure(time, vdd, out, current)
+    assert figures["duty_pct"] == pytest.approx(50.0, abs=0.05)
+
+
 def test_supply_current_is_averaged_over_the_settled_cycles():
     def current(time):
         return 0.1e-3 + 0.05e-3 * np.sin(2 * np.pi * time / PERIOD) + 1e-3 * (time < 100e-9)

@@ -81,3 +81,23 @@ Times in the list below are simulation times, with the ramp starting at 10 ns.
 
 Each corner took about 35 minutes of one core. build/start/table.md also gives the number of
 cycles found and passed, and the growth ratio.
+
+### With the hold copy in the buffer
+
+`make start-record` at commit 5a9afc7, with the buffer's hold copy, damping and filtered supply
+(buffer chatter note) and no duty servo. The post step failed at tt with an index error: the
+ramp's first steps left vdd at about -1e-17 V, where a sample of clk_out can lie below 0.4 vdd
+and above 0.5 vdd at once, and the edge finder then found no crossing between two armed states.
+The edge finder now arms no level while vdd is at or below zero (a pytest case holds that
+sample), and the fixed post step was rerun by hand on the same tt waveforms, with SIGNOFF_DIR
+set to the run's folder. ss_cold and ff_hot are as the record's own post step printed them.
+
+| Corner | t_clock_us (from vdd at 90%) | Duty, last 50 cycles (%) | res_drv at end (Vpp) | Growth rate (1/us) |
+|---|---|---|---|---|
+| tt | 1.79 | 47.6 | 0.256 | 7.05 |
+| ss_cold | 1.46 | 51.3 | 0.240 | 9.54 |
+| ff_hot | 3.22 | 48.9 | 0.292 | 3.25 |
+
+Against the first run the clock came 0.19 us later at tt and 0.65 us later at ff_hot. With the
+hold copy the buffer no longer toggles before res_drv is large enough, so the seed from its
+early edges that the list above describes is smaller or gone. We have not separated this.
