@@ -99,5 +99,5 @@ set to the run's folder. ss_cold and ff_hot are as the record's own post step pr
 | ff_hot | 3.22 | 48.9 | 0.292 | 3.25 |
 
 Against the first run the clock came 0.19 us later at tt and 0.65 us later at ff_hot. With the
-hold copy the buffer no longer toggles before res_drv is large enough, so the seed from its
-early edges that the list above describes is smaller or gone. We have not separated this.
+hold copy the buffer no longer chatters before res_drv is large, which may remove part of the
+seed that the list above puts on its early edges. We have not checked that reading.
