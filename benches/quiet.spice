@@ -32,9 +32,10 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd) v(vss) v(clk_out) v(res_drv)
 
-* RAMP, THEN A 300 NS WINDOW
-* Only the window is kept. The 20 ps step resolves chatter near 2 GHz.
-tran 20p 2u 1.7u 20p
+* RAMP, THEN A 1.2 US WINDOW
+* Only the window is kept. The 20 ps step resolves chatter near 2 GHz. The window spans eight
+* time constants of the buffer's duty servo, so a relaxation through the servo would also show.
+tran 20p 2.9u 1.7u 20p
 
 * Every level is taken between the chip's own rails.
 let supply = v(vdd) - v(vss)
