@@ -63,7 +63,7 @@ XRD4 damp vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 * The tail current is drawn only by the switched capacitor XCP while the chain toggles. With
 * no signal the tail charges up and the pair turns off, so the servo cannot flip the hold copy.
 XRA out avg_out vss sky130_fd_pr__res_high_po w=0.35 l=300 ; 300 kohm, 150 ns with XCA, 7 mV of ripple at 441 MHz
-XCA avg_out vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF
+XCA avg_out vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF, with XRA
 XRB stage4 avg_comp vss sky130_fd_pr__res_high_po w=0.35 l=300 ; matches XRA
 XCB avg_comp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; matches XCA
 XM19 mirror avg_out tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; low threshold leaves the tail 0.2 V at ss_cold, L 1 um for offset
@@ -72,14 +72,15 @@ XM21 mirror mirror vddf vddf sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.2
 XM22 gate mirror vddf vddf sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XM21
 
 * SWITCHED-CAPACITOR TAIL
-* XCP is reset to vdd while stage4 is high and joined to tail while stage4 is low, so each
-* cycle it takes about XCP times the tail voltage, less what its own parasitics give back.
+* The switches follow stage3, so XCP is reset to vdd while stage4 is high and joined to tail
+* while stage4 is low. Each cycle it takes about XCP times the tail voltage, less what its own
+* parasitics give back.
 * The tail settles near 0.2 to 0.4 V with 0.4 to 0.9 uA in each half of the pair. XCT is kept
 * small because the pair's leftover current after the chain stops falls with XCT over time.
-XCP stage4 pump sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; 18 fF, 8 fF left ff_cold at 47.3%
-XM23 pump stage3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-XM24 pump stage3 tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-XCT tail vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; 18 fF, about 1 nA left 1 us after the chain stops
+XCP stage4 pump sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; 18 fF, 8 fF left the ff_cold replay at 47.3%
+XM23 pump stage3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, moves a few fC a cycle
+XM24 pump stage3 tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XM23
+XCT tail vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; 18 fF, 200 fF made a relaxation oscillator with no signal
 
 * WIRE LOADS
 Cw_in in vss 5f ; wire load

@@ -39,10 +39,10 @@ the limit. The buffer bench holds no part of the core, so its two columns are on
 | startup_growth (tt) | at least 1.1 | 35.0 |  | 32.9 |  | met |
 | supply_power (tt, oscillator bench, mW) | at most 14 | 10.93 |  | 10.94 |  | met |
 | bias_start (us) | at most 2 | 0.00 | 0.00 (tt) | 0.00 | 0.00 (tt) | met |
-| buffer_duty (%) | 45 to 55 | 50.5 | 51.6 (ss_hot) | 50.5 | 51.6 (ss_hot) | met |
-| buffer_rise (ps) | at most 150 | 73 | 96 (ss_cold) | 73 | 96 (ss_cold) | met |
-| buffer_fall (ps) | at most 150 | 67 | 89 (ss_hot) | 67 | 89 (ss_hot) | met |
-| buffer_start (us) | at most 2 | 0.00 | 0.10 (ss_cold) | 0.00 | 0.10 (ss_cold) | met |
+| buffer_duty (%) | 45 to 55 | 50.2 | 50.6 (ss_hot) | 50.2 | 50.6 (ss_hot) | met |
+| buffer_rise (ps) | at most 150 | 82 | 108 (ss_cold) | 82 | 108 (ss_cold) | met |
+| buffer_fall (ps) | at most 150 | 75 | 101 (ss_hot) | 75 | 101 (ss_hot) | met |
+| buffer_start (us) | at most 2 | 0.00 | 0.21 (ss_cold) | 0.00 | 0.21 (ss_cold) | met |
 | loop_gain_mismatch (30 samples, tt) | at least 1.5 | 5.14 to 5.51 | | 5.38 to 5.71 | | met |
 | bias_mismatch (30 samples, tt, sigma over mean) | at most 5% | 1.7% | | 1.7% | | met |
 | model_agreement | at most 1 dB | | | | | model not built, pending |
@@ -52,9 +52,9 @@ Rows of our own configuration:
 
 | Row | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst | Status |
 |---|---|---|---|---|---|---|
-| running_ppm | within 500 ppm | -58 | -267 (ss_hot) | -144 | -392 (ss_hot) | met |
-| buffer_duty_oscillating (%) | 45 to 55 | 46.8 | 43.9 (ff_cold) | 47.3 | 44.7 (ff_cold) | missed at ff_cold, pending |
-| supply_power_oscillating (tt, mW) | at most 14 | 11.04 |  | 11.04 |  | met |
+| running_ppm | within 500 ppm | -58 | -267 (ss_hot) | -144 | -393 (ss_hot) | met |
+| buffer_duty_oscillating (%) | 45 to 55 |  |  | 49.7 | 49.2 (ff_cold) | met, schematic not rerun with the duty servo |
+| supply_power_oscillating (tt, mW) | at most 14 | 11.04 |  | 11.06 |  | met |
 | loop_gain_trim11 (800 ohm, ss corners) | at least 1.5 |  | 5.58 (ss_hot) |  | 5.57 (ss_hot) | met |
 | tia_servo_overshoot (%) | at most 20 | 0 | 0.002 (ss_hot) | 0 | 0.00022 (ff_hot) | met |
 | trim0_step (%) | 22.5 to 27.5 | 24.9 | 24.8 (ff_cold) | 24.9 | 24.8 (ff_cold) | met |
@@ -107,10 +107,10 @@ Vpp at res_drv. The present circuit, extracted core:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| run_ppm | -144 | -375 | -392 | 63 | 15 |
-| run_vpp at res_drv (V) | 0.252 | 0.235 | 0.302 | 0.231 | 0.302 |
-| duty_pct | 47.3 | 50.0 | 50.0 | 44.7 | 49.0 |
-| power_mw | 11.04 | 6.67 | 8.27 | 15.27 | 18.87 |
+| run_ppm | -144 | -375 | -393 | 62 | 15 |
+| run_vpp at res_drv (V) | 0.252 | 0.235 | 0.303 | 0.231 | 0.302 |
+| duty_pct | 49.7 | 50.1 | 50.3 | 49.2 | 50.0 |
+| power_mw | 11.06 | 6.70 | 8.30 | 15.24 | 18.84 |
 
 The same bench on the schematic:
 

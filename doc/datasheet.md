@@ -38,7 +38,9 @@ buffer are schematics with estimated wire loads.
   and AC coupled from tia_out, into 120 ohm. Its 200 ohm degeneration is bypassed by 4.8 pF
   from 167 MHz, an RC lead that peaks near 441 MHz.
 - duftia_buffer: a 200 fF coupling capacitor into a self-biased first stage with a 300 kohm
-  feedback resistor, then a tapered chain. The first two stages are gated by en.
+  feedback resistor, then a tapered chain. The first two stages are gated by en. A duty servo
+  steers current into the first stage's input from a pair whose tail is pumped by the chain,
+  so it acts only while the clock runs.
 
 ## Netlist conventions
 
@@ -94,17 +96,17 @@ one `signoff sim` run a bench and corner:
 | in_pa (noise) | 25.8 | 23.2 | 25.8 | 26.3 | 31.4 | at most 10 |
 | iref_ua (bias_start) | 50.4 | 35.6 | 45.4 | 58.6 | 77.4 |  |
 | t_start_us (bias_start) | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | at most 2 |
-| duty_pct (buffer) | 50.5 | 51.2 | 51.6 | 50.0 | 50.8 | 45 to 55 |
-| rise_ps / fall_ps (buffer) | 73 / 67 | 96 / 78 | 95 / 89 | 61 / 54 | 65 / 61 | at most 150 |
-| t_start_us (buffer) | 0.00 | 0.10 | 0.05 | 0.00 | 0.00 | at most 2 |
-| on_ma (enable) | 6.04 | 3.98 | 4.97 | 7.66 | 9.53 |  |
+| duty_pct (buffer) | 50.2 | 50.1 | 50.6 | 50.1 | 50.3 | 45 to 55 |
+| rise_ps / fall_ps (buffer) | 82 / 75 | 108 / 88 | 108 / 101 | 67 / 59 | 72 / 68 | at most 150 |
+| t_start_us (buffer) | 0.00 | 0.21 | 0.14 | 0.00 | 0.00 | at most 2 |
+| on_ma (enable) | 6.00 | 3.98 | 4.96 | 7.59 | 9.40 |  |
 | off_ua (enable) | 0.9 | 0.2 | 0.4 | 5.0 | 11.0 | at most 20 |
 | trim0_pct / trim1_pct (enable) | 24.9 / 49.9 | 24.9 / 49.9 | 24.8 / 49.7 | 24.8 / 49.7 | 24.9 / 49.8 | 22.5 to 27.5 / 45 to 55 |
-| run_ppm (steady) | -144 | -375 | -392 | 63 | 15 | within 500 |
-| run_vpp at res_drv (steady) | 0.252 | 0.235 | 0.302 | 0.231 | 0.302 |  |
-| duty_pct (steady) | 47.3 | 50.0 | 50.0 | 44.7 | 49.0 | 45 to 55 |
-| rise_ps / fall_ps (steady) | 72 / 66 | 95 / 77 | 95 / 88 | 60 / 53 | 64 / 60 |  |
-| power_mw (steady) | 11.04 | 6.67 | 8.27 | 15.27 | 18.87 | at most 14 at tt |
+| run_ppm (steady) | -144 | -375 | -393 | 62 | 15 | within 500 |
+| run_vpp at res_drv (steady) | 0.252 | 0.235 | 0.303 | 0.231 | 0.302 |  |
+| duty_pct (steady) | 49.7 | 50.1 | 50.3 | 49.2 | 50.0 | 45 to 55 |
+| rise_ps / fall_ps (steady) | 81 / 74 | 107 / 88 | 107 / 100 | 66 / 58 | 70 / 66 |  |
+| power_mw (steady) | 11.06 | 6.70 | 8.30 | 15.24 | 18.84 | at most 14 at tt |
 | loop_gain at trim 11, 800 ohm (loop_trim11) | | 6.57 | 5.57 | | | at least 1.5 |
 
 At typical, the oscillator bench grows by 32.9 times from cycle 30 to cycle 300 after a
@@ -128,9 +130,6 @@ resonance, uncorrected for the trapezoidal step error of at most about 16 ppm).
   ss_cold, extracted). The noise note gives the three attempts and the floor analysis.
 - The Verilog-A model, its agreement row and the phase-noise estimate do not exist yet.
   signoff/pending lists them.
-- The clock duty at working amplitude is 44.7% at ff_cold, outside our own 45 to 55% row
-  (steady bench), because the drive-port sine carries a second harmonic that shifts the
-  self-biased buffer's slicing point. It stands in signoff/pending until the buffer is reworked.
 - The running frequency misses our 220 ppm target at the ss corners (it holds the 500 ppm
   row).
 - With en low, 0.9 uA flows at tt and 11.0 uA at ff_hot, mostly through the TIA's header

@@ -4,6 +4,8 @@ duftia_buffer couples res_drv through 200 fF of MIM into a self-biased first sta
 
 A hold copy of the second stage (XM15 to XM18) gives the chain hysteresis. Its pull-down conducts only while stage3 is high, that is while stage2 is low, and its pull-up only while stage2 is high, so with no signal the chain latches and clk_out rests at a rail. Its pull-down returns through the second stage's footer, so en low still releases stage2. The first two stages, which stay linear at rest, take their supply (vddf) through 600 ohm of res_high_po and 2 pF. The 4 pF decoupling capacitor has 25 ohm in series to damp the bond-wire resonance. The chatter that this cures is described in its own note.
 
+A duty servo holds the duty near 50% when res_drv is not a clean sine. Two 300 kohm and 0.5 pF filters average out and its complement stage4, and a pair of low-threshold NMOS (XM19, XM20) with a PMOS mirror steers the difference of its halves into or out of the gate node. That current crosses XR1, so it offsets stage1 from the gate and moves the slicing point. The pair's tail has no bias of its own. An 18 fF capacitor (XCP) driven by stage4 is reset to vdd while stage3 is low and joined to the tail while stage3 is high, so the tail current is drawn only while the chain toggles. With no signal the tail charges up to the pair's cut-off and the servo loses its hold on the latch.
+
 | Port | Use |
 |---|---|
 | vdd, vss | supply |
@@ -25,17 +27,17 @@ The capacitance seen at in is 27 fF at tt, 20 fF at ss_cold and 26 fF at ff_hot,
 
 ## Results
 
-The buffer bench (`signoff sim` one corner at a time, the buffer is a schematic cell in every case, 0.2 Vpp drive), with the hold copy, the filtered supply and the damped decoupling:
+The buffer bench (`signoff sim` one corner at a time at b3ed87f, the buffer is a schematic cell in every case, 0.2 Vpp drive), with the duty servo:
 
 | Corner | Duty (%) | Rise (ps) | Fall (ps) | Start (us) | Supply (mA) |
 |---|---|---|---|---|---|
-| tt | 51.0 | 74.0 | 67.8 | 0 | 0.178 |
-| ss_cold | 51.0 | 96.2 | 78.3 | 0.10 | 0.112 |
-| ss_hot | 52.2 | 96.0 | 89.9 | 0.10 | 0.133 |
-| ff_cold | 50.3 | 61.8 | 54.8 | 0 | 0.263 |
-| ff_hot | 51.3 | 66.2 | 62.6 | 0 | 0.312 |
+| tt | 50.2 | 81.7 | 74.6 | 0 | 0.192 |
+| ss_cold | 50.1 | 107.7 | 88.2 | 0.21 | 0.126 |
+| ss_hot | 50.6 | 107.6 | 100.7 | 0.14 | 0.147 |
+| ff_cold | 50.1 | 67.0 | 59.3 | 0 | 0.277 |
+| ff_hot | 50.3 | 71.5 | 67.6 | 0 | 0.327 |
 
-Against the cell without them (datasheet figures), the duty moved by -0.2 to +0.6% and no edge by more than 2 ps. The enable bench gave clk_out below 0.1 mV with en low and an off current of 0.17 to 11.0 uA (ff_hot), as before.
+Before the servo the same bench gave 50.3 to 52.2% (51.0% at tt, 52.2% at ss_hot) with rises of 62 to 96 ps. The pump capacitor and the averaging resistor load stage4, which slows the rise by 5 to 12 ps. At ss_cold the duty dips to about 35% for 0.1 us after the ramp while the averages catch up with vdd, which is the later start. The enable bench (b3ed87f) gave clk_out below 0.06 mV with en low and an off current of 0.17 to 11.0 uA (ff_hot), as before, and the bias_start bench at tt gave a start of 0 and iref 50.4 uA.
 
 A start of 0 means the duty was already within 45 to 55% when vdd passed 90%. The clock settles during the ramp because the bias node settles with the feedback resistor times the coupling capacitance over one plus the stage gain, about 6 ns.
 
@@ -59,7 +61,7 @@ On the cell without the hold copy, with en held low through the ramp, the supply
 
 ## No signal
 
-The quiet bench runs the whole circuit without the motional branch, both 1 pF ports to the chip's ground, en high and trim 00, with 1 nH and 0.5 ohm in each supply rail and no decoupling beyond the cells' own. After the 1 us ramp it keeps the window from 1.7 to 2.0 us, where the core has settled, and prints the figures below. The row buffer_quiet holds clk_quiet_pct to 10% at every corner. It is the largest distance of clk_out from the rail it rests at, in percent of vdd, so a clock, a partial swing and a mid-supply rest all fail it.
+The quiet bench runs the whole circuit without the motional branch, both 1 pF ports to the chip's ground, en high and trim 00, with 1 nH and 0.5 ohm in each supply rail and no decoupling beyond the cells' own. After the 1 us ramp it keeps the window from 1.7 to 2.9 us, where the core has settled, and prints the figures below. The window spans eight time constants of the duty servo's averaging, so a slow relaxation through the servo would show in it. The row buffer_quiet holds clk_quiet_pct to 10% at every corner. It is the largest distance of clk_out from the rail it rests at, in percent of vdd, so a clock, a partial swing and a mid-supply rest all fail it.
 
 | Figure | Meaning |
 |---|---|
@@ -69,7 +71,7 @@ The quiet bench runs the whole circuit without the motional branch, both 1 pF po
 | clk_crossings | crossings of vdd/2 by clk_out |
 | vdd_pp_mv | peak-to-peak of the chip's supply, vdd minus vss |
 
-Every level is taken between the chip's own rails. Each corner takes about a minute on the schematic core.
+Every level is taken between the chip's own rails. With the 1.2 us window a corner takes about 3 minutes on the extracted core.
 
 Results on the extracted core, `signoff sim` one corner at a time:
 
@@ -107,17 +109,51 @@ The quiet bench now returns the two 1 pF port capacitances to the board's ground
 | ff_cold | 0.00004 | 0 | 0.28 | 10.3 |
 | ff_hot | 0.0047 | 0 | 0.20 | 3.2 |
 
-The res_drv swing in the window is 10 mV at most and leaves clk_out at its rail. Its spectrum was not looked at, so a small ring is not ruled out.
+With the duty servo and the 1.2 us window (extracted core, b3ed87f):
+
+| Corner | Distance from rail (%) | Crossings | Supply p-p (mV) |
+|---|---|---|---|
+| tt | 0.0003 | 0 | 0.29 |
+| ss_cold | 0.0020 | 0 | 0.006 |
+| ss_hot | 0.0017 | 0 | 0.09 |
+| ff_cold | 0.0001 | 0 | 0.45 |
+| ff_hot | 0.0028 | 0 | 0.35 |
+
+In the tables before the servo, the res_drv swing in the window is 10 mV at most and leaves clk_out at its rail. Its spectrum was not looked at, so a small ring is not ruled out.
 
 On the schematic core at ff_cold, the core alone rings at 2.5 to 4 GHz on this supply, with the buffer replaced by a 27 fF load (res_drv 0.23 to 0.32 Vpp, with or without a 4 pF capacitor on the rails). The buffer then passes that ring as a clock, which it must. With the extracted core the whole circuit is quiet at ff_cold (table above). The extracted core alone was not run on this supply.
 
 ## Duty at working amplitude
 
-The steady bench (whole oscillator, extracted core) gives 44.7% at ff_cold and 47.3% at tt for the cell without the hold copy, below the 45% of buffer_duty_oscillating at ff_cold. At ff_cold res_drv runs at 0.231 Vpp with a second harmonic of 28% of the fundamental (0.030 V against 0.110 V, from the last 200 ns of drive.dat), and res_drv is above its mean for 55.3% of the period. The self-bias slices at the mean, and the buffer inverts, which is the 44.7%. Replayed as a PWL source into the buffer alone (scratch deck, ff_cold, the last 400 ns of drive.dat), the present cell gives 44.6%, so the hold copy neither causes nor cures it.
+On the steady bench (whole oscillator, extracted core) res_drv is not a clean sine. At ff_cold it runs at 0.231 Vpp with a second harmonic of 28% of the fundamental (0.030 V against 0.110 V, from the last 200 ns of drive.dat), and it is above its mean for 55.3% of the period. The self-bias slices at the mean and the buffer inverts, so without correction the duty was 44.5% at ff_cold and 47.6% at tt, below the 45% of buffer_duty_oscillating at ff_cold.
 
-A linear filter ahead of the slicer leaves a pure sine's duty alone, so we checked whether one could remove the error. Applied to the ff_cold waveform in Python, a single pole anywhere from 150 MHz to 1.5 GHz left the fraction above the mean at 54.5 to 55.3%, two poles at 150 MHz brought it to 50.5% at a tenth of the fundamental, and a single zero (high-pass) at 441 MHz to 1.5 GHz moved it to 46 to 36%. The result rests on the phase of the core's second harmonic, which we have at one corner only, so no filter was built.
+With the duty servo, `signoff sim` one corner at a time, extracted core:
 
-The cure is a duty servo, and it has to live with the hysteresis. With no signal a servo sees clk_out at a rail and pushes its correction to the limit, so its authority, referred to the slicing point, must stay below the hysteresis or it restarts the chain as a relaxation oscillator. A linear servo pushes ten times harder at a rail than at a 5% error, so if its push at a rail stays inside the hysteresis, its correction at 5% is a tenth of the hysteresis. What can work is a servo with high gain and a clamped output, such as a small differential pair comparing the averaged clk_out with its complement and steering a fraction of a microampere into the gate node (0.17 uA moves stage1 by 50 mV through the 300 kohm), with the hysteresis made wider than that clamp. It is not built, because the present hysteresis is far narrower than the correction needed. Scratch runs with an ideal current source on the gate node, buffer alone, give the numbers:
+| Corner | Duty (%) | Without the servo (%) | Rise / fall (ps) | Power (mW) | run_ppm | Commit |
+|---|---|---|---|---|---|---|
+| tt | 49.7 | 47.6 | 80.9 / 73.9 | 11.06 | -144 | 21d95ce |
+| ss_cold | 50.1 | 50.0 | 107.1 / 87.5 | 6.70 | -375 | b3ed87f |
+| ss_hot | 50.3 | 50.0 | 106.9 / 100.2 | 8.30 | -393 | 21d95ce |
+| ff_cold | 49.2 | 44.5 | 66.0 / 58.2 | 15.24 | 62 | b3ed87f |
+| ff_hot | 50.0 | 49.0 | 70.4 / 66.5 | 18.84 | 15 | b3ed87f |
+
+The two commits hold the same buffer (b3ed87f only lengthens the quiet bench's window), and ff_cold gave the same figures at both. The column without the servo is the cell with the hold copy for ff_cold (rerun at 5a9afc7) and tt (as this note gave it before the servo), and the cell without the hold copy (datasheet) at the other corners. The duty stays within 0.8% of 50% at every corner. What is left at ff_cold is the loop's finite gain against the 5.5% error there. The power rises by about 0.02 mW, the servo's share of the buffer current.
+
+From the kick, the duty comes within 0.5% of its final value 0.15 us (ff_cold, ff_hot) to 0.3 us (ss_hot) into the run. At ff_cold it undershoots once, to 48.8% at 0.15 us, and is back at 49.4% by 0.19 us. It then follows the oscillator's amplitude by at most 0.2% over the remaining 2 us (49.4 to 49.2% at ff_cold, where the cell without the servo drifts from 46.4 to 44.6% over the same time). Averages over 10 ns and 50 ns windows of the same runs show no ringing.
+
+The servo's figures at balance, from scratch runs of the buffer alone with a 0.2 Vpp sine:
+
+| Corner | Tail (V) | Current in each half (uA) |
+|---|---|---|
+| tt | 0.31 | 0.70 |
+| ss_cold | 0.21 | 0.37 |
+| ss_hot | 0.25 | 0.55 |
+| ff_cold | 0.39 | 0.76 |
+| ff_hot | 0.43 | 0.90 |
+
+The pump takes about XCP times the tail voltage each cycle, less the charge that its own node's parasitics hand back as it falls from vdd, so the tail settles where the pump and the pair agree, and the low-threshold pair keeps that point 0.2 V or more above vss at ss_cold. In the ff_cold replay (described at the end of this section), the servo brings an error of 5.5% down to 0.8%, a static loop gain of about 5. The averaging filters give the dominant pole near 1 MHz, and the settling above shows one small undershoot and no ringing.
+
+The servo has to live with the hysteresis. With no signal it sees clk_out at a rail and pushes toward a flip, so whatever current it keeps at rest must stay below what flips the latch. Scratch runs with an ideal current source on the gate node, buffer alone, give the numbers:
 
 | Case | Current out of the gate node | Result |
 |---|---|---|
@@ -125,9 +161,11 @@ The cure is a duty servo, and it has to live with the hysteresis. With no signal
 | ff_cold PWL replay | 0.3 uA | duty 47.6% |
 | ff_cold PWL replay | 0.6 uA | duty 50.8% |
 
-A servo clamped below 0.094 uA would lift ff_cold by about 1%. A clamp near 0.5 uA needs about five times the hysteresis, about 150 mV at stage1, and at ss_cold the 0.2 Vpp drive swings stage1 by only about 0.43 V peak, so the buffer bench would lose most of its margin there. A fixed offset is no way out either. It shifts the duty most where the swing is smallest, which is the buffer bench at ss_hot, already at 52.2%.
+A linear servo with a fixed tail would push ten times harder at a rail than at a 5% error, and a clamp near 0.5 uA would need about five times the present hysteresis. The switched-capacitor tail avoids that trade. Once the chain stops, the tail charges up through the pair itself, and the leftover current falls with the tail capacitance over time. With the input held at 1.2 V through 80 ohm after a 1 us ramp (buffer alone), the pair carried 1.4 nA at tt and 1.0 nA at ff_hot at 3 us, and with a 0.2 Vpp sine cut off at 1.5 us at ss_cold, the chain toggled a few times over 0.3 us and then rested low with below 0.3 nA in the pair.
 
-With the present cell the steady bench gives 44.5% at ff_cold and 47.6% at tt (extracted core, `signoff sim` one corner at a time). The other three corners were not rerun, and gave 50.0% (ss_cold), 50.0% (ss_hot) and 49.0% (ff_hot) for the cell without the hold copy.
+We also tried a linear filter ahead of the slicer, which leaves a pure sine's duty alone. Applied to the ff_cold waveform in Python, a single pole anywhere from 150 MHz to 1.5 GHz left the fraction above the mean at 54.5 to 55.3%, two poles at 150 MHz brought it to 50.5% at a tenth of the fundamental, and a single zero (high-pass) at 441 MHz to 1.5 GHz moved it to 46 to 36%. The result rests on the phase of the core's second harmonic, which we have at one corner only, so no filter was built.
+
+The scratch replays drive the buffer alone from a sum of sines fitted to the last 200 ns of the steady bench's drive.dat at ff_cold (DC and four harmonics, 5a9afc7, extracted core), so a run can last as long as the servo needs. With the cell before the servo the replay gives 44.5%, as the steady bench does.
 
 ## Attempts
 
@@ -146,8 +184,16 @@ The attempts below on the chatter ran on the quiet bench at tt with the schemati
 - **Hold copy.** The copy of the second stage gated by stage3 (the present cell) kept the buffer bench at 50.3 to 52.2% and was quiet at every corner with the damping and the filtered supply. Without the damping it chattered at tt (888 crossings). Without the 600 ohm filter it was quiet at tt, ss_cold, ss_hot and ff_hot, but the supply still rang by 20 to 43 mV at tt and ss_cold, so the filter stays.
 - **Hold path past the footer.** The first hold copy returned its pull-down straight to vss. With en low that path and stage3 formed a latch against the minimum pull-up XM8, and the enable bench's operating point found it at four corners (clk_out at vdd, 71 to 124 uA). Through the footer XM6 the path opens with en, and the enable rows hold again.
 
+The attempts below on the duty servo ran in scratch decks on the buffer alone (schematic), with the ff_cold replay described above, the buffer bench's 0.2 Vpp sine, or no signal (input held at 1.2 V through 80 ohm after a 1 us ramp).
+
+- **Tail on 200 fF.** The first servo had an 18 fF pump, 200 fF on the tail and a regular-threshold pair. With no signal at tt it became a relaxation oscillator, with 34 edges by 3 us spaced 50 to 130 ns apart. We read it as the 200 fF tail recharging only through the pair's own falling current, so that a current near the 0.094 uA that flips the latch was still flowing when the averages crossed some 100 ns after each flip. With 18 fF on the tail the same circuit was quiet.
+- **8 fF pump, 18 fF tail.** Quiet with no signal at tt, but the pair carried only about 0.1 uA there and the sine gave 50.7% at tt (51.0% before). The pump node's own parasitics (about 1.6 fF, estimated from the tail's level) hand back charge as it falls from vdd, so the tail settled at 0.32 V, where a regular-threshold pair at 0.9 V common mode barely conducts. With low-threshold devices in the pair the ff_cold replay gave 47.3%.
+- **18 fF pump, regular-threshold pair.** The ff_cold replay gave 48.7% and the sine 50.3% at tt, quiet at tt.
+- **18 fF pump, low-threshold pair.** The present cell. The ff_cold replay gave 49.2%, the same as the steady bench later gave. A 32 fF pump gave 49.5%, which is not worth the larger packet on the tail when stage3 rests high and XCP joins it.
+
 ## Open points
 
 - The quiet bench has not been run with mismatch samples, nor with the resonator present and its start delayed.
 - Duty under mismatch has not been run. Near threshold, a 10 mV trip offset between the first two stages moves the duty by about 0.6% at 0.2 Vpp drive, so a sampled run at ss_cold is worth doing.
-- The supply current is 0.31 mA at ff_hot against the 0.3 mA budget at typical. The budget is stated at typical only.
+- The supply current is 0.33 mA at ff_hot with the servo against the 0.3 mA budget at typical. The budget is stated at typical only.
+- The servo's pair and mirror have not been run with mismatch samples. Each 1 mV of offset between the averages moves the duty by about 0.03%, so the 1 um by 1 um devices should leave it well inside the row, but this is an estimate.

@@ -18,3 +18,9 @@ The quiet bench shows it (whole circuit, no motional branch, extracted core), wi
 - The first two stages, which are still linear at rest, take their supply through 600 ohm and 2 pF.
 
 The hold copy without the damping, the damping with the old chain and a plain keeper inverter each left the chatter in place at one corner or more. The buffer note lists these attempts with their figures.
+
+## Duty servo
+
+The buffer later gained a duty servo that steers current into the gate node, and a servo is a second way to restart the chain. With no signal it sees clk_out at a rail and pushes toward a flip, and 0.076 to 0.097 uA out of the gate node is enough to flip the latch. The servo's pair therefore takes its tail current only from a switched capacitor clocked by the chain, so with the chain latched the tail charges up and the pair turns off.
+
+The first version held its tail on 200 fF and became a relaxation oscillator with no signal at tt (buffer alone, 34 edges by 3 us), because the leftover tail current falls only as the pair recharges that capacitance. With 18 fF the pair carries about 1 nA at rest, and the quiet bench, with its window lengthened to 1.2 us so that a slow relaxation would show, found no crossing at any corner. The buffer note has the figures.
