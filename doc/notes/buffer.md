@@ -37,7 +37,7 @@ The buffer bench (`signoff sim` one corner at a time at b3ed87f, the buffer is a
 | ff_cold | 50.1 | 67.0 | 59.3 | 0 | 0.277 |
 | ff_hot | 50.3 | 71.5 | 67.6 | 0 | 0.327 |
 
-Before the servo the same bench gave 50.3 to 52.2% (51.0% at tt, 52.2% at ss_hot) with rises of 62 to 96 ps. The pump capacitor and the averaging resistor load stage4, which slows the rise by 5 to 12 ps. At ss_cold the duty dips to about 35% for 0.1 us after the ramp while the averages catch up with vdd, which is the later start. The enable bench (b3ed87f) gave clk_out below 0.06 mV with en low and an off current of 0.17 to 11.0 uA (ff_hot), as before, and the bias_start bench at tt gave a start of 0 and iref 50.4 uA.
+Before the servo the same bench gave 50.3 to 52.2% (51.0% at tt, 52.2% at ss_hot) with rises of 62 to 96 ps. The pump capacitor and the averaging resistor load stage4, which slows the rise by 5 to 12 ps. At ss_cold the duty dips to about 35% for 0.1 us after the ramp, which we read as the averages catching up with vdd, and that is the later start. The enable bench (b3ed87f) gave clk_out below 0.06 mV with en low and an off current of 0.17 to 11.0 uA (ff_hot), as before, and the bias_start bench at tt gave a start of 0 and iref 50.4 uA.
 
 A start of 0 means the duty was already within 45 to 55% when vdd passed 90%. The clock settles during the ramp because the bias node settles with the feedback resistor times the coupling capacitance over one plus the stage gain, about 6 ns.
 
@@ -109,6 +109,10 @@ The quiet bench now returns the two 1 pF port capacitances to the board's ground
 | ff_cold | 0.00004 | 0 | 0.28 | 10.3 |
 | ff_hot | 0.0047 | 0 | 0.20 | 3.2 |
 
+The res_drv swing in the window is 10 mV at most and leaves clk_out at its rail. Its spectrum was not looked at, so a small ring is not ruled out.
+
+On the schematic core at ff_cold, the core alone rings at 2.5 to 4 GHz on this supply, with the buffer replaced by a 27 fF load (res_drv 0.23 to 0.32 Vpp, with or without a 4 pF capacitor on the rails). The buffer then passes that ring as a clock, which it must. With the extracted core the whole circuit is quiet at ff_cold (table above). The extracted core alone was not run on this supply.
+
 With the duty servo and the 1.2 us window (extracted core, b3ed87f):
 
 | Corner | Distance from rail (%) | Crossings | Supply p-p (mV) |
@@ -119,9 +123,7 @@ With the duty servo and the 1.2 us window (extracted core, b3ed87f):
 | ff_cold | 0.0001 | 0 | 0.45 |
 | ff_hot | 0.0028 | 0 | 0.35 |
 
-In the tables before the servo, the res_drv swing in the window is 10 mV at most and leaves clk_out at its rail. Its spectrum was not looked at, so a small ring is not ruled out.
-
-On the schematic core at ff_cold, the core alone rings at 2.5 to 4 GHz on this supply, with the buffer replaced by a 27 fF load (res_drv 0.23 to 0.32 Vpp, with or without a 4 pF capacitor on the rails). The buffer then passes that ring as a clock, which it must. With the extracted core the whole circuit is quiet at ff_cold (table above). The extracted core alone was not run on this supply.
+The servo's own current with no signal is given in the next section.
 
 ## Duty at working amplitude
 
@@ -161,7 +163,7 @@ The servo has to live with the hysteresis. With no signal it sees clk_out at a r
 | ff_cold PWL replay | 0.3 uA | duty 47.6% |
 | ff_cold PWL replay | 0.6 uA | duty 50.8% |
 
-A linear servo with a fixed tail would push ten times harder at a rail than at a 5% error, and a clamp near 0.5 uA would need about five times the present hysteresis. The switched-capacitor tail avoids that trade. Once the chain stops, the tail charges up through the pair itself, and the leftover current falls with the tail capacitance over time. With the input held at 1.2 V through 80 ohm after a 1 us ramp (buffer alone), the pair carried 1.4 nA at tt and 1.0 nA at ff_hot at 3 us, and with a 0.2 Vpp sine cut off at 1.5 us at ss_cold, the chain toggled a few times over 0.3 us and then rested low with below 0.3 nA in the pair.
+A linear servo with a fixed tail would push ten times harder at a rail than at a 5% error, and a clamp near 0.5 uA would need about five times the present hysteresis. The switched-capacitor tail avoids that trade. Once the chain stops, the tail charges up through the pair itself, and the leftover current falls with the tail capacitance over time. With the input held at 1.2 V through 80 ohm after a 1 us ramp (buffer alone), the pair carried 1.4 nA at tt and 1.0 nA at ff_hot at 3 us, and with a 0.2 Vpp sine cut off at 1.5 us at ss_cold, the chain toggled a few times over 0.3 us and then rested low with below 0.3 nA in the pair. With en low through a running sine (buffer alone, ff_hot, scratch) out stayed at 0.06 mV and the cell drew 0.5 uA, and after en rose at 1.5 us the duty was 50.2% within 0.2 us.
 
 We also tried a linear filter ahead of the slicer, which leaves a pure sine's duty alone. Applied to the ff_cold waveform in Python, a single pole anywhere from 150 MHz to 1.5 GHz left the fraction above the mean at 54.5 to 55.3%, two poles at 150 MHz brought it to 50.5% at a tenth of the fundamental, and a single zero (high-pass) at 441 MHz to 1.5 GHz moved it to 46 to 36%. The result rests on the phase of the core's second harmonic, which we have at one corner only, so no filter was built.
 
