@@ -139,7 +139,7 @@ With the duty servo, `signoff sim` one corner at a time, extracted core:
 | ff_cold | 49.2 | 44.5 | 66.0 / 58.2 | 15.24 | 62 | b3ed87f |
 | ff_hot | 50.0 | 49.0 | 70.4 / 66.5 | 18.84 | 15 | b3ed87f |
 
-The two commits hold the same buffer (b3ed87f only lengthens the quiet bench's window), and ff_cold gave the same figures at both. The column without the servo is the cell with the hold copy for ff_cold (rerun at 5a9afc7) and tt (as this note gave it before the servo), and the cell without the hold copy (datasheet) at the other corners. The duty stays within 0.8% of 50% at every corner. What is left at ff_cold is the loop's finite gain against the 5.5% error there. The power rises by about 0.02 mW, the servo's share of the buffer current.
+The two commits hold the same buffer (b3ed87f only lengthens the quiet bench's window), and ff_cold gave the same figures at both and again at 27b4b7e, where the buffer netlist is unchanged. The column without the servo is the cell with the hold copy for ff_cold (rerun at 5a9afc7) and tt (as this note gave it before the servo), and the cell without the hold copy (datasheet) at the other corners. The duty stays within 0.8% of 50% at every corner. What is left at ff_cold is the loop's finite gain against the 5.5% error there. The power rises by about 0.02 mW, the servo's share of the buffer current.
 
 From the kick, the duty comes within 0.5% of its final value 0.15 us (ff_cold, ff_hot) to 0.3 us (ss_hot) into the run. At ff_cold it undershoots once, to 48.8% at 0.15 us, and is back at 49.4% by 0.19 us. It then follows the oscillator's amplitude by at most 0.2% over the remaining 2 us (49.4 to 49.2% at ff_cold, where the cell without the servo drifts from 46.4 to 44.6% over the same time). Averages over 10 ns and 50 ns windows of the same runs show no ringing.
 
