@@ -66,8 +66,8 @@ XRA out avg_out vss sky130_fd_pr__res_high_po w=0.35 l=300 ; 300 kohm, 150 ns wi
 XCA avg_out vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF, with XRA
 XRB stage4 avg_comp vss sky130_fd_pr__res_high_po w=0.35 l=300 ; matches XRA
 XCB avg_comp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; matches XCA
-XM19 mirror avg_out tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; low threshold leaves the tail 0.2 V at ss_cold, L 1 um for offset
-XM20 gate avg_comp tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XM19
+XM19 mirror avg_out tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 ; wide for a low Vgs at sub-uA, tail 0.19 V at ss_cold, L 1 um for offset
+XM20 gate avg_comp tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 ; as XM19
 XM21 mirror mirror vddf vddf sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; L 1 um for mirror offset
 XM22 gate mirror vddf vddf sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XM21
 
