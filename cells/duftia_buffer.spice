@@ -75,7 +75,7 @@ XM22 gate mirror vddf vddf sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 
 * The switches follow stage3, so XCP is reset to vdd while stage4 is high and joined to tail
 * while stage4 is low. Each cycle it takes about XCP times the tail voltage, less what its own
 * parasitics give back.
-* The tail settles near 0.2 to 0.4 V with 0.4 to 0.9 uA in each half of the pair. XCT is kept
+* The tail settles near 0.2 to 0.4 V with 0.3 to 0.8 uA in each half of the pair. XCT is kept
 * small because the pair's leftover current after the chain stops falls with XCT over time.
 XCP stage4 pump sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; 18 fF, 8 fF left the ff_cold replay at 47.3%
 XM23 pump stage3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, moves a few fC a cycle

@@ -4,7 +4,7 @@ duftia_buffer couples res_drv through 200 fF of MIM into a self-biased first sta
 
 A hold copy of the second stage (XM15 to XM18) gives the chain hysteresis. Its pull-down conducts only while stage3 is high, that is while stage2 is low, and its pull-up only while stage2 is high, so with no signal the chain latches and clk_out rests at a rail. Its pull-down returns through the second stage's footer, so en low still releases stage2. The first two stages, which stay linear at rest, take their supply (vddf) through 600 ohm of res_high_po and 2 pF. The 4 pF decoupling capacitor has 25 ohm in series to damp the bond-wire resonance. The chatter that this cures is described in its own note.
 
-A duty servo holds the duty near 50% when res_drv is not a clean sine. Two 300 kohm and 0.5 pF filters average out and its complement stage4, and a pair of low-threshold NMOS (XM19, XM20) with a PMOS mirror steers the difference of its halves into or out of the gate node. That current crosses XR1, so it offsets stage1 from the gate and moves the slicing point. The pair's tail has no bias of its own. An 18 fF capacitor (XCP) driven by stage4 is reset to vdd while stage3 is low and joined to the tail while stage3 is high, so the tail current is drawn only while the chain toggles. With no signal the tail charges up to the pair's cut-off and the servo loses its hold on the latch.
+A duty servo holds the duty near 50% when res_drv is not a clean sine. Two 300 kohm and 0.5 pF filters average out and its complement stage4, and a pair of 4 um by 1 um NMOS (XM19, XM20) with a PMOS mirror steers the difference of its halves into or out of the gate node. That current crosses XR1, so it offsets stage1 from the gate and moves the slicing point. The pair's tail has no bias of its own. An 18 fF capacitor (XCP) driven by stage4 is reset to vdd while stage3 is low and joined to the tail while stage3 is high, so the tail current is drawn only while the chain toggles. With no signal the tail charges up to the pair's cut-off and the servo loses its hold on the latch.
 
 | Port | Use |
 |---|---|
@@ -27,17 +27,17 @@ The capacitance seen at in is 27 fF at tt, 20 fF at ss_cold and 26 fF at ff_hot,
 
 ## Results
 
-The buffer bench (`signoff sim` one corner at a time at b3ed87f, the buffer is a schematic cell in every case, 0.2 Vpp drive), with the duty servo:
+The buffer bench (`signoff sim` one corner at a time at 42ce3df, the buffer is a schematic cell in every case, 0.2 Vpp drive), with the duty servo and its regular-threshold pair:
 
 | Corner | Duty (%) | Rise (ps) | Fall (ps) | Start (us) | Supply (mA) |
 |---|---|---|---|---|---|
-| tt | 50.2 | 81.7 | 74.6 | 0 | 0.192 |
-| ss_cold | 50.1 | 107.7 | 88.2 | 0.21 | 0.126 |
-| ss_hot | 50.6 | 107.6 | 100.7 | 0.14 | 0.147 |
-| ff_cold | 50.1 | 67.0 | 59.3 | 0 | 0.277 |
-| ff_hot | 50.3 | 71.5 | 67.6 | 0 | 0.327 |
+| tt | 50.2 | 81.6 | 74.5 | 0 | 0.192 |
+| ss_cold | 50.0 | 107.6 | 88.1 | 0.22 | 0.126 |
+| ss_hot | 50.5 | 107.4 | 100.6 | 0.01 | 0.147 |
+| ff_cold | 50.0 | 66.9 | 59.2 | 0 | 0.277 |
+| ff_hot | 50.3 | 71.4 | 67.5 | 0 | 0.327 |
 
-Before the servo the same bench gave 50.3 to 52.2% (51.0% at tt, 52.2% at ss_hot) with rises of 62 to 96 ps. The pump capacitor and the averaging resistor load stage4, which slows the rise by 5 to 12 ps. At ss_cold the duty dips to about 35% for 0.1 us after the ramp, which we read as the averages catching up with vdd, and that is the later start. The enable bench (b3ed87f) gave clk_out below 0.06 mV with en low and an off current of 0.17 to 11.0 uA (ff_hot), as before, and the bias_start bench at tt gave a start of 0 and iref 50.4 uA.
+Before the servo the same bench gave 50.3 to 52.2% (51.0% at tt, 52.2% at ss_hot) with rises of 62 to 96 ps. The pump capacitor and the averaging resistor load stage4, which slows the rise by 5 to 12 ps. At ss_cold the duty dips to about 35% for 0.1 us after the ramp, which we read as the averages catching up with vdd, and that is the later start. The enable bench (42ce3df) gave clk_out below 0.06 mV with en low and an off current of 0.17 to 11.0 uA (ff_hot), as before, and the bias_start bench at tt (42ce3df) gave a start of 0 and iref 50.4 uA.
 
 A start of 0 means the duty was already within 45 to 55% when vdd passed 90%. The clock settles during the ramp because the bias node settles with the feedback resistor times the coupling capacitance over one plus the stage gain, about 6 ns.
 
@@ -113,15 +113,17 @@ The res_drv swing in the window is 10 mV at most and leaves clk_out at its rail.
 
 On the schematic core at ff_cold, the core alone rings at 2.5 to 4 GHz on this supply, with the buffer replaced by a 27 fF load (res_drv 0.23 to 0.32 Vpp, with or without a 4 pF capacitor on the rails). The buffer then passes that ring as a clock, which it must. With the extracted core the whole circuit is quiet at ff_cold (table above). The extracted core alone was not run on this supply.
 
-With the duty servo and the 1.2 us window (extracted core, b3ed87f):
+With the duty servo and the 1.2 us window (extracted core, 42ce3df, regular-threshold pair):
 
 | Corner | Distance from rail (%) | Crossings | Supply p-p (mV) |
 |---|---|---|---|
 | tt | 0.0003 | 0 | 0.29 |
-| ss_cold | 0.0020 | 0 | 0.006 |
-| ss_hot | 0.0017 | 0 | 0.09 |
+| ss_cold | 0.0021 | 0 | 0.006 |
+| ss_hot | 0.0018 | 0 | 0.09 |
 | ff_cold | 0.0001 | 0 | 0.45 |
 | ff_hot | 0.0028 | 0 | 0.35 |
+
+The low-threshold pair before it (b3ed87f) gave the same figures to within 0.0001%.
 
 The servo's own current with no signal is given in the next section.
 
@@ -129,31 +131,41 @@ The servo's own current with no signal is given in the next section.
 
 On the steady bench (whole oscillator, extracted core) res_drv is not a clean sine. At ff_cold it runs at 0.231 Vpp with a second harmonic of 28% of the fundamental (0.030 V against 0.110 V, from the last 200 ns of drive.dat), and it is above its mean for 55.3% of the period. The self-bias slices at the mean and the buffer inverts, so without correction the duty was 44.5% at ff_cold and 47.6% at tt, below the 45% of buffer_duty_oscillating at ff_cold.
 
-With the duty servo, `signoff sim` one corner at a time, extracted core:
+With the duty servo and its regular-threshold pair, `signoff sim` one corner at a time at 42ce3df, extracted core:
 
-| Corner | Duty (%) | Without the servo (%) | Rise / fall (ps) | Power (mW) | run_ppm | Commit |
-|---|---|---|---|---|---|---|
-| tt | 49.7 | 47.6 | 80.9 / 73.9 | 11.06 | -144 | 21d95ce |
-| ss_cold | 50.1 | 50.0 | 107.1 / 87.5 | 6.70 | -375 | b3ed87f |
-| ss_hot | 50.3 | 50.0 | 106.9 / 100.2 | 8.30 | -393 | 21d95ce |
-| ff_cold | 49.2 | 44.5 | 66.0 / 58.2 | 15.24 | 62 | b3ed87f |
-| ff_hot | 50.0 | 49.0 | 70.4 / 66.5 | 18.84 | 15 | b3ed87f |
+| Corner | Duty (%) | Without the servo (%) | Rise / fall (ps) | Power (mW) | run_ppm |
+|---|---|---|---|---|---|
+| tt | 49.7 | 47.6 | 80.8 / 73.8 | 11.06 | -144 |
+| ss_cold | 50.1 | 50.0 | 107.0 / 87.4 | 6.70 | -376 |
+| ss_hot | 50.3 | 50.0 | 106.8 / 100.1 | 8.30 | -393 |
+| ff_cold | 49.1 | 44.5 | 65.9 / 58.1 | 15.24 | 62 |
+| ff_hot | 50.0 | 49.0 | 70.3 / 66.4 | 18.84 | 15 |
 
-The two commits hold the same buffer (b3ed87f only lengthens the quiet bench's window), and ff_cold gave the same figures at both and again at 27b4b7e, where the buffer netlist is unchanged. The column without the servo is the cell with the hold copy for ff_cold (rerun at 5a9afc7) and tt (as this note gave it before the servo), and the cell without the hold copy (datasheet) at the other corners. The duty stays within 0.8% of 50% at every corner. What is left at ff_cold is the loop's finite gain against the 5.5% error there. The power rises by about 0.02 mW, the servo's share of the buffer current.
+The rows that hold the servo, one `signoff sim` run per bench and corner at 42ce3df, extracted core:
 
-From the kick, the duty comes within 0.5% of its final value 0.15 us (ff_cold, ff_hot) to 0.3 us (ss_hot) into the run. At ff_cold it undershoots once, to 48.8% at 0.15 us, and is back at 49.4% by 0.19 us. It then follows the oscillator's amplitude by at most 0.2% over the remaining 2 us (49.4 to 49.2% at ff_cold, where the cell without the servo drifts from 46.4 to 44.6% over the same time). Averages over 10 ns and 50 ns windows of the same runs show no ringing.
+| Corner | Steady duty (%) | Buffer duty (%) | Buffer start (us) | Buffer rise / fall (ps) | Quiet (%) | Quiet crossings | clk_out with en low (mV) | Off current (uA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 49.7 | 50.2 | 0 | 81.6 / 74.5 | 0.0003 | 0 | 0.0004 | 0.94 |
+| ss_cold | 50.1 | 50.0 | 0.22 | 107.6 / 88.1 | 0.0021 | 0 | 0.000001 | 0.17 |
+| ss_hot | 50.3 | 50.5 | 0.01 | 107.4 / 100.6 | 0.0018 | 0 | 0.0005 | 0.39 |
+| ff_cold | 49.1 | 50.0 | 0 | 66.9 / 59.2 | 0.0001 | 0 | 0.0008 | 5.05 |
+| ff_hot | 50.0 | 50.3 | 0 | 71.4 / 67.5 | 0.0028 | 0 | 0.055 | 10.96 |
 
-The servo's figures at balance, from scratch runs of the buffer alone with a 0.2 Vpp sine:
+The bias_start bench at tt gave a start of 0 at the same commit. With the low-threshold pair (21d95ce to 767f02c) the steady bench gave 49.7, 50.1, 50.3, 49.2 and 50.0% in the order of the table, so the change of pair costs less than 0.1% at any corner. The column without the servo is the cell with the hold copy for ff_cold (rerun at 5a9afc7) and tt (as this note gave it before the servo), and the cell without the hold copy (datasheet) at the other corners. The duty stays within 0.9% of 50% at every corner. What is left at ff_cold is the loop's finite gain against the 5.5% error there. The power rises by about 0.02 mW, the servo's share of the buffer current.
 
-| Corner | Tail (V) | Current in each half (uA) |
-|---|---|---|
-| tt | 0.31 | 0.70 |
-| ss_cold | 0.21 | 0.37 |
-| ss_hot | 0.25 | 0.55 |
-| ff_cold | 0.39 | 0.76 |
-| ff_hot | 0.43 | 0.90 |
+In 50 ns windows of the same runs, the duty comes within 0.5% of its final value 0.15 us (ff_cold, ff_hot), 0.2 us (tt), 0.25 us (ss_cold) and 0.3 us (ss_hot) into the run. In 10 ns windows it undershoots once at ff_cold, to 48.6% at 0.16 us, and is back at 49.3% by 0.20 us, and it overshoots once at ff_hot, to 50.6% at 0.18 us, and is at 50.0% by 0.22 us. From 0.4 us to the end it follows the oscillator's amplitude by at most 0.15% (49.28 to 49.13% at ff_cold, where the cell without the servo drifts from 46.4 to 44.6% over the same time). Neither window shows ringing.
 
-The pump takes about XCP times the tail voltage each cycle, less the charge that its own node's parasitics hand back as it falls from vdd, so the tail settles where the pump and the pair agree, and the low-threshold pair keeps that point 0.2 V or more above vss at ss_cold. In the ff_cold replay (described at the end of this section), the servo brings an error of 5.5% down to 0.8%, a static loop gain of about 5. The averaging filters give the dominant pole near 1 MHz, and the settling above shows one small undershoot and no ringing.
+The servo's figures at balance, from scratch runs of the buffer alone with a 0.2 Vpp sine (present cell, and the low-threshold pair before it):
+
+| Corner | Tail (V) | Current in each half (uA) | Low-threshold tail (V) | Low-threshold current (uA) |
+|---|---|---|---|---|
+| tt | 0.28 | 0.59 | 0.31 | 0.70 |
+| ss_cold | 0.19 | 0.28 | 0.21 | 0.37 |
+| ss_hot | 0.23 | 0.49 | 0.25 | 0.55 |
+| ff_cold | 0.35 | 0.60 | 0.39 | 0.76 |
+| ff_hot | 0.39 | 0.77 | 0.43 | 0.90 |
+
+The pump takes about XCP times the tail voltage each cycle, less the charge that its own node's parasitics hand back as it falls from vdd, so the tail settles where the pump and the pair agree. The pair is wide for its current, so its Vgs at a fraction of a microampere stays low and the tail sits 0.19 V above vss even at ss_cold, where the threshold is highest and the supply lowest. In the ff_cold replay (described at the end of this section), the servo brings an error of 5.5% down to 0.9%, a static loop gain of about 5. The averaging filters give the dominant pole near 1 MHz, and the settling above shows one small undershoot and no ringing.
 
 The servo has to live with the hysteresis. With no signal it sees clk_out at a rail and pushes toward a flip, so whatever current it keeps at rest must stay below what flips the latch. Scratch runs with an ideal current source on the gate node, buffer alone, give the numbers:
 
@@ -163,7 +175,7 @@ The servo has to live with the hysteresis. With no signal it sees clk_out at a r
 | ff_cold PWL replay | 0.3 uA | duty 47.6% |
 | ff_cold PWL replay | 0.6 uA | duty 50.8% |
 
-A linear servo with a fixed tail would push ten times harder at a rail than at a 5% error, and a clamp near 0.5 uA would need about five times the present hysteresis. The switched-capacitor tail avoids that trade. Once the chain stops, the tail charges up through the pair itself, and the leftover current falls with the tail capacitance over time. With the input held at 1.2 V through 80 ohm after a 1 us ramp (buffer alone), the pair carried 1.4 nA at tt and 1.0 nA at ff_hot at 3 us, and with a 0.2 Vpp sine cut off at 1.5 us at ss_cold, the chain toggled a few times over 0.3 us and then rested low with below 0.3 nA in the pair. With en low through a running sine (buffer alone, ff_hot, scratch) out stayed at 0.06 mV and the cell drew 0.5 uA, and after en rose at 1.5 us the duty was 50.2% within 0.2 us.
+A linear servo with a fixed tail would push ten times harder at a rail than at a 5% error, and a clamp near 0.5 uA would need about five times the present hysteresis. The switched-capacitor tail avoids that trade. Once the chain stops, the tail charges up through the pair itself, and the leftover current falls with the tail capacitance over time. With the input held at 1.2 V through 80 ohm after a 1 us ramp (buffer alone), the pair carried 1.6 nA at tt and 1.3 nA at ff_hot at 3 us (1.4 and 1.0 nA with the low-threshold pair). With a 0.2 Vpp sine cut off at 1.5 us, the chain toggled a few times over 0.3 us at ss_cold and then rested low, and at tt and ff_hot it stopped at once. In every case the pair carried below 0.4 nA at 3 us. With en low through a running sine (buffer alone, ff_hot, scratch) out stayed at 0.06 mV and the cell drew 0.5 uA, and after en rose at 1.5 us the duty was 50.2% within 0.2 us.
 
 We also tried a linear filter ahead of the slicer, which leaves a pure sine's duty alone. Applied to the ff_cold waveform in Python, a single pole anywhere from 150 MHz to 1.5 GHz left the fraction above the mean at 54.5 to 55.3%, two poles at 150 MHz brought it to 50.5% at a tenth of the fundamental, and a single zero (high-pass) at 441 MHz to 1.5 GHz moved it to 46 to 36%. The result rests on the phase of the core's second harmonic, which we have at one corner only, so no filter was built.
 
@@ -191,11 +203,13 @@ The attempts below on the duty servo ran in scratch decks on the buffer alone (s
 - **Tail on 200 fF.** The first servo had an 18 fF pump, 200 fF on the tail and a regular-threshold pair. With no signal at tt it became a relaxation oscillator, with 34 edges by 3 us spaced 50 to 130 ns apart. We read it as the 200 fF tail recharging only through the pair's own falling current, so that a current near the 0.094 uA that flips the latch was still flowing when the averages crossed some 100 ns after each flip. With 18 fF on the tail the same circuit was quiet.
 - **8 fF pump, 18 fF tail.** Quiet with no signal at tt, but the pair carried only about 0.1 uA there and the sine gave 50.7% at tt (51.0% before). The pump node's own parasitics (about 1.6 fF, estimated from the tail's level) hand back charge as it falls from vdd, so the tail settled at 0.32 V, where a regular-threshold pair at 0.9 V common mode barely conducts. With low-threshold devices in the pair the ff_cold replay gave 47.3%.
 - **18 fF pump, regular-threshold pair.** The ff_cold replay gave 48.7% and the sine 50.3% at tt, quiet at tt.
-- **18 fF pump, low-threshold pair.** The present cell. The ff_cold replay gave 49.2%, the same as the steady bench later gave. A 32 fF pump gave 49.5%, which is not worth the larger packet on the tail when stage3 rests high and XCP joins it.
+- **18 fF pump, low-threshold pair.** The ff_cold replay gave 49.2%, the same as the steady bench later gave at 21d95ce to 767f02c. A 32 fF pump gave 49.5%, which is not worth the larger packet on the tail when stage3 rests high and XCP joins it. The pair used sky130_fd_pr__nfet_01v8_lvt, which is outside the specification's device list (nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1), so this cell was replaced.
+- **32 fF pump, 1 um regular-threshold pair.** The ff_cold replay gave 49.2%, which restores the authority through a larger packet instead.
+- **4 um regular-threshold pair.** Four times the width at L 1 um lowers the pair's Vgs at its sub-microampere current, so the tail settles higher and the pump, whose packet follows the tail voltage, draws more. With the 18 fF pump the ff_cold replay gave 49.1% and with 32 fF 49.5%. We kept 18 fF, which is the present cell, because it keeps the packet on the tail as small as before.
 
 ## Open points
 
 - The quiet bench has not been run with mismatch samples, nor with the resonator present and its start delayed.
 - Duty under mismatch has not been run. Near threshold, a 10 mV trip offset between the first two stages moves the duty by about 0.6% at 0.2 Vpp drive, so a sampled run at ss_cold is worth doing.
 - The supply current is 0.33 mA at ff_hot with the servo against the 0.3 mA budget at typical. The budget is stated at typical only.
-- The servo's pair and mirror have not been run with mismatch samples. Each 1 mV of offset between the averages moves the duty by about 0.03%, so the 1 um by 1 um devices should leave it well inside the row, but this is an estimate.
+- The servo's pair and mirror have not been run with mismatch samples. Each 1 mV of offset between the averages moves the duty by about 0.03%, so the 4 um by 1 um pair and 1 um by 1 um mirror should leave it well inside the row, but this is an estimate.

@@ -24,3 +24,5 @@ The hold copy without the damping, the damping with the old chain and a plain ke
 The buffer later gained a duty servo that steers current into the gate node, and a servo is a second way to restart the chain. With no signal it sees clk_out at a rail and pushes toward a flip, and 0.076 to 0.097 uA out of the gate node is enough to flip the latch. The servo's pair therefore takes its tail current only from a switched capacitor clocked by the chain, so with the chain latched the tail charges up and the pair turns off.
 
 The first version held its tail on 200 fF and became a relaxation oscillator with no signal at tt (buffer alone, 34 edges by 3 us), because the leftover tail current falls only as the pair recharges that capacitance. With 18 fF the pair carries about 1 nA at rest, and the quiet bench, with its window lengthened to 1.2 us so that a slow relaxation would show, found no crossing at any corner. The buffer note has the figures.
+
+That pair was built from low-threshold NMOS, which the specification's device list does not allow. Its replacement is a regular-threshold pair, 4 um wide at L 1 um, so that its Vgs at a fraction of a microampere stays low. The rest behaviour is unchanged in kind. With no signal the pair carries 1.6 nA at tt and 1.3 nA at ff_hot 2 us after the ramp (buffer alone), against 1.4 and 1.0 nA before, and the quiet bench again found no crossing at any corner.
