@@ -205,7 +205,7 @@ The attempts below on the duty servo ran in scratch decks on the buffer alone (s
 - **18 fF pump, regular-threshold pair.** The ff_cold replay gave 48.7% and the sine 50.3% at tt, quiet at tt.
 - **18 fF pump, low-threshold pair.** The ff_cold replay gave 49.2%, the same as the steady bench later gave at 21d95ce to 767f02c. A 32 fF pump gave 49.5%, which is not worth the larger packet on the tail when stage3 rests high and XCP joins it. The pair used sky130_fd_pr__nfet_01v8_lvt, which is outside the specification's device list (nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1), so this cell was replaced.
 - **32 fF pump, 1 um regular-threshold pair.** The ff_cold replay gave 49.2%, which restores the authority through a larger packet instead.
-- **4 um regular-threshold pair.** Four times the width at L 1 um lowers the pair's Vgs at its sub-microampere current, so the tail settles higher and the pump, whose packet follows the tail voltage, draws more. With the 18 fF pump the ff_cold replay gave 49.1% and with 32 fF 49.5%. We kept 18 fF, which is the present cell, because it keeps the packet on the tail as small as before.
+- **4 um regular-threshold pair.** Four times the width at L 1 um lowers the pair's Vgs at its sub-microampere current, so the tail settles higher than with the 1 um pair and the pump, whose packet follows the tail voltage, draws more. With the 18 fF pump the ff_cold replay gave 49.1% and with 32 fF 49.5%. We kept 18 fF, which is the present cell, because it keeps the packet on the tail as small as before.
 
 ## Open points
 
