@@ -101,3 +101,23 @@ set to the run's folder. ss_cold and ff_hot are as the record's own post step pr
 Against the first run the clock came 0.19 us later at tt and 0.65 us later at ff_hot. With the
 hold copy the buffer no longer chatters before res_drv is large, which may remove part of the
 seed that the list above puts on its early edges. We have not checked that reading.
+
+### With the duty servo
+
+The record at commit 9c07e7f, with the buffer's duty servo, ran as `make start-record` does
+but with all three corners at once (`signoff sim records/start.toml start_ramp -j 3 --out
+build/start --corner tt,ss_cold,ff_hot`, then `python -m duftia.start table` on the three
+folders). Extracted core, bias, buffer and clock load on the schematic, about 35 minutes a corner.
+
+| Corner | t_clock_us (from vdd at 90%) | Duty, last 50 cycles (%) | res_drv at end (Vpp) | Growth rate (1/us) |
+|---|---|---|---|---|
+| tt | 1.79 | 49.7 | 0.256 | 7.16 |
+| ss_cold | 1.77 | 50.1 | 0.240 | 9.41 |
+| ff_hot | 3.28 | 50.0 | 0.292 | 3.22 |
+
+Every corner started from the ramp alone, and the duty at the end sits within 0.3% of 50%.
+Against the run with the hold copy alone, tt is unchanged, ff_hot is 0.06 us later and ss_cold
+0.30 us later. In cycles.txt the clock first runs within 1% of the resonator's period at 2.50 us
+(ss_cold), 2.60 us (tt) and 3.95 us (ff_hot) of simulation time, with 61 to 62% duty, and the
+servo then brings the duty within 45 to 55% in about 0.1 to 0.2 us. At ss_cold the first clock
+cycles come later than in the run before the servo, and we have not found why.
