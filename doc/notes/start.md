@@ -119,5 +119,5 @@ Every corner started from the ramp alone, and the duty at the end sits within 0.
 Against the run with the hold copy alone, tt is unchanged, ff_hot is 0.06 us later and ss_cold
 0.30 us later. In cycles.txt the clock first runs within 1% of the resonator's period at 2.50 us
 (ss_cold), 2.60 us (tt) and 3.95 us (ff_hot) of simulation time, with 61 to 62% duty, and the
-servo then brings the duty within 45 to 55% in about 0.1 to 0.2 us. At ss_cold the first clock
+servo then brings the duty within 45 to 55% in 0.1 to 0.25 us. At ss_cold the first clock
 cycles come later than in the run before the servo, and we have not found why.
