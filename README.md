@@ -23,106 +23,51 @@ loads.
 
 ## Results
 
-Each figure is from one `signoff sim signoff/duftia.toml BENCH --corner CORNER` run: the
-extracted columns simulate the drawn core, the schematic columns the same cells with
-`--schematic`. The mismatch rows use `--samples 30` at tt. The worst corner is the one nearest
-the limit. The buffer bench holds no part of the core, so its two columns are one run.
+From `signoff run signoff/duftia.toml` at commit 9c07e7f, on the extracted core with the bias
+and the buffer from their schematics, except the buffer bench (buffer alone) and the model
+rows (the Verilog-A model fitted at each corner). The worst corner is the one nearest the
+limit. The datasheet gives every corner, the plain figures beside the rows' and the records.
 
-| Row | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst | Status |
-|---|---|---|---|---|---|---|
-| loop_gain | at least 1.5 | 5.36 | 2.84 (ff_hot) | 5.60 | 3.06 (ff_hot) | met |
-| phase_zero_ppm | within 500 ppm | 71 | 235 (ff_cold) | -64 | -332 (ss_hot) | met |
-| tia_zt (dBohm) | at least 66 | 71.6 | 67.4 (ff_hot) | 71.9 | 67.6 (ff_hot) | met |
-| tia_bandwidth (GHz, against 10 MHz) | at least 1.2 | 1.886 | 1.552 (ss_hot) | 1.513 | 1.246 (ss_hot) | met |
-| tia_phase_margin (deg) | at least 45 | 80.0 | 73.5 (ss_cold) | 77.6 | 71.2 (ss_cold) | met |
-| input_noise (pA/rtHz) | at most 10 | 25.8 | 31.5 (ff_hot) | 25.8 | 31.4 (ff_hot) | missed, pending |
-| startup_growth (tt) | at least 1.1 | 35.0 |  | 32.9 |  | met |
-| supply_power (tt, oscillator bench, mW) | at most 14 | 10.93 |  | 10.94 |  | met |
-| bias_start (us) | at most 2 | 0.00 | 0.00 (tt) | 0.00 | 0.00 (tt) | met |
-| buffer_duty (%) | 45 to 55 | 50.2 | 50.6 (ss_hot) | 50.2 | 50.6 (ss_hot) | met |
-| buffer_rise (ps) | at most 150 | 82 | 108 (ss_cold) | 82 | 108 (ss_cold) | met |
-| buffer_fall (ps) | at most 150 | 75 | 101 (ss_hot) | 75 | 101 (ss_hot) | met |
-| buffer_start (us) | at most 2 | 0.00 | 0.21 (ss_cold) | 0.00 | 0.21 (ss_cold) | met |
-| loop_gain_mismatch (30 samples, tt) | at least 1.5 | 5.14 to 5.51 | | 5.38 to 5.71 | | met |
-| bias_mismatch (30 samples, tt, sigma over mean) | at most 5% | 1.7% | | 1.7% | | met |
-| model_agreement | at most 1 dB | | | | | model not built, pending |
-| phase noise, 1 kHz and floor (stretch) | -85, -150 dBc/Hz | | | | | estimate not built, pending |
+| Row | Limit | tt | Worst | Status |
+|---|---|---|---|---|
+| loop_gain | at least 1.5 | 5.56 | 3.06 (ff_hot) | met |
+| phase_zero_ppm | within 500 ppm | -69 | -332 (ss_hot) | met |
+| tia_zt (dBohm) | at least 66 | 71.9 | 67.6 (ff_hot) | met |
+| tia_bandwidth (GHz, against 10 MHz) | at least 1.2 | 1.51 | 1.25 (ss_hot) | met |
+| tia_phase_margin (deg) | at least 45 | 77.7 | 71.3 (ss_cold) | met |
+| input_noise (pA/rtHz) | at most 10 | 25.8 | 31.4 (ff_hot) | missed, pending |
+| startup_growth (tt) | at least 1.1 | 33.3 |  | met |
+| supply_power (tt, oscillator bench, mW) | at most 14 | 10.96 |  | met |
+| bias_start (us) | at most 2 | 0.00 | 0.00 | met |
+| buffer_duty (%) | 45 to 55 | 50.2 | 50.5 (ss_hot) | met |
+| buffer_rise (ps) | at most 150 | 82 | 108 (ss_cold) | met |
+| buffer_fall (ps) | at most 150 | 75 | 101 (ss_hot) | met |
+| buffer_start (us) | at most 2 | 0.00 | 0.22 (ss_cold) | met |
+| loop_gain_mismatch (30 samples, tt) | at least 1.5 | 5.34 to 5.71 |  | met |
+| bias_mismatch (30 samples, tt, sigma over mean) | at most 5% | 1.7% |  | met |
+| model_agreement (dB, model against transistors) | at most 1 | 0.014 | 0.025 (ss_cold) | met |
+| phase_noise_1khz (estimate, dBc/Hz, stretch) | at most -85 | -56.4 | -53.9 (ff_cold) | missed, printed only |
+| phase_noise_floor (estimate, dBc/Hz, stretch) | at most -150 | -139.1 | -138.2 (ff_cold) | missed, printed only |
 
 Rows of our own configuration:
 
-| Row | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst | Status |
-|---|---|---|---|---|---|---|
-| running_ppm | within 500 ppm | -58 | -267 (ss_hot) | -144 | -393 (ss_hot) | met |
-| buffer_duty_oscillating (%) | 45 to 55 |  |  | 49.7 | 49.2 (ff_cold) | met, schematic not rerun with the duty servo |
-| supply_power_oscillating (tt, mW) | at most 14 | 11.04 |  | 11.06 |  | met |
-| loop_gain_trim11 (800 ohm, ss corners) | at least 1.5 |  | 5.58 (ss_hot) |  | 5.57 (ss_hot) | met |
-| tia_servo_overshoot (%) | at most 20 | 0 | 0.002 (ss_hot) | 0 | 0.00022 (ff_hot) | met |
-| trim0_step (%) | 22.5 to 27.5 | 24.9 | 24.8 (ff_cold) | 24.9 | 24.8 (ff_cold) | met |
-| trim1_step (%) | 45 to 55 | 49.9 | 49.7 (ff_cold) | 49.9 | 49.7 (ff_cold) | met |
-| enable_off_current (uA) | at most 20 | 0.9 | 10.9 (ff_hot) | 0.9 | 11.0 (ff_hot) | met |
-| enable_clock_low (mV) | at most 100 | 0.00043 | 0.055 (ff_hot) | 0.00043 | 0.055 (ff_hot) | met |
+| Row | Limit | tt | Worst | Status |
+|---|---|---|---|---|
+| buffer_duty_oscillating (%, steady bench) | 45 to 55 | 49.7 | 49.1 (ff_cold) | met |
+| running_ppm | within 500 ppm | -144 | -393 (ss_hot) | met |
+| supply_power_oscillating (tt, mW) | at most 14 | 11.06 |  | met |
+| loop_gain_trim11 (800 ohm, ss corners) | at least 1.5 |  | 5.57 (ss_hot) | met |
+| tia_servo_overshoot (%) | at most 20 | 0 | 0.002 (ff_hot) | met |
+| trim0_step (%) | 22.5 to 27.5 | 24.9 | 24.8 (ff_cold) | met |
+| trim1_step (%) | 45 to 55 | 49.9 | 49.7 (ff_cold) | met |
+| enable_off_current (uA) | at most 20 | 0.94 | 10.96 (ff_hot) | met |
+| enable_clock_low (mV) | at most 100 | 0.0004 | 0.055 (ff_hot) | met |
+| model_zt (dBohm, model) | at least 66 | 71.9 | 67.6 (ff_hot) | met |
+| buffer_quiet (% of vdd) | at most 10 | 0.0003 | 0.003 (ff_hot) | met |
 
-What is not met or not built stands in signoff/pending, which CI prints.
-
-### TIA response
-
-tia_bandwidth takes its -3 dB point against the transimpedance at 10 MHz, the textbook
-reference, and that is the figure the row judges. The bypassed NMOS mirror makes the response
-peak before it falls, so the tia bench also prints the peaking, the -3 dB frequency taken
-against the peak, and the pre-amplifier's current gain (current into the TIA input held at AC
-ground, over the current into res_sns). Extracted core, tia bench:
-
-| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| zt_dbohm, 441 MHz (dBohm) | 71.9 | 74.3 | 74.4 | 69.0 | 67.6 |
-| bw_ghz against the 10 MHz value (row) | 1.513 | 1.299 | 1.246 | 2.011 | 1.742 |
-| peaking_db above the 10 MHz value | 6.1 | 6.5 | 6.5 | 5.9 | 4.9 |
-| bw_peak_ghz, -3 dB against the peak | 1.079 | 0.924 | 0.876 | 1.443 | 1.278 |
-| preamp_gain_10m | 0.92 | 0.96 | 0.95 | 0.87 | 0.83 |
-| preamp_gain_441m | 1.69 | 1.92 | 1.97 | 1.39 | 1.34 |
-| amp_phase_deg, res_drv over the input, 441 MHz | -11.2 | -30.8 | -33.2 | 10.3 | 0.3 |
-
-The same figures on the schematic:
-
-| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| zt_dbohm, 441 MHz (dBohm) | 71.6 | 74.0 | 74.1 | 68.6 | 67.4 |
-| bw_ghz against the 10 MHz value (row) | 1.886 | 1.603 | 1.552 | 2.497 | 2.178 |
-| peaking_db above the 10 MHz value | 6.2 | 6.4 | 6.6 | 5.9 | 5.1 |
-| bw_peak_ghz, -3 dB against the peak | 1.322 | 1.121 | 1.073 | 1.764 | 1.568 |
-| preamp_gain_10m | 0.92 | 0.96 | 0.96 | 0.87 | 0.83 |
-| preamp_gain_441m | 1.65 | 1.89 | 1.94 | 1.35 | 1.30 |
-| amp_phase_deg, res_drv over the input, 441 MHz | 1.6 | -15.3 | -16.0 | 18.7 | 10.6 |
-
-Against its peak the bandwidth is below 1.2 GHz at the slow corners on both views. The
-pre-amplifier passes about 0.9 of the input current at low frequency, not the nominal 2, and
-1.3 to 2.0 of it at 441 MHz, where the mirror's bypass lifts it.
-
-### Running frequency
-
-The steady bench runs the whole oscillator from a kick for 2.4 us and measures the frequency
-of res_drv over its last 100 cycles (running-frequency note). Before the amplitude control,
-the first circuit's schematic ran at -669 ppm at tt and -1295 ppm at ss_hot, with 0.81 to 1.10
-Vpp at res_drv. The present circuit, extracted core:
-
-| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| run_ppm | -144 | -375 | -393 | 62 | 15 |
-| run_vpp at res_drv (V) | 0.252 | 0.235 | 0.303 | 0.231 | 0.302 |
-| duty_pct | 49.7 | 50.1 | 50.3 | 49.2 | 50.0 |
-| power_mw | 11.06 | 6.70 | 8.30 | 15.24 | 18.84 |
-
-The same bench on the schematic:
-
-| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| run_ppm | -58 | -260 | -267 | 131 | 97 |
-| run_vpp at res_drv (V) | 0.242 | 0.226 | 0.289 | 0.220 | 0.288 |
-| duty_pct | 46.8 | 50.6 | 50.1 | 43.9 | 48.0 |
-| power_mw | 11.04 | 6.69 | 8.28 | 15.23 | 18.83 |
-
-Trapezoidal integration at the bench's 5 ps largest step lowers these figures by at most about
-16 ppm, and they are printed uncorrected. Our target of 220 ppm is not met at the ss corners.
+What is not met or not built stands in signoff/pending, which CI prints. Besides input_noise,
+it holds two findings of the model sweep record (trim at the ff corners and the phase zero for
+resonators of high Rm), which the model note describes.
 
 ## Feedback loops
 
@@ -136,6 +81,7 @@ unless a corner is named:
 | TIA source servo (XSN, XSD, XTPB) | duftia_tia | tia_servo bench, tia_servo_overshoot (a 10 uA step into tia_in; at most 20%) |
 | Amplitude control (XDET, XAG) | duftia_tia | steady bench: duftia.running refuses a window whose swing or frequency still moves, so running_ppm has no figure unless the control has settled |
 | Buffer self-bias | duftia_buffer | buffer bench, buffer_start |
+| Buffer duty servo (XM19 to XM24) | duftia_buffer | steady bench, buffer_duty_oscillating, with its settling in the buffer note; quiet bench, buffer_quiet, for the servo at rest |
 | Beta-multiplier with start-up | duftia_bias | bias_start bench, bias_start, and the planted start-up fault |
 
 ## Layout

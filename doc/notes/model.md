@@ -24,25 +24,27 @@ The bench then simulates the fitted model in the tia bench's circuit and in the 
 
 ## Results
 
-`signoff sim signoff/duftia.toml model`, all five corners, extracted core, trim code 00:
+`signoff run signoff/duftia.toml` at commit 9c07e7f (with the buffer's duty servo), all five corners, extracted core, trim code 00:
 
 | Corner | Zt transistors (dBohm) | Zt model (dBohm) | zt_error_db | Loop gain transistors / model | Phase zero transistors / model (ppm) |
 |---|---|---|---|---|---|
-| tt | 71.922 | 71.909 | 0.013 | 5.597 / 5.602 | -64 / -62 |
-| ss_cold | 74.334 | 74.309 | 0.024 | 7.081 / 7.102 | -298 / -294 |
-| ss_hot | 74.422 | 74.399 | 0.024 | 7.274 / 7.303 | -332 / -326 |
-| ff_cold | 68.971 | 68.969 | 0.001 | 3.725 / 3.724 | 145 / 147 |
+| tt | 71.920 | 71.907 | 0.014 | 5.563 / 5.568 | -69 / -66 |
+| ss_cold | 74.331 | 74.307 | 0.025 | 7.010 / 7.034 | -303 / -298 |
+| ss_hot | 74.422 | 74.399 | 0.024 | 7.272 / 7.302 | -332 / -327 |
+| ff_cold | 68.970 | 68.968 | 0.001 | 3.721 / 3.720 | 140 / 142 |
 | ff_hot | 67.643 | 67.638 | 0.005 | 3.061 / 3.060 | 45 / 47 |
+
+Before the duty servo (`signoff sim signoff/duftia.toml model`, one run of all five corners) the error was 0.013, 0.024, 0.024, 0.001 and 0.005 dB in the same order, and the loop gain at tt 5.597 against 5.602. The buffer is the only cell that changed between the two runs. The fitted cout rose by 28 to 37 fF at tt, ss_cold and ff_cold and by 1 to 2 fF at the hot corners, and the loop gain at tt moved by 0.6% and the phase zero by 5 ppm. We have not traced the part of the servo that does it.
 
 Fitted parameters in the same run:
 
 | Corner | rin (ohm) | cin (pF) | zt0 (ohm) | fzero (MHz) | fpole = fhigh (MHz) | fpair (MHz), qpair | vlim (V) | gain0 | fzero_gain, fpole_gain (MHz) | rout (ohm) | cout (pF) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 78.1 | 0.315 | -2187 | 212 | 778 | 1101, 0.99 | 0.119 | -0.410 | 163, 1192 | 116.8 | 0.374 |
-| ss_cold | 93.8 | 0.321 | -2619 | 166 | 615 | 928, 1.06 | 0.096 | -0.404 | 130, 858 | 132.5 | 0.319 |
-| ss_hot | 86.3 | 0.328 | -2591 | 162 | 620 | 865, 0.98 | 0.128 | -0.408 | 126, 910 | 137.0 | 0.357 |
-| ff_cold | 62.5 | 0.298 | -1801 | 292 | 1035 | 1492, 1.01 | 0.115 | -0.434 | 212, 1892 | 98.9 | 0.365 |
-| ff_hot | 64.3 | 0.325 | -1573 | 280 | 936 | 1406, 0.88 | 0.163 | -0.411 | 209, 1733 | 100.5 | 0.459 |
+| tt | 78.1 | 0.315 | -2187 | 212 | 777 | 1102, 0.99 | 0.120 | -0.412 | 164, 1204 | 116.5 | 0.408 |
+| ss_cold | 93.8 | 0.321 | -2619 | 166 | 614 | 929, 1.06 | 0.097 | -0.406 | 132, 866 | 131.9 | 0.347 |
+| ss_hot | 86.3 | 0.327 | -2591 | 162 | 620 | 865, 0.98 | 0.128 | -0.408 | 126, 909 | 137.1 | 0.358 |
+| ff_cold | 62.5 | 0.298 | -1800 | 292 | 1033 | 1495, 1.01 | 0.115 | -0.435 | 213, 1909 | 98.9 | 0.402 |
+| ff_hot | 64.3 | 0.325 | -1573 | 280 | 936 | 1406, 0.88 | 0.162 | -0.411 | 209, 1733 | 100.5 | 0.461 |
 
 At every corner the fit settles on a double real pole (fpole equal to fhigh). The transimpedance fit leaves 0.5 to 1.1 dB and 2 to 8 degrees rms over 30 MHz to 3 GHz, worst at the ss corners above 2 GHz. The tanh leaves 0.65 to 0.85 dB rms against the measured compression, because the amplitude control limits with a sharper knee than a tanh (at tt the gain is 0.99 of its small-signal value at 29 uA and 0.58 at 58 uA).
 

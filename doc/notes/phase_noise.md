@@ -84,35 +84,35 @@ spectrum rises with the amplifier's falling low-frequency gain rather than with 
 
 ## Results
 
-Extracted core, bias and buffer from their schematics (they have no layout). tt ran in the
-project's configuration, `signoff sim signoff/duftia.toml phase_noise --corner tt`. ff_hot and
-ss_hot ran the same command at the same corners from scratch configurations outside the
-repository, with the bench renamed so that they could run beside the tt run. ff_hot ran before
-the words moved into parentheses, so its q_loaded_first, q_loaded and loop_gain come from the
-command's log rather than from signoff's table. ss_cold and ff_cold were not run.
+Extracted core, bias and buffer from their schematics (they have no layout), from
+`signoff run signoff/duftia.toml` at commit 9c07e7f, all five corners:
 
-| Figure | tt | ff_hot | ss_hot |
-|---|---|---|---|
-| l_1khz_dbc (dBc/Hz, row at most -85) | -56.4 | -57.4 | -58.1 |
-| floor_dbc (dBc/Hz, row at most -150) | -139.1 | -139.0 | -140.7 |
-| l_1khz_first_dbc (dBc/Hz) | -56.2 | -57.2 | -59.2 |
-| in_pa (pA/rtHz) | 25.8 | 31.4 | 25.8 |
-| noise_factor_db (dB) | 13.5 | 14.6 | 12.9 |
-| flicker_khz (kHz) | 2551 | 2196 | 1735 |
-| r_in_ohm / c0_sns_pf | 78.1 / 1.32 | 64.3 / 1.33 | 86.3 / 1.33 |
-| r_out_ohm / c0_drv_pf | 116.8 / 1.37 | 100.5 / 1.46 | 137.0 / 1.36 |
-| rf_kohm / rf_phase_deg | 4.54 / 28.6 | 2.30 / 35.7 | 7.35 / 11.7 |
-| q_loaded_first / q_loaded | 804 / 802 | 839 / 861 | 774 / 571 |
-| loop_gain / osc_ppm (model) | 5.60 / -64.4 | 3.06 / 45.2 | 7.27 / -332.1 |
-| run_vpp (V) / run_ppm | 0.252 / -144.5 | 0.302 / 14.3 | 0.302 / -393.2 |
-| carrier_dbm (dBm) | -24.3 | -22.7 | -22.7 |
-| ibias_ua (uA) | 50.4 | 77.4 | 45.5 |
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| l_1khz_dbc (dBc/Hz, row at most -85) | -56.4 | -54.7 | -58.1 | -53.9 | -57.4 |
+| floor_dbc (dBc/Hz, row at most -150) | -139.1 | -139.4 | -140.7 | -138.2 | -139.0 |
+| l_1khz_first_dbc (dBc/Hz) | -56.2 | -55.6 | -59.2 | -53.9 | -57.2 |
+| in_pa (pA/rtHz) | 25.8 | 23.2 | 25.8 | 26.3 | 31.4 |
+| noise_factor_db (dB) | 13.5 | 13.1 | 12.9 | 14.2 | 14.6 |
+| flicker_khz (kHz) | 2551 | 2902 | 1735 | 3952 | 2196 |
+| r_in_ohm / c0_sns_pf | 78.1 / 1.32 | 93.8 / 1.32 | 86.3 / 1.33 | 62.5 / 1.30 | 64.3 / 1.33 |
+| r_out_ohm / c0_drv_pf | 116.5 / 1.41 | 131.9 / 1.35 | 137.1 / 1.36 | 98.9 / 1.40 | 100.5 / 1.46 |
+| rf_kohm / rf_phase_deg | 4.53 / 28.6 | 6.95 / 14.0 | 7.35 / 11.7 | 2.80 / 43.5 | 2.30 / 35.7 |
+| q_loaded_first / q_loaded | 805 / 800 | 772 / 594 | 774 / 570 | 843 / 838 | 839 / 861 |
+| loop_gain / osc_ppm (model) | 5.56 / -69.0 | 7.01 / -303.2 | 7.27 / -332.8 | 3.72 / 140.4 | 3.06 / 45.1 |
+| run_vpp (V) / run_ppm | 0.251 / -144.6 | 0.235 / -376.5 | 0.303 / -393.7 | 0.230 / 61.9 | 0.302 / 14.1 |
+| carrier_dbm (dBm) | -24.3 | -24.9 | -22.7 | -25.0 | -22.7 |
+| ibias_ua (uA) | 50.4 | 35.6 | 45.4 | 58.7 | 77.4 |
 
-The model's loop gain and phase zero agree with the loop bench's loop_gain and f_offset_ppm
-(5.60 and -64 at tt, 3.06 and 45 at ff_hot, 7.27 and -332 at ss_hot in the datasheet), and
-run_vpp and run_ppm with the steady bench's, which checks the port and amplitude inputs. At
-ss_hot the phase zero lies furthest from series resonance, and there C0 lowers the loaded Q from
-774 to 571.
+The model's loop gain and phase zero agree with the loop bench's loop_gain and f_offset_ppm in
+the same run (5.56 and -69 at tt, 3.06 and 45 at ff_hot, 7.27 and -332 at ss_hot), and run_vpp
+and run_ppm with the steady bench's, which checks the port and amplitude inputs. At the ss
+corners the phase zero lies furthest from series resonance, and there C0 lowers the loaded Q
+from 772 and 774 (first order) to 594 and 570. The flicker corner is 1.7 to 4.0 MHz.
+
+Before the duty servo, runs of `signoff sim` at tt (in the project's configuration) and at
+ff_hot and ss_hot (scratch configurations of the same bench) gave the same two figures within
+0.1 dB.
 
 Both stretch rows are missed. A reader can redo l_1khz_dbc from the printed inputs as floor_dbc
 + 10 log10(fc / 1 kHz) + 20 log10(f0 / (2 q_loaded 1 kHz)), which at tt is -139.1 + 34.1 + 48.8 = -56.2 (the loop itself gives -56.4).
@@ -121,7 +121,7 @@ Both stretch rows are missed. A reader can redo l_1khz_dbc from the printed inpu
   near 0.25 to 0.30 Vpp, -24 to -23 dBm of available carrier power. At that swing the motional
   resistance's own noise alone gives -152.6 dBc/Hz at tt, so -150 needs F below about 2.6 dB
   (in near 5 pA/rtHz) or a larger swing. Each doubling of the swing gains 6 dB.
-- At 1 kHz the flicker corner of 1.7 to 2.6 MHz, far above f0 / (2 QL) of 256 to 386 kHz, puts
+- At 1 kHz the flicker corner of 1.7 to 4.0 MHz, far above f0 / (2 QL) of 256 to 387 kHz, puts
   the whole close-in region on the 1/f^3 slope. The flicker comes through the bias. At tt and 2.5
   MHz, the core's nfet bias mirror (the ibias diode and its copy XMN1 in duftia_mirror, 5/0.5 um)
   gives 38% of the output noise, and the bias block's nfet diode XM1 another 5%. The stretch
