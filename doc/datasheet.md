@@ -259,8 +259,10 @@ in the loop bench's. Same run:
 The error at 441 MHz is small because the fit weights 300 to 600 MHz ten times. Over the
 whole 30 MHz to 3 GHz the residual is about 1 dB at the ss corners, worst above 2 GHz, which
 the transimpedance plot shows. The fitted parameters are in the model note. With Rf drawn at a
-quarter of its length (planted fault rf_quarter_model) the model's transimpedance falls below
-66 dBohm and model_zt fails, as the same run's fault check shows.
+quarter of its length (planted fault rf_quarter_model) the same run's fault check fitted the
+model to the faulty core, and its transimpedance fell to 59.6 to 65.7 dBohm over the corners,
+so model_zt failed. The transistors' tia_zt fell to 59.6 to 65.7 dBohm in the twin fault
+rf_quarter.
 
 The model leaves out the amplitude control's own time constant (about 100 ns; the model limits
 at once with a symmetric tanh), the phase that moves with amplitude, the gain stage's one-sided
@@ -294,8 +296,11 @@ figure by a flicker corner of 1.7 to 4.0 MHz that comes mostly through the bias 
 ## Layout
 
 duftia_core is drawn by a gdstk script from devices that the kit's Magic generators draw. It
-is DRC clean and matches its schematic in LVS (`signoff run signoff/duftia_core.toml`), and
-occupies 418.5 x 108.4 um (45,346 um2), of which the MIM capacitors take 30%.
+is DRC clean and matches its schematic in LVS, and the planted layout fault is caught
+(`signoff run signoff/duftia_core.toml` at the circuit of commit 9c07e7f, SIGNOFF PASS). It
+occupies 418.5 x 108.4 um (45,346 um2), of which the MIM capacitors take 30% (core layout
+note). The core alone gives 71.9 dBohm at tt and 68.5 at ff_hot on its own extracted bench
+(core_zt, at least 66).
 
 ![Layout of duftia_core](plots/layout.png)
 
