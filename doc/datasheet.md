@@ -16,9 +16,13 @@ schematics with estimated wire loads.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | en | input | CMOS level. Low turns every branch off and holds clk_out low |
 | trim1, trim0 | input | CMOS levels. Raise ibias by 50% and 25% for resonators of higher Rm |
-| res_sns | analog | Sense port, about 63 to 94 ohm and 0.30 to 0.33 pF at 441 MHz, sits at 0.27 V |
-| res_drv | analog | Drive port, about 99 to 137 ohm and 0.35 to 0.46 pF at 441 MHz, sits at 1.5 V, 0.23 to 0.30 Vpp when running |
+| res_sns | analog | Sense port, about 63 to 94 ohm and 0.30 to 0.33 pF at 441 MHz, sits at 0.28 V |
+| res_drv | analog | Drive port, about 99 to 137 ohm and 0.35 to 0.46 pF at 441 MHz, sits at 1.52 V, 0.23 to 0.30 Vpp when running |
 | clk_out | output | Clock into a sky130_fd_sc_hd__inv_8 plus 50 fF |
+
+The port impedances are the model bench's fit to the extracted core over the five corners, the
+DC levels the oscillator bench's operating point at tt, and the swing the steady bench's, all
+from the run that the results below come from.
 
 ## Operating conditions
 
@@ -89,8 +93,9 @@ At code 11 with an 800 ohm resonator the loop gain is 6.51 at ss_cold and 5.57 a
 (loop bench, E, own row loop_gain_trim11, at least 1.5).
 
 Trim raises the loop gain only at the ss corners. At tt it leaves it within 3%, and at the ff
-corners it lowers it (model sweep record, model note), so a resonator of 1,500 ohm does not
-start at ff_hot with code 11. Code 00 is the setting for the specified 530 ohm resonator.
+corners it lowers it, so a resonator of 1,500 ohm does not start at ff_hot with code 11. These
+are model figures, from `make model-record` at commit d47815a (model note). Code 00 is the
+setting for the specified 530 ohm resonator.
 
 ## What changed for 1.8 V SKY130
 
@@ -109,7 +114,7 @@ that stack does not fit, so:
 - the gain stage runs at 2.3 mA into 120 ohm rather than 3.6 mA into 80 ohm, which keeps
   typical power near 11 mW, so it cannot swing far without clipping. An amplitude control
   holds the swing where it stays linear, because the clipped stage ran the oscillator 300 to
-  1,300 ppm below its phase zero;
+  1,300 ppm below its phase zero (schematic of the first circuit, running-frequency note);
 - that control's switch works near ground through coupling capacitors. At 1.62 V a MOS
   resistor across Rf at the TIA's 0.8 V gets too little gate drive, which is the reference's
   way of tuning a feedback TIA's gain (the dissertation cited above, section 2.5).
@@ -312,9 +317,9 @@ note). The core alone gives 71.9 dBohm at tt and 68.5 at ff_hot on its own extra
   stage is to be redesigned. It stands in signoff/pending.
 - The phase-noise stretch rows are missed at every corner (best -58.1 dBc/Hz at 1 kHz and
   -140.7 dBc/Hz floor, ss_hot). They are an estimate and gate nothing.
-- The model sweep record finds that trim codes lower the loop gain at the ff corners (0.91 at
-  ff_hot with a 1,500 ohm resonator at code 11), and that at code 00 the phase zero leaves
-  500 ppm at the ss corners for Rm above about 900 ohm. Only the 530 ohm resonator is
+- The model sweep record (model, d47815a) finds that trim codes lower the loop gain at the ff
+  corners (0.91 at ff_hot with a 1,500 ohm resonator at code 11), and that at code 00 the
+  phase zero leaves 500 ppm at the ss corners for Rm above about 900 ohm. Only the 530 ohm resonator is
   specified. Both findings stand in signoff/pending.
 - Against its peak the TIA's -3 dB bandwidth is 0.88 to 1.44 GHz (see above). The row takes
   the 10 MHz reference.
