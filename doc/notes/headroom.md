@@ -68,3 +68,12 @@ Vds minus Vdsat of every MOS device of duftia_top in mV, at ss_cold and ss_hot o
 | xtop.xbuffer.xm12 |  |  | clock buffer, switching |
 | xtop.xbuffer.xm13 |  |  | clock buffer, switching |
 | xtop.xbuffer.xm14 |  |  | clock buffer, switching |
+## Buffer hold copy and duty servo
+
+The committed deck lagged the buffer once. After the hold copy (XM15 to XM18) was added the
+deck was not regenerated, and tests/test_headroom.py failed on main until `make headroom-deck`
+wrote it again, now with XM15 to XM24. Every buffer device stays exempt as switching. The duty
+servo's pair and mirror (XM19 to XM22) are analog, but they carry current only while the chain
+toggles, so the bench's operating point, which has no signal, finds them off (a few pA at
+every corner in the CI run of e0cce9e) and cannot judge them. Their running headroom is known
+only from scratch runs of the buffer alone (tail 0.19 V at ss_cold, buffer note).
