@@ -1,11 +1,11 @@
 .subckt duftia_gain vdd vss in out nbias
 
 * CURRENT FROM THE MIRROR
-XGN pg nbias vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=0.5 nf=2 ad=3.625 as=3.625 pd=26.16 ps=26.16 ; 2.5 references, 115 uA at tt
+XGN pg nbias vss vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=4 ad=7.25 as=10.875 pd=53.16 ps=79.74 ; 2.5 references, 125 uA at tt
 XGPD pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74 ; 2.9 uA/um, gm/ID 11 at L 0.25 um
 XGPS gb pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74 ; copy of XGPD
-XGR gb gb sr vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 ; a twentieth of XG
-XRR sr vss vss sky130_fd_pr__res_high_po w=0.69 l=7.31 ; 4 kohm, twenty times the degeneration
+XGR gb gb sr vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 ; a tenth of XG
+XRR sr vss vss sky130_fd_pr__res_high_po w=0.69 l=7.95 ; 4.3 kohm, ten times the degeneration
 XRG1 gb rg1 vss sky130_fd_pr__res_high_po w=0.69 l=9.62 ; 20 kohm in four straight segments, 3.7 MHz high-pass with XCC
 XRG2 rg1 rg2 vss sky130_fd_pr__res_high_po w=0.69 l=9.62
 XRG3 rg2 rg3 vss sky130_fd_pr__res_high_po w=0.69 l=9.62
@@ -16,19 +16,15 @@ XCC1 in gate sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; 2 pF in two units, ten t
 XCC2 in gate sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 
 * COMMON SOURCE
-XG out gate src vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=15 ad=23.2 as=23.2 pd=164.64 ps=164.64 ; 2.3 mA, 15 uA/um, gm/ID 12.5 at L 0.15 um
+XG out gate src vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=13.05 pd=85.16 ps=98.7 ; 1.2 mA, 15 uA/um, gm/ID 12.5 at L 0.15 um
 XRL1 vdd out vss sky130_fd_pr__res_high_po w=5.73 l=3.01 ; two 240 ohm in parallel, 120 ohm load
 XRL2 vdd out vss sky130_fd_pr__res_high_po w=5.73 l=3.01
 
 * RC LEAD
 * 1 + gm Rs is about 7 and the zero sits at 167 MHz, so the lead peaks near 441 MHz. The wide
 * device raises gm/ID, which buys the larger gm Rs without more drop across Rs.
-XRS1 src vss vss sky130_fd_pr__res_high_po w=5.73 l=12.9 ; four 800 ohm in parallel, 200 ohm
+XRS1 src vss vss sky130_fd_pr__res_high_po w=5.73 l=12.9 ; two 800 ohm in parallel, 400 ohm
 XRS2 src vss vss sky130_fd_pr__res_high_po w=5.73 l=12.9
-XRS3 src vss vss sky130_fd_pr__res_high_po w=5.73 l=12.9
-XRS4 src vss vss sky130_fd_pr__res_high_po w=5.73 l=12.9
-XCS1 src vss sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4 ; 4.8 pF in four units
+XCS1 src vss sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4 ; 2.4 pF in two units
 XCS2 src vss sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4
-XCS3 src vss sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4
-XCS4 src vss sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4
 .ends duftia_gain

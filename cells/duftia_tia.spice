@@ -5,9 +5,8 @@
 * 0.5 V over the corners. XTPA carries three quarters of the current from pbias, so the input
 * holds up during a supply ramp, and XTPB trims the rest. XSN senses out through a 200 kHz
 * filter and sets XTPB, which holds out between 0.8 and 1.05 V at the five corners.
-XTPA in pbias sa vdd sky130_fd_pr__pfet_01v8 w=114 l=0.25 nf=8 ad=20.662 as=20.662 pd=145.4 ps=145.4 ; 19 references, 0.89 mA at tt
-XRTA1 vdd sa vss sky130_fd_pr__res_high_po w=5.73 l=4.37 ; two 316 ohm in parallel, the reference's 0.15 V
-XRTA2 vdd sa vss sky130_fd_pr__res_high_po w=5.73 l=4.37
+XTPA in pbias sa vdd sky130_fd_pr__pfet_01v8 w=36 l=0.25 nf=4 ad=6.525 as=6.525 pd=46.98 ps=46.98 ; 6 references, 0.3 mA at tt
+XRTA vdd sa vss sky130_fd_pr__res_high_po w=5.73 l=7.5 ; 500 ohm, the reference's 0.15 V
 XTPB in sgf vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.25 nf=2 ad=7.25 as=7.25 pd=51.16 ps=51.16 ; the servo sets 0.05 to 0.3 mA, 0.15 mA (6 uA/um, gm/ID 8.5 at L 0.25 um) at tt
 XSD sg sg vdd vdd sky130_fd_pr__pfet_01v8 w=12.4 l=0.25 nf=1 ad=3.596 as=3.596 pd=25.38 ps=25.38 ; half of XTPB
 XSN sg sf vss vss sky130_fd_pr__nfet_01v8 w=3.7 l=0.5 nf=1 ad=1.073 as=1.073 pd=7.98 ps=7.98 ; 34 uA/um, gm/ID 5 at L 0.5 um

@@ -1,6 +1,6 @@
 .subckt duftia_top vdd vss en trim0 trim1 res_sns res_drv clk_out
 xbias vdd vss en trim0 trim1 ibias duftia_bias
-xcore vdd vss ibias res_sns res_drv tia tia duftia_core
+xcore vdd vss ibias res_sns res_drv tia tia boost boost duftia_core
 xbuffer vdd vss en res_drv clk_out duftia_buffer
 
 * WIRE LOADS

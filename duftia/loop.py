@@ -160,12 +160,19 @@ def oscillator_figures(folder):
 
 
 def unity_crossings(frequency, ratio):
-    """(frequency, phase margin in degrees) at every crossing of |T| = 1."""
+    """(frequency, phase margin in degrees) at every crossing of |T| = 1.
+
+    The margin is the distance of the phase of T from 180 degrees of lag or of lead, since a
+    crossing below an AC-coupled band carries lead."""
     phase = np.unwrap(np.angle(ratio))
 
-    # A loop with T negative at its lowest frequency (positive feedback) starts near -180
-    # degrees, so that it reads a margin of 0 or less instead of 360
-    if phase[0] > np.pi / 2:
+    # The phase is referred to the frequency of largest |T|, because an AC-coupled loop starts
+    # with up to 180 degrees of lead at the bottom of the sweep. A loop with T negative there
+    # (positive feedback) is placed near -180 degrees, so that it reads a margin of 0 or less
+    # instead of 360.
+    peak = int(np.argmax(np.abs(ratio)))
+    phase -= 2 * np.pi * np.round(phase[peak] / (2 * np.pi))
+    if phase[peak] > np.pi / 2:
         phase -= 2 * np.pi
     level = np.log(np.abs(ratio))
     crossings = []
@@ -174,7 +181,7 @@ def unity_crossings(frequency, ratio):
             continue
         fraction = level[k] / (level[k] - level[k + 1])
         log_frequency = np.log(frequency[k]) + fraction * np.log(frequency[k + 1] / frequency[k])
-        margin = 180 + np.degrees(phase[k] + fraction * (phase[k + 1] - phase[k]))
+        margin = 180 - abs(np.degrees(phase[k] + fraction * (phase[k + 1] - phase[k])))
         crossings.append((np.exp(log_frequency), margin))
     return crossings
 

@@ -209,3 +209,18 @@ def test_positive_feedback_reads_no_margin_above_zero(tmp_path):
     ratio = -10 / (1 + 1j * frequency / 1e7)
     write_synthetic(tmp_path, frequency, -ratio)
     assert loop.margin_figures(tmp_path)["pm_deg"] <= 0
+
+
+def test_ac_coupled_loop_margin(tmp_path):
+    # Two 1 MHz high-pass corners, a gain of 10 and poles at 0.3 and 3 GHz. In the band it is an
+    # ordinary negative-feedback loop, but its phase starts near +180 degrees. The lower
+    # crossing (near 0.33 MHz, 143 degrees of lead, margin 37) is worse than the upper one
+    # (near 0.9 GHz, about 88 degrees of lag, margin 92).
+    frequency = np.logspace(4, 11, 1401)
+    s = 1j * frequency
+    ratio = 10 * (s / 1e6) ** 2 / (1 + s / 1e6) ** 2 / ((1 + s / 3e8) * (1 + s / 3e9))
+    write_synthetic(tmp_path, frequency, -ratio)
+    values = loop.margin_figures(tmp_path)
+    lower = 1e6 / math.sqrt(9)
+    assert values["pm_deg"] == pytest.approx(180 - 2 * math.degrees(math.atan(1e6 / lower)), abs=1)
+    assert values["f_unity_ghz"] == pytest.approx(lower / 1e9, rel=0.02)
