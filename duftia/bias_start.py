@@ -1,3 +1,4 @@
+import argparse
 import math
 import os
 import sys
@@ -8,11 +9,14 @@ from duftia.post import report, run_folder
 
 WAVEFORM_FILE = "bias_start.txt"
 COLUMNS = ("time", "v(vdd)", "i(vib)", "startup", "iref_col")
+ENABLE_COLUMN = "v(en)"
 
 BAND = 0.05  # settled within 5% of the reference
 SUPPLY_FRACTION = 0.9
+ENABLE_FRACTION = 0.5
 RAMP_END_FRACTION = 0.99
-WINDOW = 3e-6  # s after the end of the ramp
+WINDOW = 3e-6  # s after the end of the ramp or en edge
+STEADY = 0.01  # largest supply dip, as a fraction, in the enable case
 
 # A reference below this is the zero-current state, not a running bias.
 LIVE_REFERENCE = 1e-6
@@ -22,7 +26,7 @@ class WaveformError(ValueError):
     pass
 
 
-def read_waveform(path):
+def read_waveform(path, columns=COLUMNS):
     try:
         with open(path) as stream:
             lines = [line.split() for line in stream if line.strip()]
@@ -32,7 +36,7 @@ def read_waveform(path):
         raise WaveformError(f"{path}: empty waveform file")
 
     header = lines[0]
-    missing = [name for name in COLUMNS if name not in header]
+    missing = [name for name in columns if name not in header]
     if missing:
         raise WaveformError(f"{path}: header lacks {', '.join(missing)}")
 
@@ -49,7 +53,7 @@ def read_waveform(path):
     if not np.all(np.isfinite(table)):
         raise WaveformError(f"{path}: data holds nan or inf")
 
-    waveform = {name: table[:, header.index(name)] for name in COLUMNS}
+    waveform = {name: table[:, header.index(name)] for name in columns}
     if np.any(np.diff(waveform["time"]) <= 0):
         raise WaveformError(f"{path}: time does not increase")
     return waveform
@@ -87,34 +91,57 @@ def settle_time(time, current, reference, start, stop, band=BAND):
     return float(t0 + e0 * (t1 - t0) / (e0 - e1))
 
 
-def measure(waveform, window=WINDOW):
+def event_times(time, signal, final, fraction, name):
+    """Times at which signal passes fraction and the ramp-end fraction of final, rising from below."""
+    level = fraction * final
+    if signal[0] >= level:
+        raise WaveformError(f"{name} starts at {signal[0]:.4g} V, above its {fraction:.0%} point")
+    start = first_crossing(time, signal, level)
+    end = first_crossing(time, signal, RAMP_END_FRACTION * final)
+    if start is None or end is None:
+        raise WaveformError(f"{name} never reaches {RAMP_END_FRACTION:.0%} of {final:.4g} V")
+    return start, end
+
+
+def measure(waveform, enable=False, window=WINDOW):
     time = waveform["time"]
     supply = waveform["v(vdd)"]
     final = supply[-1]
     if final <= 0:
         raise WaveformError("supply never rises")
-    t_supply = first_crossing(time, supply, SUPPLY_FRACTION * final)
-    t_ramp_end = first_crossing(time, supply, RAMP_END_FRACTION * final)
-    stop = t_ramp_end + window
+
+    if enable:
+        if np.min(supply) < (1 - STEADY) * final:
+            raise WaveformError(f"supply dips to {np.min(supply):.4g} V, not steady at {final:.4g} V")
+        t_event, t_end = event_times(time, waveform[ENABLE_COLUMN], final, ENABLE_FRACTION, "en")
+    else:
+        t_event, t_end = event_times(time, supply, final, SUPPLY_FRACTION, "supply")
+    stop = t_end + window
     if time[-1] < stop * (1 - 1e-6):
         raise WaveformError(f"waveform ends at {time[-1]:.4g} s, before the window ends at {stop:.4g} s")
 
     figures = {}
     reference = float(waveform["iref_col"][-1])
-    settled = settle_time(time, waveform["i(vib)"], reference, t_supply, stop)
+    settled = settle_time(time, waveform["i(vib)"], reference, t_event, stop)
     if settled is not None:
-        figures["t_start_us"] = (settled - t_supply) * 1e6
+        figures["t_start_us"] = (settled - t_event) * 1e6
     end = np.nonzero(time <= stop)[0][-1]
     figures["startup_ua"] = float(waveform["startup"][end]) * 1e6
     return figures
 
 
-def main():
+def main(argv=()):
+    parser = argparse.ArgumentParser(prog="python3 -m duftia.bias_start")
+    parser.add_argument("--enable", action="store_true",
+                        help="time from en crossing half of vdd, at a steady supply")
+    options = parser.parse_args(argv)
     folder = run_folder("bias_start")
     if not folder:
         return 2
+    columns = COLUMNS + (ENABLE_COLUMN,) if options.enable else COLUMNS
     try:
-        figures = measure(read_waveform(os.path.join(folder, WAVEFORM_FILE)))
+        waveform = read_waveform(os.path.join(folder, WAVEFORM_FILE), columns)
+        figures = measure(waveform, enable=options.enable)
     except WaveformError as error:
         print(f"bias_start: {error}", file=sys.stderr)
         return 1
@@ -123,4 +150,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

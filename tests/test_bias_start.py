@@ -182,3 +182,125 @@ def test_main_fails_on_missing_file(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert bias_start.main() != 0
     assert "no such" in capsys.readouterr().err
+
+
+# EN EDGE AT STEADY SUPPLY
+
+EN_START = 0.5e-6
+EN_RISE = 0.2e-6  # slow enough that the 50% and 90% points differ by 80 ns
+T_ENABLE = EN_START + 0.5 * EN_RISE
+ENABLE_STOP = 3.8e-6
+
+
+def en_ramp(start=EN_START, rise=EN_RISE, low=0.0, high=VDD):
+    return lambda time: low + (high - low) * np.clip((time - start) / rise, 0.0, 1.0)
+
+
+def write_enable_waveform(folder, current, en=None, supply=None, stop=ENABLE_STOP, step=1e-9,
+                          reference=REFERENCE):
+    time = np.arange(0.0, stop + step / 2, step)
+    en = en_ramp() if en is None else en
+    supply = np.full_like(time, VDD) if supply is None else supply(time)
+    table = np.column_stack((time, supply, en(time), current(time), np.zeros_like(time),
+                             np.full_like(time, reference)))
+    path = folder / bias_start.WAVEFORM_FILE
+    with open(path, "w") as stream:
+        stream.write(" time v(vdd) v(en) i(vib) startup iref_col\n")
+        np.savetxt(stream, table, fmt="%.10e")
+    return path
+
+
+def measure_enable(path):
+    waveform = bias_start.read_waveform(path, bias_start.COLUMNS + (bias_start.ENABLE_COLUMN,))
+    return bias_start.measure(waveform, enable=True)
+
+
+def test_enable_exponential_settling(tmp_path):
+    t_on, tau = 0.8e-6, 0.15e-6
+    figures = measure_enable(write_enable_waveform(tmp_path, settling(t_on, tau)))
+    expected = (t_on + tau * np.log(20) - T_ENABLE) * 1e6
+    assert figures["t_start_us"] == pytest.approx(expected, rel=0.005)
+
+
+def test_enable_counts_from_half_of_vdd(tmp_path):
+    # The same current against a later en edge gives a start shorter by the shift.
+    current = settling(1.0e-6, 0.1e-6)
+    early = measure_enable(write_enable_waveform(tmp_path, current))["t_start_us"]
+    late = measure_enable(write_enable_waveform(
+        tmp_path, current, en=en_ramp(start=EN_START + 0.1e-6)))["t_start_us"]
+    assert early - late == pytest.approx(0.1, rel=0.01)
+
+
+def test_enable_ignores_a_sagging_supply_within_one_percent(tmp_path):
+    sag = lambda time: VDD * (1 - 0.005 * (time > EN_START))
+    figures = measure_enable(write_enable_waveform(tmp_path, settling(0.8e-6, 0.1e-6), supply=sag))
+    assert figures["t_start_us"] == pytest.approx((0.8e-6 + 0.1e-6 * np.log(20) - T_ENABLE) * 1e6,
+                                                  rel=0.005)
+
+
+@pytest.mark.parametrize("first, second", [(0.30, 0.10), (0.10, 0.30)])
+def test_enable_last_excursion_counts(tmp_path, first, second):
+    base = settling(0.8e-6, 0.05e-6)
+    early, late = bump(1.4e-6, first), bump(2.2e-6, second)
+    figures = measure_enable(write_enable_waveform(
+        tmp_path, lambda time: base(time) + early(time) + late(time)))
+    entry = 2.2e-6 + 0.1e-6 * (1 - 0.05 / second)
+    assert figures["t_start_us"] == pytest.approx((entry - T_ENABLE) * 1e6, rel=0.01)
+
+
+def test_enable_dead_bias_gives_no_start(tmp_path):
+    figures = measure_enable(write_enable_waveform(tmp_path, lambda time: np.full_like(time, 1e-10)))
+    assert "t_start_us" not in figures
+
+
+def test_enable_falling_edge_fails(tmp_path):
+    path = write_enable_waveform(tmp_path, settling(0.8e-6, 0.1e-6), en=en_ramp(low=VDD, high=0.0))
+    with pytest.raises(bias_start.WaveformError, match="en starts"):
+        measure_enable(path)
+
+
+def test_enable_never_high_fails(tmp_path):
+    path = write_enable_waveform(tmp_path, settling(0.8e-6, 0.1e-6), en=en_ramp(high=0.4 * VDD))
+    with pytest.raises(bias_start.WaveformError, match="en never reaches"):
+        measure_enable(path)
+
+
+def test_enable_supply_ramp_fails(tmp_path):
+    ramp = lambda time: VDD * np.clip(time / 1e-6, 0.0, 1.0)
+    path = write_enable_waveform(tmp_path, settling(0.8e-6, 0.1e-6), supply=ramp)
+    with pytest.raises(bias_start.WaveformError, match="not steady"):
+        measure_enable(path)
+
+
+def test_enable_window_cut_short(tmp_path):
+    path = write_enable_waveform(tmp_path, settling(0.8e-6, 0.1e-6), stop=3.5e-6)
+    with pytest.raises(bias_start.WaveformError, match="before the window ends"):
+        measure_enable(path)
+
+
+def test_enable_needs_en_column(tmp_path):
+    path = write_waveform(tmp_path, settling(1.2e-6, 0.1e-6))
+    with pytest.raises(bias_start.WaveformError, match="v\\(en\\)"):
+        measure_enable(path)
+
+
+def test_supply_ramp_starting_high_fails(tmp_path):
+    path = write_enable_waveform(tmp_path, settling(0.8e-6, 0.1e-6))
+    with pytest.raises(bias_start.WaveformError, match="supply starts"):
+        measure_file(path)
+
+
+def test_main_enable_prints_figures(tmp_path, monkeypatch, capsys):
+    write_enable_waveform(tmp_path, settling(0.8e-6, 0.1e-6))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bias_start.main(["--enable"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["t_start_us"]) == pytest.approx((0.8e-6 + 0.1e-6 * np.log(20) - T_ENABLE) * 1e6,
+                                                       rel=0.005)
+
+
+def test_main_enable_fails_without_en(tmp_path, monkeypatch, capsys):
+    write_waveform(tmp_path, settling(1.2e-6, 0.1e-6))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bias_start.main(["--enable"]) != 0
+    assert "v(en)" in capsys.readouterr().err
