@@ -64,6 +64,11 @@ Rows of our own configuration:
 | enable_clock_low (mV) | at most 100 | 0.0004 | 0.055 (ff_hot) | met |
 | model_zt (dBohm, model) | at least 66 | 71.9 | 67.6 (ff_hot) | met |
 | buffer_quiet (% of vdd) | at most 10 | 0.0003 | 0.003 (ff_hot) | met |
+| bias_start_enable (us, from en at half of vdd, steady supply) | at most 2 | 0.42 | 0.79 (ss_cold) | met |
+| bias_start_slow_ramp (us, 100 us supply ramp) | at most 2 | 0.00 | 0.00 | met |
+
+The two bias rows were added after that run. Their figures come from `signoff sim` of their
+benches at every corner at commit c9e18a9 (Bias notes, Start-up rows).
 
 What is not met or not built stands in signoff/pending, which CI prints. Besides input_noise,
 it holds two findings of the model sweep record (trim at the ff corners and the phase zero for
@@ -82,7 +87,7 @@ unless a corner is named:
 | Amplitude control (XDET, XAG) | duftia_tia | steady bench: duftia.running refuses a window whose swing or frequency still moves, so running_ppm has no figure unless the control has settled |
 | Buffer self-bias | duftia_buffer | buffer bench, buffer_start |
 | Buffer duty servo (XM19 to XM24) | duftia_buffer | steady bench, buffer_duty_oscillating, with its settling in the buffer note; quiet bench, buffer_quiet, for the servo at rest |
-| Beta-multiplier with start-up | duftia_bias | bias_start bench, bias_start, and the planted start-up fault |
+| Beta-multiplier with start-up | duftia_bias | bias_start, bias_enable and bias_slow_ramp benches (bias_start, bias_start_enable, bias_start_slow_ramp), and the planted start-up fault |
 
 ## Layout
 

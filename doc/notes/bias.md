@@ -42,6 +42,34 @@ The zero-state and en cases start from sx at vss, so they wait for the weak pull
 
 In the 1 us ramp of the bias_start bench, ibias is within 5% before vdd reaches 90% at every corner, so t_start_us is 0. ibias first reaches 95% at 0.83 us (tt, vdd 1.47 V) and 0.90 us (ss_cold, vdd 1.44 V), with no overshoot. The start-up current peaks at 16 to 19 uA and is below 10 pA at the end of the window.
 
+## Start-up rows
+
+The bias_start row reads 0 because the bias settles during its 1 us ramp. Two more benches in signoff/duftia.toml time starts that can take longer, on the same 2 us limit at every corner. They are wired as the bias_start bench (no motional branch, 1 pF on both ports), take the reference from the same operating point with .nodeset at the running state, and use the same post step, so a bias that does not start prints no figure and the row fails.
+
+- bias_enable holds vdd at the corner value. en is low for 0.5 us and then rises in 100 ps through 1 kohm. The row (bias_start_enable) is the time from en at half of vdd to ibias staying within 5% of the reference.
+- bias_slow_ramp ramps vdd and en over 100 us. The row (bias_start_slow_ramp) is timed from vdd at 90%, as bias_start is. The largest step is 20 ns, about 5,000 points and 8 s a corner. A 5 ns step gave the same figures at tt.
+
+Both benches were run with `signoff sim signoff/duftia.toml BENCH --corner C --samples 0`, one corner at a time, at commit c9e18a9. The core is the extracted one (the core of that configuration), and duftia_bias and duftia_buffer are schematics.
+
+| Corner | bias_start_enable (us) | Start-up current peak, en case (uA) | ibias peak over reference, en case | 100 us ramp: vdd at 95% of ibias (V) | bias_start_slow_ramp (us) |
+|---|---|---|---|---|---|
+| tt | 0.42 | 53 | 1.009 | 1.49 | 0 |
+| ss_cold | 0.79 | 33 | 1.007 | 1.45 | 0 |
+| ss_hot | 0.79 | 27 | 1.004 | 1.43 | 0 |
+| ff_cold | 0.25 | 93 | 1.29 | 1.58 | 0 |
+| ff_hot | 0.27 | 75 | 1.003 | 1.58 | 0 |
+
+After en rises the start waits for the weak pull-up to charge sx, so the en case is the slow one, as on the bias alone. At ff_cold ibias overshoots by 29% for about 20 ns as the start-up device lets go, and the figure is the return into the band. In the 100 us ramp the bias tracks the supply and is within 5% before vdd reaches 90% at every corner, so that row reads 0 as bias_start does. The closest corner is ss_cold, where ibias reaches 95% 0.46 us before vdd reaches 90%. What the slow ramp adds is a start with no help from the kick capacitor.
+
+The planted start-up fault (XMstart's gate on en_b) was applied with `patch -p1` to a copy of the worktree (cells and benches as at c9e18a9), and both benches were run there at tt and ss_cold.
+
+| Bench | tt | ss_cold |
+|---|---|---|
+| bias_slow_ramp | no figure, ibias at most 1.1 nA | no figure, ibias at most 1.0 nA |
+| bias_enable | 0.048 us | 0.044 us |
+
+The slow-ramp row catches the fault, and it has its own fault entry. The en row does not. With the fault, XMstart is on while en is low and pulls pgate down against the power-down switch (ibias 215 uA at ss_cold with en low), so the loop is already running when en rises. The same patched copy gave an off current of 12.3 mA at tt in the enable bench, against the 20 uA limit of enable_off_current.
+
 ## Attempts that failed
 
 **PMOS mirror at L 1 um.** With w=40 l=1 PMOS and a 1 um wide resistor the spread was 3.7%. The PMOS threshold mismatch carried most of it, and the 1 um resistor's heads most of the rest. We moved to w=80 l=2 PMOS and a 2 um wide resistor (1.9%, then 1.7% in the final cell).
