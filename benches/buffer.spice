@@ -6,7 +6,7 @@ Rsupply supply vdd 0.5
 Vbuf vdd vdd_buf 0 ; buffer ammeter, the load inverter draws from vdd ahead of it
 
 * DRIVE PORT
-Vdrive drive 0 dc 1.2 sin(1.2 0.1 441meg)
+Vdrive drive 0 dc 1.2 sin(1.2 0.05 441meg)
 Rdrive drive res_drv 80
 Cport res_drv 0 1p
 

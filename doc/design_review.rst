@@ -174,3 +174,82 @@ project did not hold. Its findings 9 to 13 follow.
        redesigned. The noise note now gives gamma_eff per device (1.2 for the PMOS mirror and
        the input device, 1.8 for the NMOS mirror).
      - input_noise (pending)
+
+Review of the input stage for the noise row
+-------------------------------------------
+
+Before the boosted common-gate input was sized, its plan was read again against the
+specification alone, by hand and without simulation. Its findings 14 to 21 follow, with what
+the built stage does about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - A booster whose output drives the common-gate gate directly sets the gate at its trip
+       point, so the common-gate current no longer follows ibias or the trim bits (about 40 uA
+       at ss_cold and 110 uA at ff_hot for a 75 uA design point), and the TIA source no longer
+       balances the mirror.
+     - serious
+     - The common-gate gate is biased from vcg through 160 kohm and driven through a 2 pF
+       coupling capacitor. The booster's NMOS gate comes from a replica fed by pbias, so the
+       booster current follows ibias too.
+     - headroom bench (every device's current at ss_cold and ss_hot); tia.tia_out_v at every
+       corner
+   * - 15
+     - With en low a booster on vdd keeps drawing 1.3 mA and pulls tia_in to vss.
+     - serious
+     - Fixed by 14: with ibias zero the replica gives the booster's NMOS no gate voltage and
+       the common-gate gate has no bias.
+     - enable_off_current at every corner (own row, at most 20 uA)
+   * - 16
+     - At 0.25 to 0.30 Vpp on res_drv the motional current peaks at 0.21 to 0.25 mA, several
+       times the common-gate current, so the input device is cut off for part of each cycle
+       and the stages after it run far from their small-signal phase.
+     - serious
+     - The common-gate branch runs at 0.1 mA at tt, and the gain stage's gain (set by its
+       load over its degeneration) is lowered, so that the amplitude control holds res_drv near
+       0.15 Vpp. The buffer bench drives 0.1 Vpp, below the smallest working amplitude. Some
+       clipping remains at the ss corners; its cost is in the running frequency.
+     - running_ppm and buffer_duty_oscillating on the steady bench at every corner; the buffer
+       rows at 0.1 Vpp
+   * - 17
+     - The pole budget with the new PMOS diode pole gives about 1.14 GHz, below the 1.2 GHz
+       row, and about 80 ppm more lag.
+     - serious
+     - The PMOS mirror stays at L 0.15 um with a small diode, and the NMOS mirror's bypassed
+       degeneration still peaks the response near 441 MHz.
+     - tia_bandwidth and phase_zero_ppm at every corner, extracted
+   * - 18
+     - The booster's gate and Miller capacitance at res_sns raise the admittance that turns its
+       voltage noise into input current noise, which could put the row above 10 pA/rtHz at
+       ff_hot.
+     - serious
+     - The booster is sized by the noise bench's per-device contributions, not by its gm alone
+       (noise note), at L 0.2 um for gain.
+     - input_noise at every corner, extracted
+   * - 19
+     - The plan's power saving compared against a pre-amplifier current that its own budget
+       does not hold.
+     - moderate
+     - The booster's 2 mA is paid for by the half-current gain stage.
+     - supply_power and supply_power_oscillating at tt
+   * - 20
+     - The booster and the common-gate current are self-biased blocks whose start-up no bench
+       follows.
+     - moderate
+     - Both hang off pbias through replicas, so they start with the bias. The whole-circuit
+       start from a supply ramp is the start record (outside CI).
+     - startup_growth at tt; bias_start, bias_start_enable, bias_start_slow_ramp; the start
+       record
+   * - 21
+     - A booster feedback resistor of a few kohm would add as much noise as the sink.
+     - moderate
+     - The bias resistors are 160 kohm. The noise bench shows each below 0.2 pA/rtHz.
+     - input_noise (per-device table in the noise note)
