@@ -81,5 +81,5 @@ XN2 out d2 e2 vss sky130_fd_pr__nfet_01v8 w=17.4 l=0.25 nf=4 ad=2.523 as=3.785 p
 XRE1 e1 vss vss sky130_fd_pr__res_high_po w=2.85 l=6.05 ; 0.83 kohm, 0.25 V
 XRE2A e2 vss vss sky130_fd_pr__res_high_po w=2.85 l=9.7 ; two in parallel, 0.63 kohm
 XRE2B e2 vss vss sky130_fd_pr__res_high_po w=2.85 l=9.7
-XCE e2 vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23 ; 1.1 pF, zero near 170 MHz
+XCE e2 vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23 ; 1.1 pF, zero near 240 MHz
 .ends duftia_preamp

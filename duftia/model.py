@@ -68,7 +68,7 @@ def read_real(path, count, min_rows=1):
 # RESPONSES
 
 def transimpedance(params, frequency):
-    """tia voltage over the current in rin: a zero, a real pole, a complex pair, a real pole."""
+    """tia voltage over the current in the input branch: a zero, a real pole, a complex pair, a real pole."""
     s = 2j * np.pi * np.asarray(frequency)
     w = {key: 2 * np.pi * params[key] for key in ("fzero", "fpole", "fpair", "fhigh")}
     pair = 1 + s / (params["qpair"] * w["fpair"]) + (s / w["fpair"]) ** 2
@@ -82,11 +82,32 @@ def gain_response(params, frequency):
         / (1 + s / (2 * np.pi * params["fpole_gain"]))
 
 
+def input_branch(params, frequency):
+    """Impedance of the input branch whose current the transimpedance acts on: rin with lser."""
+    return params["rin"] + 2j * np.pi * np.asarray(frequency) * params.get("lser", 0.0)
+
+
 def input_admittance(params, frequency):
-    return 1 / params["rin"] + 2j * np.pi * np.asarray(frequency) * params["cin"]
+    return 1 / input_branch(params, frequency) + 2j * np.pi * np.asarray(frequency) * params["cin"]
 
 
 # FIT
+
+def input_parameters(admittance, frequency):
+    """rin, cin and lser of the input at one frequency.
+
+    A capacitive input is rin in parallel with cin. The boosted common-gate input is inductive,
+    because the booster's gain falls with frequency, so a negative capacitance is read as rin in
+    series with lser instead.
+    """
+    if not np.isfinite(admittance) or admittance.real <= 0:
+        raise ModelError(f"input at res_sns: admittance {admittance:g} has no positive conductance")
+    if admittance.imag >= 0:
+        rin, cin = port_parameters(admittance, frequency, "input at res_sns")
+        return rin, cin, 0.0
+    impedance = 1 / admittance
+    return impedance.real, 0.0, impedance.imag / (2 * np.pi * frequency)
+
 
 def port_parameters(admittance, frequency, what):
     """Parallel R and C of one admittance at one frequency."""
@@ -173,14 +194,14 @@ def fit_small_signal(forward, reverse, forward_441):
     if abs(f_441[0] - F0) > 1:
         raise ModelError(f"the 441 MHz run is at {f_441[0]:g} Hz")
 
-    rin, cin = port_parameters(i_sns_0[0] / v_sns_0[0], F0, "input at res_sns")
+    rin, cin, lser = input_parameters(i_sns_0[0] / v_sns_0[0], F0)
     y_drv = 1 / v_drv_r - 2j * np.pi * frequency * PORT_C
     rout, cout = port_parameters(np.interp(F0, frequency, y_drv.real)
                                  + 1j * np.interp(F0, frequency, y_drv.imag), F0,
                                  "output at res_drv")
-    params = {"rin": rin, "cin": cin, "rout": rout, "cout": cout}
+    params = {"rin": rin, "cin": cin, "lser": lser, "rout": rout, "cout": cout}
 
-    measured_zt = v_tia * rin / v_sns
+    measured_zt = v_tia * input_branch(params, frequency) / v_sns
     zt, zt_quality = fit_shape(frequency, measured_zt, transimpedance,
                                TRANSIMPEDANCE_KEYS, transimpedance_starts())
     params.update(zt)
@@ -256,7 +277,7 @@ def fit_limit(points, params):
     current, ratio = points[:, 0], points[:, 1]
     if np.any(ratio <= 0) or np.any(current <= 0):
         raise ModelError("compression points must be positive")
-    share = np.abs(1 / params["rin"] / input_admittance(params, F0))
+    share = np.abs(1 / input_branch(params, F0) / input_admittance(params, F0))
     linear = current * share * abs(transimpedance(params, F0))
 
     def cost(log_level):
@@ -272,7 +293,7 @@ def fit_limit(points, params):
 # DECKS
 
 def model_card(params):
-    keys = ("rin", "cin") + TRANSIMPEDANCE_KEYS + ("vlim",) + GAIN_KEYS + ("rout", "cout")
+    keys = ("rin", "cin", "lser") + TRANSIMPEDANCE_KEYS + ("vlim",) + GAIN_KEYS + ("rout", "cout")
     missing = [key for key in keys if key not in params]
     if missing:
         raise ModelError(f"model card lacks {', '.join(missing)}")
@@ -408,6 +429,7 @@ def main(argv=None):
                 print(f"* {name}: no phase zero with a positive real part")
     print(f"rin_ohm = {params['rin']:.4g}")
     print(f"cin_pf = {params['cin'] * 1e12:.4g}")
+    print(f"lser_nh = {params['lser'] * 1e9:.4g}")
     print(f"zt0_ohm = {params['zt0']:.5g}")
     for key in ("fzero", "fpole", "fpair", "fhigh", "fzero_gain", "fpole_gain"):
         print(f"{key}_mhz = {params[key] / 1e6:.5g}")

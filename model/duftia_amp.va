@@ -5,14 +5,15 @@
 module duftia_amp(sns, drv, tia);
 inout sns, drv, tia;
 electrical sns, drv, tia;
-electrical lin, real1, pair1, pair2, real2, head, lead;
+electrical series, lin, real1, pair1, pair2, real2, head, lead;
 
 // INPUT
 parameter real rin = 78 from (0:inf);          // ohm, common-gate input
 parameter real cin = 0.3e-12 from [0:inf);     // F, input device and wiring
+parameter real lser = 0 from [0:inf);          // H, in series with rin for a boosted input
 
 // TRANSIMPEDANCE
-parameter real zt0 = -2.2e3;                   // ohm, tia over the current in rin, low frequency
+parameter real zt0 = -2.2e3;                   // ohm, tia over the input branch current, low frequency
 parameter real fzero = 300e6 from (0:inf);     // Hz, mirror bypass zero
 parameter real fpole = 1e9 from (0:inf);       // Hz, real pole
 parameter real fpair = 1e9 from (0:inf);       // Hz, complex pair
@@ -42,11 +43,13 @@ analog begin
     wpole_gain = `M_TWO_PI*fpole_gain;
 
     // INPUT
-    I(sns) <+ V(sns)/rin + cin*ddt(V(sns));
+    // series holds rin times the current in rin and lser, so that with lser = 0 it equals sns
+    I(series) <+ V(series) - V(sns) + lser/rin*ddt(V(series));
+    I(sns) <+ V(series)/rin + cin*ddt(V(sns));
 
     // TRANSIMPEDANCE
     // zero
-    V(lin) <+ zt0*(V(sns)/rin + ddt(V(sns))/(rin*wzero));
+    V(lin) <+ zt0*(V(series)/rin + ddt(V(series))/(rin*wzero));
 
     // real pole
     I(real1) <+ V(real1) - V(lin) + ddt(V(real1))/wpole;

@@ -6,7 +6,7 @@ import pytest
 from duftia import model
 from duftia.model import ModelError
 
-KNOWN = {"rin": 78.0, "cin": 0.31e-12, "zt0": -2200.0, "fzero": 210e6, "fpole": 780e6,
+KNOWN = {"rin": 78.0, "cin": 0.31e-12, "lser": 0.0, "zt0": -2200.0, "fzero": 210e6, "fpole": 780e6,
          "fpair": 1.1e9, "qpair": 0.95, "fhigh": 2.5e9, "gain0": -0.41,
          "fzero_gain": 160e6, "fpole_gain": 1.2e9, "rout": 117.0, "cout": 0.37e-12,
          "vlim": 0.12}
@@ -23,7 +23,7 @@ def synthetic_runs(params=KNOWN):
     y_in = model.input_admittance(params, FREQUENCY)
     v_sns = 1 / (y_in + s * model.PORT_C)
     i_sns = v_sns * y_in
-    v_tia = model.transimpedance(params, FREQUENCY) * v_sns / params["rin"]
+    v_tia = model.transimpedance(params, FREQUENCY) * v_sns / model.input_branch(params, FREQUENCY)
     v_drv = model.gain_response(params, FREQUENCY) * v_tia \
         / (1 + params["rout"] * s * (params["cout"] + model.PORT_C))
     v_drv_reverse = 1 / (1 / params["rout"] + s * (params["cout"] + model.PORT_C))
@@ -33,7 +33,7 @@ def synthetic_runs(params=KNOWN):
     s0 = 2j * np.pi * f0
     y0 = model.input_admittance(params, f0)
     v0 = 1 / (y0 + s0 * model.PORT_C)
-    t0 = model.transimpedance(params, f0) * v0 / params["rin"]
+    t0 = model.transimpedance(params, f0) * v0 / model.input_branch(params, f0)
     d0 = model.gain_response(params, f0) * t0 / (1 + params["rout"] * s0 * (params["cout"] + model.PORT_C))
     forward_441 = (f0, [v0, t0, d0, v0 * y0])
     return forward, reverse, forward_441
@@ -81,6 +81,31 @@ def test_factor_of_two_in_input_current_halves_rin():
     assert params["rin"] == pytest.approx(KNOWN["rin"] / 2, rel=0.01)
 
 
+def test_inductive_input_fits_back():
+    # A boosted input: 60 ohm in series with 8 nH, no parallel capacitance
+    boosted = dict(KNOWN, rin=60.0, cin=0.0, lser=8e-9)
+    params, quality = model.fit_small_signal(*synthetic_runs(boosted))
+    assert params["rin"] == pytest.approx(60.0, rel=0.01)
+    assert params["lser"] == pytest.approx(8e-9, rel=0.01)
+    assert params["cin"] == 0.0
+    assert params["zt0"] == pytest.approx(KNOWN["zt0"], rel=0.01)
+    assert quality["zt"]["rms_db"] < 0.1
+
+
+def test_capacitive_input_has_no_inductance():
+    rin, cin, lser = model.input_parameters(1 / 78.0 + 2j * np.pi * model.F0 * 0.31e-12, model.F0)
+    assert (rin, lser) == (pytest.approx(78.0), 0.0)
+    assert cin == pytest.approx(0.31e-12)
+    rin, cin, lser = model.input_parameters(1 / (78.0 + 2j * np.pi * model.F0 * 5e-9), model.F0)
+    assert (rin, cin) == (pytest.approx(78.0), 0.0)
+    assert lser == pytest.approx(5e-9)
+
+
+def test_input_without_conductance_fails():
+    with pytest.raises(ModelError, match="conductance"):
+        model.input_parameters(-1e-3 - 1e-3j, model.F0)
+
+
 def test_port_without_conductance_fails():
     with pytest.raises(ModelError, match="conductance"):
         model.port_parameters(-1e-3 + 1e-3j, model.F0, "input")
@@ -125,7 +150,7 @@ def stepped(levels, gain_of, step=200e-9):
 
 
 def test_limit_level_fits_back():
-    share = abs(1 / KNOWN["rin"] / model.input_admittance(KNOWN, model.F0))
+    share = abs(1 / model.input_branch(KNOWN, model.F0) / model.input_admittance(KNOWN, model.F0))
     linear = share * abs(model.transimpedance(KNOWN, model.F0))
     levels = [5e-6, 30e-6, 60e-6, 120e-6, 200e-6, 300e-6]
     large = stepped(levels, lambda level: 500 * model.describing_gain(level * linear / KNOWN["vlim"])[0])
@@ -137,7 +162,7 @@ def test_limit_level_fits_back():
 
 
 def test_limit_with_double_gain_doubles_level():
-    share = abs(1 / KNOWN["rin"] / model.input_admittance(KNOWN, model.F0))
+    share = abs(1 / model.input_branch(KNOWN, model.F0) / model.input_admittance(KNOWN, model.F0))
     linear = share * abs(model.transimpedance(KNOWN, model.F0))
     levels = [30e-6, 60e-6, 120e-6, 200e-6]
     points = np.array([(level, model.describing_gain(level * linear / 0.24)[0]) for level in levels])

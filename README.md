@@ -83,6 +83,7 @@ unless a corner is named:
 |---|---|---|
 | Oscillation loop through the resonator | whole circuit | loop bench (loop_gain, phase_zero_ppm, Tian's method at res_drv) and the oscillator bench at tt (startup_growth) |
 | TIA shunt feedback through Rf | duftia_tia | tia_loop bench, tia_phase_margin (Tian's method between tia_fb and tia_in) |
+| Input booster (XBN, XBP) around the common-gate device | duftia_preamp | boost_loop bench, boost_loop_margin (Tian's method between boost_out and boost_gate, lowest margin over both unity crossings; at least 45 deg) |
 | TIA source servo (XSN, XSD, XTPB) | duftia_tia | tia_servo bench, tia_servo_overshoot (a 10 uA step into tia_in; at most 20%) |
 | Amplitude control (XDET, XAG) | duftia_tia | steady bench: duftia.running refuses a window whose swing or frequency still moves, so running_ppm has no figure unless the control has settled |
 | Buffer self-bias | duftia_buffer | buffer bench, buffer_start |
