@@ -36,3 +36,27 @@ that the row used before. The other loop rows took their own runs at code 00 onl
 
 The loop gain at tt is 5.60, unchanged by the parameters. The phase-zero offset at code 11 is
 -126 ppm at ss_cold and -215 ppm at ss_hot, and no row judges it.
+
+## Trim and the loop gain on the boosted input
+
+The model sweep record found that the trim codes lower the loop gain at the ff corners (model
+note). We ran the loop bench on transistors with the boosted input (schematic core of commit
+95e1601, trim codes set through the bench's trim parameters, by hand outside CI):
+
+| Corner | Rm (ohm) | 00 | 01 | 10 | 11 |
+|---|---|---|---|---|---|
+| tt | 800 | 6.09 | 5.90 | 5.72 | 5.62 |
+| tt | 1,500 | 3.50 | 3.39 | 3.28 | 3.22 |
+| ff_hot | 800 | 3.44 | 3.20 | 3.05 | 2.95 |
+| ff_hot | 1,500 | 1.97 | 1.83 | 1.74 | 1.69 |
+
+The phase zero moves up with the code as well (tt, 1,500 ohm: +340 ppm at 00, +592 at 11).
+The tia bench at tt with code 11 (ibias 88 uA against 50) gives the cause. Every gain in the
+amplifier is set by a ratio: the transimpedance by Rf, the mirrors by their widths, the gain
+stage by its load over its degeneration. A larger ibias therefore raises no gain. What it does
+is load the stages harder: tia_out falls from 0.76 to 0.60 V, the pre-amplifier's current gain
+at 10 MHz from 2.40 to 2.19 through channel-length modulation in the mirrors, the transimpedance
+by 0.7 dB, and the drive-port phase at 441 MHz moves by 9 degrees. So a trim that raises only
+ibias cannot serve a resonator of higher Rm in this architecture. A trim that does would switch
+a gain-setting resistor (Rf or the gain stage's degeneration). That is an architecture change
+and is not made here. record_trim_ff stays in signoff/pending with this cause.
