@@ -11,31 +11,42 @@ set devices {}
 # drains of XCG, XMD, XMO, XN1, XN2, XTPA, XTPB, XT and XG. It cuts their coupling to the sources.
 
 # MIRROR
-device mn0 nfet_01v8 w 5 l 0.5 nf 1
-device mn1 nfet_01v8 w 5 l 0.5 nf 1
+device mn0 nfet_01v8 w 10 l 2 nf 2
+device mn1 nfet_01v8 w 10 l 2 nf 2
 device mp0 pfet_01v8 w 6 l 0.25 nf 1
-device mp1 pfet_01v8 w 4.2 l 0.25 nf 1
-device mr nfet_01v8 w 6 l 0.15 nf 2
+device mp1 pfet_01v8 w 3 l 0.25 nf 1
+device mr nfet_01v8 w 6 l 0.15 nf 1
 device rn res_high_po_0p69 w 0.69 l 9.575 nx 2
 device rpf res_high_po_0p69 w 0.69 l 9.575 nx 2
 device rp0 res_high_po_1p41 w 1.41 l 11.93
-device rp1 res_high_po_0p69 w 0.69 l 7.96
-device rr res_high_po_0p69 w 0.69 l 8.065 nx 2
+device rp1 res_high_po_0p69 w 0.69 l 11.6
+device rr res_high_po_0p69 w 0.69 l 7.38 nx 4
 device cn cap_mim_m3_1 w 22 l 22
 device cp cap_mim_m3_1 w 22 l 22
 
 # PRE-AMPLIFIER
-device cg nfet_01v8 w 10 l 0.15 nf 24 viasrc +35
-device rs res_high_po_2p85 w 2.85 l 2.54
-device cb cap_mim_m3_1 w 22.425 l 22.425 nx 2 ny 2
-device mpair pfet_01v8 w 8 l 0.15 nf 2 viasrc +35
-device npair nfet_01v8 w 5 l 0.25 nf 2 viasrc -55
-device re res_high_po_5p73 w 5.73 l 6.72 nx 3
-device ce cap_mim_m3_1 w 12.5 l 12.5 nx 3 ny 3
+device bn nfet_01v8 w 10 l 0.2 nf 10
+device bnd nfet_01v8 w 10 l 0.2 nf 1
+device bp pfet_01v8 w 10 l 0.2 nf 14
+device bpd pfet_01v8 w 10 l 0.2 nf 1
+device br nfet_01v8 w 2.5 l 0.2 nf 1
+device bs pfet_01v8 w 6 l 0.25 nf 1
+device rb res_high_po_0p35 w 0.35 l 9.955 nx 16
+device cb cap_mim_m3_1 w 22 l 22
+device cbo cap_mim_m3_1 w 22 l 22 ny 2
+device cg nfet_01v8 w 6 l 0.15 nf 4 viasrc -35
+device rs res_high_po_1p41 w 1.41 l 16.2
+device mpair pfet_01v8 w 2.7 l 0.15 nf 8 viadrn +35
+device mdummy pfet_01v8 w 2.7 l 0.15 nf 1
+device n1 nfet_01v8 w 3.25 l 0.25 nf 2 viasrc -55
+device n2 nfet_01v8 w 4.35 l 0.25 nf 2 viasrc -55
+device re1 res_high_po_2p85 w 2.85 l 6.05
+device re2 res_high_po_2p85 w 2.85 l 9.7
+device ce cap_mim_m3_1 w 23 l 23
 
 # TIA
-device tpa pfet_01v8 w 14.25 l 0.25 nf 8 viasrc +15
-device rta res_high_po_5p73 w 5.73 l 4.37 nx 2
+device tpa pfet_01v8 w 9 l 0.25 nf 4 viasrc +15
+device rta res_high_po_5p73 w 5.73 l 7.5
 device tpb pfet_01v8 w 12.5 l 0.25 nf 2 viasrc +15
 device sd pfet_01v8 w 12.4 l 0.25 nf 1
 device sn nfet_01v8 w 3.7 l 0.5 nf 1
@@ -62,16 +73,16 @@ device rpdb res_high_po_0p69 w 0.69 l 6.8
 device pm pfet_01v8 w 8 l 1 nf 4
 
 # GAIN STAGE
-device gn nfet_01v8 w 6.25 l 0.5 nf 2
+device gn nfet_01v8 w 12.5 l 2 nf 4
 device gp pfet_01v8 w 10 l 0.25 nf 4
 device gr nfet_01v8 w 7.5 l 0.15 nf 1
-device rgr res_high_po_0p69 w 0.69 l 7.31
+device rgr res_high_po_0p69 w 0.69 l 7.95
 device rg res_high_po_0p69 w 0.69 l 9.62 nx 4
 device cc cap_mim_m3_1 w 22.3 l 22.3 nx 1 ny 2
-device g nfet_01v8 w 10 l 0.15 nf 15 viasrc +25
+device g nfet_01v8 w 10 l 0.15 nf 8 viasrc +25
 device rl res_high_po_5p73 w 5.73 l 3.01 nx 2
-device rsrc res_high_po_5p73 w 5.73 l 12.9 nx 4
-device cs cap_mim_m3_1 w 24.4 l 24.4 nx 2 ny 2
+device rsrc res_high_po_5p73 w 5.73 l 12.9 nx 2
+device cs cap_mim_m3_1 w 24.4 l 24.4 ny 2
 
 # OUTPUT
 load duftia_devices -silent

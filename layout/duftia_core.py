@@ -278,6 +278,14 @@ def gate(devices):
     return side, top
 
 
+def gate_down(device, index=0):
+    """A via from a device's bottom gate bar up to m3, just below one of its strips."""
+    x = device.column(index)
+    y = (device.gate_bottom[0][1] + device.gate_bottom[0][3]) / 2 - 0.05
+    via(x, y, M1, M3)
+    return x, y
+
+
 def diode(point, x, bar_y):
     """Gate bar at point joined to a drain bar at bar_y by an m3 drop at x."""
     y = point[1] + 0.05
@@ -328,11 +336,13 @@ def series(resistor):
     return resistor.ends(0)[0], resistor.ends(count - 1)[0]
 
 
-def unit_row(name, x, y, count):
-    """Units of one cell in a row, each sharing a guard-ring side with the next."""
-    first = Device(name, x, y)
-    pitch = first.width - 0.17
-    return [first] + [Device(name, x + pitch * index, y) for index in range(1, count)]
+def abut(names, x, y):
+    """Cells of equal height in a row, each sharing a guard-ring side with the next."""
+    row = []
+    for name in names:
+        row.append(Device(name, x, y))
+        x = row[-1].x1 - 0.17
+    return row
 
 
 # CHANNEL TRACKS
@@ -342,9 +352,10 @@ def unit_row(name, x, y, count):
 T_NBIAS, T_VDD, T_PBIAS, T_E2, T_SRC, T_VCG, T_SF, T_OUT, T_SGF, T_GATE = \
     BOTTOM[0], BOTTOM[6], BOTTOM[2], BOTTOM[2], BOTTOM[2], BOTTOM[3], BOTTOM[3], BOTTOM[4], BOTTOM[1], BOTTOM[5]
 T_AQ, T_DG, T_AGC, T_AP, T_FB = BOTTOM[8], BOTTOM[3], BOTTOM[7], BOTTOM[5], BOTTOM[9]
+T_BN, T_BP, T_CG, T_IN = BOTTOM[4], BOTTOM[5], BOTTOM[6], BOTTOM[9]
 M_PBIAS, M_PD0, M_SP0, M_SP1, M_TOP, M_GB, M_SA, M_IN, M_SG, M_SGF = \
     MIDDLE[0], MIDDLE[1], MIDDLE[2], MIDDLE[3], MIDDLE[3], MIDDLE[3], MIDDLE[4], MIDDLE[5], MIDDLE[5], MIDDLE[6]
-M_DB, M_DD, M_AGC = MIDDLE[1], MIDDLE[2], MIDDLE[7]
+M_DB, M_DD, M_AGC, M_BP = MIDDLE[1], MIDDLE[2], MIDDLE[7], MIDDLE[4]
 
 
 def mirror(x, band, nets):
@@ -374,9 +385,10 @@ def mirror(x, band, nets):
     # NMOS REFERENCE
     pair = [Device("mn0", filter_n.x1 + 4.0, Y_N)]
     pair.append(Device("mn1", pair[0].x1 - 0.17, Y_N))
-    ends = bars(pair, ["ibias", "vss", "vss", "pd0"], {"vss": Y_N + 1.5, "ibias": Y_N + 3.0, "pd0": Y_N + 4.5})
+    ends = bars(pair, ["vss", "ibias", "vss", "vss", "pd0", "vss"],
+                {"vss": Y_N + 1.5, "ibias": Y_N + 3.0, "pd0": Y_N + 4.5})
     ground(ends["vss"], pair[0].x0 - 2.0, Y_N)
-    diode(gate([pair[0]]), pair[0].column(0), ends["ibias"][2])
+    diode(gate([pair[0]]), pair[0].column(1), ends["ibias"][2])
     ibias = out(ends["ibias"], pair[0].x0 - 1.0)
     label("ibias", M3, *ibias)
     link(ibias, (ibias_end[0], ibias_end[1] - 0.5))
@@ -389,7 +401,7 @@ def mirror(x, band, nets):
     ground_end, sr = series(sink_replica)
     sink(ground_end, Y_N)
     replica = Device("mr", sink_replica.x1 + 3.0, Y_N)
-    ends = bars([replica], ["sr", "vcg", "sr"], {"sr": sr[1], "vcg": Y_N + 4.0})
+    ends = bars([replica], ["sr", "vcg"], {"sr": sr[1], "vcg": Y_N + 4.0})
     wire(M2, [sr, (ends["sr"][0], sr[1])])
     via(*sr, M1, M2)
     diode(gate([replica]), replica.column(1), ends["vcg"][2])
@@ -426,69 +438,149 @@ def mirror_reference(source_a, nets):
     return reference
 
 
-def preamp(x, col_vcg, band, nets):
+def preamp(x, band, nets):
+    # BOOSTER REPLICA
+    source = Device("rp0", x, Y_N)  # XRBS, the size of XRP0
+    bottom, top = source.ends(0)
+    to_vdd(bottom, source.x1 + 1.0)
+    sbs = pad(top)
+    replica = Device("br", source.x1 + 3.0, Y_N)
+    col_bnr = replica.x1 + 1.0
+    bias_n = Device("rb", replica.x1 + 3.0, Y_N)  # XRBN1 to XRBN16
+    bnr, bn = series(bias_n)
+    ends = bars([replica], ["vss", "bnr"], {"bnr": bnr[1], "vss": Y_N + 2.8})
+    ground(ends["vss"], replica.x0 - 1.0, Y_N)
+    diode(gate([replica]), replica.column(1), bnr[1])
+    low_bnr = out(ends["bnr"], col_bnr)
+    wire(M2, [low_bnr, bnr])
+    via(*bnr, M1, M2)
+    nets["bn"] = [pad(bn)]
+    feed = Device("bs", replica.x1 - ring_width("bs"), Y_P)  # XBS
+    ends = bars([feed], ["sbs", "bnr"], {"sbs": Y_P + 1.2, "bnr": Y_P + 3.0})
+    wire(M3, [sbs, out(ends["sbs"], sbs[0])])
+    wire(M3, [low_bnr, out(ends["bnr"], col_bnr)])
+    nets["pbias"].append(gate_out(gate([feed]), feed.x0 - 1.0))
+
+    # BOOSTER
+    pull_down = abut(["bnd", "bn", "bnd"], bias_n.x1 + 3.0, Y_N)  # XBN between its dummies
+    col_out = pull_down[-1].x1 + 1.0
+    feedback = Device("rb", col_out + 2.0, Y_N)  # XRBF1 to XRBF16
+    boost_out, bp = series(feedback)
+    amplifier = pull_down[1]
+    ends = bars([amplifier], ["vss", "out"] * 5 + ["vss"], {"out": boost_out[1], "vss": Y_N + 6.0})
+    for dummy in (pull_down[0], pull_down[-1]):
+        fill(dummy)
+    ground(ends["vss"], (pull_down[0].column(0) + pull_down[0].column(1)) / 2, Y_N)
+    wire(M2, [out(ends["out"], col_out), boost_out])
+    via(*boost_out, M1, M2)
+    label("boost_out", M3, col_out, Y_N + 4.0)
+    gate([amplifier])
+    nets["bn"].append(gate_down(amplifier))
+
+    width = 2 * ring_width("bpd") + ring_width("bp") - 0.34
+    pull_up = abut(["bpd", "bp", "bpd"], col_out - 1.0 - width, Y_P)  # XBP between its dummies
+    amplifier = pull_up[1]
+    ends = bars([amplifier], ["vdd", "out"] * 7 + ["vdd"], {"out": Y_P + 1.5, "vdd": Y_P + 6.0})
+    for dummy in (pull_up[0], pull_up[-1]):
+        fill(dummy)
+    ground(ends["vdd"], (pull_up[0].column(0) + pull_up[0].column(1)) / 2, Y_P)
+    wire(M3, [(col_out, boost_out[1]), out(ends["out"], col_out)])
+    gate([amplifier])
+    nets["bp"] = [gate_down(amplifier), pad(bp)]
+    nets["bp_cap"] = [bp]
+
     # COMMON-GATE INPUT
-    common_gate = Device("cg", x, Y_N)
+    gate_bias = Device("rb", feedback.x1 + 3.0, Y_N)  # XRG1 to XRG16
+    vcg, cg = series(gate_bias)
+    nets["vcg"].append(pad(vcg))
+    nets["cg"] = [pad(cg)]
+    common_gate = Device("cg", gate_bias.x1 + 3.0, Y_N)
     source_sink = Device("rs", common_gate.x1 + 3.0, Y_N)
     rs_bottom, rs_top = source_sink.ends(0)
-    ends = bars([common_gate], ["in" if index % 2 == 0 else "d1" for index in range(25)],
-                {"d1": Y_N + 3.0, "in": rs_top[1]})
-    col_d1 = common_gate.x1 + 1.0
-    d1 = out(ends["d1"], col_d1)
-    wire(M2, [(ends["in"][1], rs_top[1]), rs_top])
+    ends = bars([common_gate], ["in", "d1"] * 2 + ["in"], {"in": rs_bottom[1], "d1": Y_N + 6.0})
+    wire(M2, [(ends["in"][1], rs_bottom[1]), rs_bottom])
+    via(*rs_bottom, M1, M2)
+    label("res_sns", M2, *rs_bottom)
+    via(common_gate.x1 + 1.5, rs_bottom[1], M2, M3)
+    nets["in"] = [(common_gate.x1 + 1.5, rs_bottom[1])]
     via(*rs_top, M1, M2)
-    label("res_sns", M2, *rs_top)
-    sink(rs_bottom, Y_N)
-    nets["vcg"].append(gate_out(gate([common_gate]), col_vcg))
-
-    # NMOS MIRROR AND ITS DEGENERATION
-    degeneration = Device("re", source_sink.x1 + 3.0, Y_N)  # XRE2A, XRE1, XRE2B
-    sinks = unit_row("npair", degeneration.x1 + 4.0, Y_N, 8)
-    roles = {"dummy": ["-"] * 3, "XN1": ["e1", "d2", "e1"], "XN2": ["e2", "out", "e2"]}
-    order = ["dummy", "XN2", "XN1", "XN2", "XN2", "XN1", "XN2", "dummy"]
-    ends = bars(sinks, sum((roles[name] for name in order), []),
-                {"e1": Y_N + 1.2, "d2": Y_N + 3.2, "e2": Y_N + 4.2, "out": Y_N + 5.2})
-    fill(sinks[0])
-    fill(sinks[-1])
-    diode(gate(sinks[1:-1]), sinks[2].column(1), ends["d2"][2])
-    col_d2 = degeneration.x1 + 3.0
-    d2 = out(ends["d2"], col_d2)
-    e1 = out(ends["e1"], degeneration.x1 + 1.0)
-    e2 = out(ends["e2"], degeneration.x1 + 2.0)
-    nets["tia_in"] = [out(ends["out"], sinks[-1].x1 + 1.5)]
-
-    pads = [degeneration.ends(index) for index in range(3)]
-    for bottom, _ in pads:
-        sink(bottom, Y_N)
-    top_y = pads[0][1][1]
-    link(e1, (pads[1][1][0], top_y + 0.45))
-    via(pads[1][1][0], top_y + 0.45, M1, M3)
-    link(e2, (pads[2][1][0], top_y - 0.45))
-    wire(M4, [(pads[2][1][0], top_y - 0.45), (pads[0][1][0], top_y - 0.45)])
-    for index in (0, 2):
-        via(pads[index][1][0], top_y - 0.45, M1, M4)
-    nets["e2"] = [e2]
+    ground((rs_top[0], rs_top[0], rs_top[1]), source_sink.x1 + 1.0, Y_N)
+    gate([common_gate])
+    nets["cg"].append(gate_down(common_gate))
 
     # PMOS MIRROR
-    loads = unit_row("mpair", col_d1 + 1.5, Y_P, 6)
-    roles = {"dummy": ["vdd"] * 3, "XMD": ["vdd", "d1", "vdd"], "XMO": ["vdd", "d2", "vdd"]}
-    order = ["dummy", "XMD", "XMO", "XMO", "XMD", "dummy"]
-    ends = bars(loads, sum((roles[name] for name in order), []),
-                {"vdd": Y_P + 7.4, "d2": Y_P + 1.4, "d1": Y_P + 2.6})
-    fill(loads[0])
-    fill(loads[-1])
-    diode(gate(loads[1:-1]), loads[1].column(1), ends["d1"][2])
-    wire(M3, [d1, out(ends["d1"], col_d1)])
-    wire(M3, [d2, out(ends["d2"], col_d2)])
+    # XMD's drain is the middle strip, right above XCG, so d1 is one short m3 drop.
+    col_d1 = common_gate.column(2)
+    loads = abut(["mdummy", "mpair", "mdummy"], col_d1 - ring_width("mpair") / 2 - ring_width("mdummy") + 0.17, Y_P)
+    mirror = loads[1]
+    upper = bars([mirror], ["d2", "vdd", "d2", "vdd", "d1", "vdd", "d2", "vdd", "d2"], {"d2": Y_P + 1.85, "vdd": Y_P + 3.0})
+    for dummy in (loads[0], loads[-1]):
+        fill(dummy)
+    ground(upper["vdd"], (loads[0].column(0) + loads[0].column(1)) / 2, Y_P)
+    gate([mirror])
+    gate_down(mirror, 4)
+    via(col_d1, Y_P + 1.25, M1, M3)
+    via(col_d1, ends["d1"][2], M2, M3)
+    wire(M3, [(col_d1, ends["d1"][2]), (col_d1, Y_P + 1.25)])
+
+    # NMOS MIRROR AND ITS DEGENERATION
+    degeneration = [Device("re2", source_sink.x1 + 3.0, Y_N)]  # XRE2A, XRE1, XRE2B
+    degeneration.append(Device("re1", degeneration[0].x1 + 1.0, Y_N))
+    degeneration.append(Device("re2", degeneration[1].x1 + 1.0, Y_N))
+    right = degeneration[-1].x1
+    # Rings of different height stand 1 um apart, as XSK and XDB do.
+    sinks = abut(["n2", "n2"], right + 4.0, Y_N)
+    sinks += abut(["n1", "n1"], sinks[-1].x1 + 1.0, Y_N)
+    sinks += abut(["n2", "n2"], sinks[-1].x1 + 1.0, Y_N)
+    roles = {"dummy": ["-"] * 3, "XN1": ["e1", "d2", "e1"], "XN2": ["e2", "out", "e2"]}
+    order = ["dummy", "XN2", "XN1", "XN1", "XN2", "dummy"]
+    ends = bars(sinks, sum((roles[name] for name in order), []),
+                {"e1": Y_N + 1.2, "d2": Y_N + 2.9, "e2": Y_N + 3.75, "out": Y_N + 4.6})
+    fill(sinks[0])
+    fill(sinks[-1])
+    for group in (sinks[1:2], sinks[2:4], sinks[4:5]):
+        gate(group)
+    bottom = (sinks[1].gate_bottom[0][1] + sinks[1].gate_bottom[0][3]) / 2
+    wire(M1, [(sinks[1].x0 + 0.085, bottom), (sinks[4].x0 + 0.085, bottom)], 0.23)
+    diode_x, diode_y = gate_down(sinks[2], 1)
+    wire(M3, [(diode_x, diode_y), (diode_x, ends["d2"][2])])
+    via(diode_x, ends["d2"][2], M2, M3)
+    col_d2 = right + 3.0
+    d2 = out(ends["d2"], col_d2)
+    e1 = out(ends["e1"], right + 1.0)
+    e2 = out(ends["e2"], right + 2.0)
+    nets["tia_in"] = [out(ends["out"], sinks[-1].x1 + 1.5)]
+    wire(M3, [d2, out(upper["d2"], col_d2)])
+
+    pads = [resistor.ends(0) for resistor in degeneration]
+    for bottom, _ in pads:
+        sink(bottom, Y_N)
+    link(e1, pads[1][1])
+    via(*pads[1][1], M1, M3)
+    link(e2, pads[2][1])
+    wire(M4, [pads[2][1], pads[0][1]])
+    for index in (0, 2):
+        via(*pads[index][1], M1, M4)
+    nets["e2"] = [e2]
 
     # CAPACITORS
-    gate_cap = place("cb", band)
-    nets["vcg"].append(top_plate(gate_cap, 12.0))
-    nets["vss_caps"].append(bottom_plate(gate_cap, 30.0))
+    input_n = place("cb", band)  # XCBN
+    nets["bn"].append(top_plate(input_n, 12.0))
+    nets["in"].append(bottom_plate(input_n, 20.0))
+    coupling = place("cbo", band)  # XCBO1, XCBO2
+    nets["cg"].append(top_plate(coupling, 12.0))
+    riser = col_out + 1.0
+    assert coupling[0].x0 + 0.5 < riser < coupling[0].x1 - 0.5, "boost_gate riser outside XCBO"
+    wire(M3, [(riser, coupling[2]), (riser, Y_N + 4.0)])
+    label("boost_gate", M3, riser, Y_N + 4.0)
+    input_p = place("cb", band)  # XCBP
+    nets["bp_cap"].append(top_plate(input_p, 12.0))
+    nets["in"].append(bottom_plate(input_p, 20.0))
     bypass = place("ce", band)
     nets["e2"].append(top_plate(bypass, 12.0))
-    nets["vss_caps"].append(bottom_plate(bypass, 30.0))
-    return [common_gate, source_sink, degeneration, *sinks], loads, sinks[-1].x1
+    nets["vss_caps"].append(bottom_plate(bypass, 20.0))
+    return ([source, replica, bias_n, *pull_down, feedback, gate_bias, common_gate, source_sink, *degeneration, *sinks],
+            [feed, *pull_up, *loads], sinks[-1].x1)
 
 
 def tia(x, band, nets):
@@ -543,16 +635,14 @@ def tia(x, band, nets):
 
     # SOURCE DEGENERATION
     degeneration = Device("rta", gate_filter.x1 + 3.0, Y_N)
-    (bottom_a, top_a), (bottom_b, top_b) = degeneration.ends(0), degeneration.ends(1)
-    wire(M1, [top_a, top_b])
-    wire(M1, [bottom_a, bottom_b])
-    nets["sa"] = [pad(top_a)]
-    to_vdd(bottom_b, degeneration.x1 + 1.0)
+    bottom, top = degeneration.ends(0)
+    nets["sa"] = [pad(top)]
+    to_vdd(bottom, degeneration.x1 + 1.0)
 
     # PMOS SOURCES AND HEADER
     col_in = tia_in[0]
     source_a = Device("tpa", col_in - 1.5 - ring_width("tpa"), Y_P)
-    ends = bars([source_a], ["sa", "in"] * 4 + ["sa"], {"sa": Y_P + 3.6, "in": Y_P + 1.8})
+    ends = bars([source_a], ["sa", "in"] * 2 + ["sa"], {"sa": Y_P + 3.6, "in": Y_P + 1.8})
     nets["pbias"].append(gate_out(gate([source_a]), source_a.x0 - 1.0))
     nets["sa"].append(out(ends["sa"], source_a.x0 - 2.0))
     nets["tia_in"].append(out(ends["in"], col_in))
@@ -649,7 +739,10 @@ def amplitude(x, band, nets):
     nets["agc"].append(out(ends["agc"], loads.x1 + 1.0))
 
     # CAPACITORS
-    # XCD sits next to XCAP so that their top plates share one bus.
+    # XCD sits next to XCAP so that their top plates share one bus. XCAQ's bottom-plate riser
+    # lines up with XAG's aq column, 2.5 um from the array's far end, so the array waits for it.
+    (left, _), (edge, _) = cells["caq"].bounding_box()
+    band["x"] = max(band["x"], nets["aq"][1][0] - (edge - left - 2.5))
     input_side = place("caq", band)
     nets["fb"].append(top_plate(input_side, 2.0))
     nets["aq"].append(bottom_plate(input_side, nets["aq"][1][0] - input_side[0].x0))
@@ -666,7 +759,7 @@ def amplitude(x, band, nets):
 def gain(x, band, nets):
     # CURRENT FROM THE MIRROR
     mirror_n = Device("gn", x, Y_N)
-    ends = bars([mirror_n], ["vss", "pg", "vss"], {"vss": Y_N + 1.5, "pg": Y_N + 3.5})
+    ends = bars([mirror_n], ["vss", "pg"] * 2 + ["vss"], {"vss": Y_N + 1.5, "pg": Y_N + 3.5})
     ground(ends["vss"], x - 1.0, Y_N)
     nets["nbias"].append(gate_out(gate([mirror_n]), x - 2.0))
     col_pg = mirror_n.x1 + 1.0
@@ -687,7 +780,7 @@ def gain(x, band, nets):
     # COMMON SOURCE
     line = Y_N + 2.3
     amplifier = Device("g", replica.x1 + 2.0, Y_N)
-    ends = bars([amplifier], ["src", "out"] * 8, {"out": line, "src": Y_N + 5.0})
+    ends = bars([amplifier], ["src", "out"] * 4 + ["src"], {"out": line, "src": Y_N + 5.0})
     col_gate = amplifier.x1 + 1.0
     nets["gate"] = [gate_out(gate([amplifier]), col_gate)]
     source = out(ends["src"], amplifier.x1 + 2.0)
@@ -712,10 +805,10 @@ def gain(x, band, nets):
     to_vdd(top_b, loads.x1 + 1.5)
 
     degeneration = Device("rsrc", loads.x1 + 4.0, Y_N)
-    pads = [degeneration.ends(index) for index in range(4)]
+    pads = [degeneration.ends(index) for index in range(2)]
     for bottom, _ in pads:
         sink(bottom, Y_N)
-    wire(M1, [pads[0][1], pads[3][1]])
+    wire(M1, [pads[0][1], pads[1][1]])
     link(source, pads[0][1])
     via(*pads[0][1], M1, M4)
 
@@ -745,10 +838,10 @@ def main():
     band = {"x": 0.0}
     n_row, p_row, col_vcg = mirror(2.0, band, nets)
     rows = [n_row, p_row]
-    n_row, p_row, right = preamp(col_vcg + 1.5, col_vcg, band, nets)
+    n_row, p_row, right = preamp(col_vcg + 1.5, band, nets)
     rows += [n_row, p_row]
 
-    n_row, p_row, right = tia(right + 4.0, band, nets)
+    n_row, p_row, right = tia(right + 5.0, band, nets)
     rows += [n_row, p_row, [mirror_reference(p_row[0], nets)]]
     n_row, p_row, right = gain(right + 4.0, band, nets)
     rows += [n_row, p_row]
@@ -768,7 +861,8 @@ def main():
                         (T_VDD, "vdd_caps"), (T_SF, "sf"), (T_SGF, "sgf_cap"), (T_OUT, "tia_out"),
                         (T_E2, "e2"), (T_GATE, "gate"), (T_SRC, "src"),
                         (T_FB, "fb"), (T_AQ, "aq"), (T_AP, "ap"), (T_DG, "dg"), (T_AGC, "agc_cap"),
-                        (M_DB, "db"), (M_DD, "dd"), (M_AGC, "agc")):
+                        (M_DB, "db"), (M_DD, "dd"), (M_AGC, "agc"),
+                        (T_BN, "bn"), (M_BP, "bp"), (T_BP, "bp_cap"), (T_CG, "cg"), (T_IN, "in")):
         comb(track, nets[name])
     for x, y in nets["vss_caps"]:
         via(x, Y_N - RAIL, M1, M3)
