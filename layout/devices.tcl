@@ -76,13 +76,13 @@ device pm pfet_01v8 w 8 l 1 nf 4
 device gn nfet_01v8 w 12.5 l 2 nf 4
 device gp pfet_01v8 w 10 l 0.25 nf 4
 device gr nfet_01v8 w 7.5 l 0.15 nf 1
-device rgr res_high_po_0p69 w 0.69 l 7.95
+device rgr res_high_po_0p69 w 0.69 l 12.3
 device rg res_high_po_0p69 w 0.69 l 9.62 nx 4
 device cc cap_mim_m3_1 w 22.3 l 22.3 nx 1 ny 2
 device g nfet_01v8 w 10 l 0.15 nf 8 viasrc +25
 device rl res_high_po_5p73 w 5.73 l 3.01 nx 2
-device rsrc res_high_po_5p73 w 5.73 l 12.9 nx 2
-device cs cap_mim_m3_1 w 24.4 l 24.4 ny 2
+device rsrc res_high_po_5p73 w 5.73 l 19.9 nx 2
+device cs cap_mim_m3_1 w 20 l 20 ny 2
 
 # OUTPUT
 load duftia_devices -silent

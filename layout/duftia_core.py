@@ -804,7 +804,9 @@ def gain(x, band, nets):
     wire(M1, [top_a, top_b])
     to_vdd(top_b, loads.x1 + 1.5)
 
-    degeneration = Device("rsrc", loads.x1 + 4.0, Y_N)
+    # XRS1 and XRS2 are taller than the row, so their ring sinks 1 um into the vss rail, which
+    # already holds their bottom pads. It keeps the top pads clear of the vdd rail.
+    degeneration = Device("rsrc", loads.x1 + 4.0, Y_N - 1.0)
     pads = [degeneration.ends(index) for index in range(2)]
     for bottom, _ in pads:
         sink(bottom, Y_N)
@@ -829,7 +831,7 @@ def gain(x, band, nets):
     nets["gate"].append(bottom_plate(coupling, 1.5))
     source_cap = place("cs", band)
     nets["src"].append(top_plate(source_cap, 8.0))
-    nets["vss_caps"].append(bottom_plate(source_cap, 24.0))
+    nets["vss_caps"].append(bottom_plate(source_cap, 18.0))
     return [mirror_n, sink_replica, replica, amplifier, bias, loads, degeneration], pmos, degeneration.x1
 
 
