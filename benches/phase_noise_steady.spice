@@ -20,7 +20,7 @@ xload clk_out 0 0 vdd vdd load_out sky130_fd_sc_hd__inv_8
 cwire clk_out 0 50f
 
 * KICK
-* 20 fC across the motional capacitor starts the ring near 100 mV, as in the steady bench.
+* 25 fC across the motional capacitor for the sizing run, resized as in the steady bench.
 ikick xres.m1 xres.m2 pulse(0 100u 0 50p 50p 200p 1)
 
 .nodeset v(xtop.ibias)=0.8 v(xtop.xcore.nbias)=0.8 v(xtop.xbias.ngate)=0.85 v(xtop.xbias.pgate)={vdd-1.2} v(xtop.xbias.nsrc)=0.17 v(xtop.xbias.sx)=0
@@ -32,7 +32,18 @@ let fseries = 1/(2*pi*sqrt(lm*cm))
 wrdata series.txt fseries
 
 save v(res_drv)
-tran 2p 2.4u 0 5p
+
+* KICK SIZING
+* Three quarters of the motional charge at the swing of a coarse run, as in the steady bench.
+tran 20p 0.5u 0 20p
+meas tran sizing_vpp pp v(res_drv) from=0.4u to=0.5u
+let kick_a = 0.75 * sizing_vpp / 2 * sqrt(lm*cm) / 530 / 250e-12
+alter @ikick[pulse] = [ 0 $&kick_a 0 50p 50p 200p 1 ]
+
+* RUN
+* Only the amplitude is used, so the run is short and the largest step is 10 ps. run_ppm is then
+* about 64 ppm low from the step alone, which duftia.running prints as run_step_ppm.
+tran 2p 1.0u 0 10p
 wrdata drive.dat v(res_drv)
 .endc
 .end

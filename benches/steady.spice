@@ -23,8 +23,7 @@ xload out 0 0 vdd vdd load_out sky130_fd_sc_hd__inv_8
 cwire out 0 50f
 
 * KICK
-* 20 fC across the motional capacitor starts the ring near 100 mV, so the amplitude settles
-* within the run.
+* 25 fC across the motional capacitor for the sizing run. The control section then resizes it.
 ikick xres.m1 xres.m2 pulse(0 100u 0 50p 50p 200p 1)
 
 .nodeset v(ibias)=0.8 v(xcore.nbias)=0.8 v(xbias.ngate)=0.85 v(xbias.pgate)={vdd-1.2} v(xbias.nsrc)=0.17 v(xbias.sx)=0
@@ -38,11 +37,27 @@ wrdata series.txt fseries
 save v(vdd) v(out) i(vbuf) i(vdd) v(res_drv)
 op
 
-* Trapezoidal integration lowers the frequency by about (w dt)^2/12, at most -16 ppm at the 5 ps largest step, and run_ppm is printed uncorrected.
-tran 2p 2.4u 0 5p
-meas tran amp_vpp pp v(res_drv) from=2.2u to=2.4u
+* KICK SIZING
+* The resonator should start just below its working charge. Above it, the swing decays at the
+* resonator's own slow rate. Far below it, the amplitude control's integrator creeps to its level
+* for microseconds. A coarse run gives the working swing within about 7%, and the kick then leaves
+* three quarters of the motional charge at that swing, Vpp / (2 Rm w) with Rm = 530 ohm.
+tran 20p 0.5u 0 20p
+meas tran sizing_vpp pp v(res_drv) from=0.4u to=0.5u
+let kick_charge = 0.75 * sizing_vpp / 2 * sqrt(lm*cm) / 530
+let kick_fc = 1e15 * kick_charge
+echo "kick_fc = $&kick_fc"
+let kick_a = kick_charge / 250e-12
+alter @ikick[pulse] = [ 0 $&kick_a 0 50p 50p 200p 1 ]
+
+* RUN
+* Trapezoidal integration lowers the frequency by about (w dt)^2/12, -16 ppm at the 5 ps largest
+* step. duftia.running prints that error for the measured window (run_step_ppm), and run_ppm is
+* printed uncorrected.
+tran 2p 1.6u 0 5p
+meas tran amp_vpp pp v(res_drv) from=1.4u to=1.6u
 let supply_mw = -1e3*v(vdd)*i(vdd)
-meas tran power_mw avg supply_mw from=2.2u to=2.4u
+meas tran power_mw avg supply_mw from=1.4u to=1.6u
 
 wrdata buffer.dat v(vdd) v(out) i(vbuf)
 wrdata drive.dat v(res_drv)

@@ -311,8 +311,12 @@ DESCRIPTIONS = {
     "loop_gain": ("", "check: small-signal loop gain of the Fig. 6.6 loop at its phase zero"),
     "osc_ppm": ("ppm", "check: phase-zero frequency of the Fig. 6.6 loop from series resonance"),
     "carrier_dbm": ("dBm", "input: available carrier power Ps from run_vpp"),
-    "run_vpp": ("V", "input: res_drv amplitude, {core}, transient of the whole oscillator"),
-    "run_ppm": ("ppm", "check: running frequency of that transient from series resonance"),
+    "run_vpp": ("V", "input: res_drv amplitude over the last 100 cycles, {core}, transient of "
+                     "the whole oscillator"),
+    "run_ppm": ("ppm", "check: running frequency of that transient from series resonance, "
+                       "uncorrected for its step error"),
+    "run_step_ppm": ("ppm", "check: trapezoidal step error of run_ppm, -(w h)^2/12 over the "
+                            "window's steps"),
     "ibias_ua": ("uA", "input check: ibias at the operating point of the .noise run"),
 }
 
@@ -455,6 +459,7 @@ def run():
                        settings["SIGNOFF_TEMP"])
     figures["run_vpp"] = swing["run_vpp"]
     figures["run_ppm"] = swing["run_ppm"]
+    figures["run_step_ppm"] = swing["run_step_ppm"]
     figures["ibias_ua"] = bias * 1e6
     return figures, core_view(settings["SIGNOFF_NETLIST"])
 

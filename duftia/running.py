@@ -104,7 +104,22 @@ def measure(time, drive, series, cycles=CYCLES):
         raise RunningError("the amplitude has not settled in the window")
 
     frequency = cycles / (crossings[-1] - crossings[0])
-    return {"run_ppm": (frequency / series - 1) * 1e6, "run_vpp": float(np.mean(swings))}
+    inside = (time >= crossings[0]) & (time <= crossings[-1])
+    return {"run_ppm": (frequency / series - 1) * 1e6, "run_vpp": float(np.mean(swings)),
+            "run_step_ppm": step_error_ppm(time[inside], frequency)}
+
+
+def step_error_ppm(time, frequency):
+    """Frequency error of trapezoidal integration over these time points, in ppm.
+
+    Each step h lowers the frequency of a high-Q oscillation by (w h)^2/12 of itself, so the
+    window as a whole is low by that share averaged over its steps by their length.
+    """
+    steps = np.diff(time)
+    if len(steps) == 0 or np.any(steps <= 0):
+        raise RunningError("no increasing time steps to judge the step error by")
+    omega = 2 * np.pi * frequency
+    return float(-1e6 * omega ** 2 * np.sum(steps ** 3) / (12 * np.sum(steps)))
 
 
 def main():

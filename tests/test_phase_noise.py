@@ -189,6 +189,7 @@ def test_report_lines_parse_and_say_estimate(capsys):
     figures = pn.estimate(26e-12, spectrum(1e5), shunt(80, 1.2e-12), shunt(120, 1.3e-12),
                           4500 + 0j, 0.25, 27.0)
     figures["run_vpp"], figures["run_ppm"], figures["ibias_ua"] = 0.25, -144.0, 50.0
+    figures["run_step_ppm"] = -64.0
     pn.report(figures, "schematic core")
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == len(figures)

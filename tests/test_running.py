@@ -57,6 +57,38 @@ def test_swing_is_peak_to_peak():
     assert figures["run_ppm"] == pytest.approx(0.0, abs=0.5)
 
 
+# STEP ERROR
+
+def step_ppm(step):
+    return -1e6 * (2 * math.pi * 441e6 * step) ** 2 / 12
+
+
+@pytest.mark.parametrize("step, expected", [(5e-12, -16.0), (10e-12, -64.0)])
+def test_step_error_of_an_even_grid(step, expected):
+    time = np.arange(0, 200e-9, step)
+    assert running.step_error_ppm(time, 441e6) == pytest.approx(expected, abs=0.05)
+
+
+def test_step_error_is_weighted_by_time_not_by_count():
+    # Equal spans at 5 and 10 ps: by time the mean h^2 is 62.5 ps^2, by count it would be 50.
+    time = np.concatenate((np.arange(0, 100e-9, 5e-12), np.arange(100e-9, 200e-9 + 1e-15, 10e-12)))
+    assert running.step_error_ppm(time, 441e6) == pytest.approx(
+        (step_ppm(5e-12) + step_ppm(10e-12)) / 2, rel=1e-3)
+
+
+def test_step_error_of_the_measured_window():
+    figures = running.measure(*drive(0.0), F_SERIES)
+    # Steps drawn evenly from 1 to 5 ps have a mean h^3 over mean h of 13 ps^2.
+    assert figures["run_step_ppm"] == pytest.approx(step_ppm(math.sqrt(13) * 1e-12), rel=0.02)
+
+
+@pytest.mark.parametrize("time", [np.array([1e-9]), np.array([0.0, 5e-12, 5e-12, 10e-12]),
+                                  np.array([0.0, 10e-12, 5e-12])])
+def test_step_error_without_increasing_steps_fails(time):
+    with pytest.raises(running.RunningError, match="no increasing time steps"):
+        running.step_error_ppm(time, 441e6)
+
+
 def test_drifting_frequency_fails():
     with pytest.raises(running.RunningError, match="still drifts"):
         running.measure(*drive(0.0, drift_ppm=200.0), F_SERIES)
@@ -88,6 +120,7 @@ def test_figures_are_printed_from_the_run_folder(tmp_path, monkeypatch, capsys):
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["run_ppm"]) == pytest.approx(-300.0, abs=0.5)
     assert float(lines["run_vpp"]) == pytest.approx(0.94, rel=1e-4)
+    assert float(lines["run_step_ppm"]) == pytest.approx(step_ppm(math.sqrt(13) * 1e-12), rel=0.02)
 
 
 def test_missing_drive_file_fails(tmp_path, monkeypatch, capsys):
