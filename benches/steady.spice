@@ -38,9 +38,9 @@ save v(vdd) v(out) i(vbuf) i(vdd) v(res_drv)
 op
 
 * KICK SIZING
-* The resonator should start just below its working charge. Above it, the swing decays at the
-* resonator's own slow rate. Far below it, the amplitude control's integrator creeps to its level
-* for microseconds. A coarse run gives the working swing within about 7%, and the kick then leaves
+* The resonator should start just below its working charge. Above it, the control overshoots
+* and the resonator sheds energy at its own slow rate. Far below it, the amplitude control's integrator creeps to its level
+* for microseconds. A coarse run gives the working swing 5 to 9% high, and the kick then leaves
 * three quarters of the motional charge at that swing, Vpp / (2 Rm w) with Rm = 530 ohm.
 tran 20p 0.5u 0 20p
 meas tran sizing_vpp pp v(res_drv) from=0.4u to=0.5u

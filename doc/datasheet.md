@@ -177,8 +177,10 @@ gets:
 | Rise / fall (ps) | 81 / 74 | 107 / 87 | 107 / 100 | 66 / 58 | 70 / 66 |
 | Supply power (mW) | 11.06 | 6.70 | 8.30 | 15.24 | 18.84 |
 
-The running frequency is measured over the last 100 cycles of the 2.4 us run against series
-resonance, uncorrected for the trapezoidal step error of at most about 16 ppm. Supply power is
+The running frequency is measured over the last 100 cycles of the run against series
+resonance, uncorrected for the trapezoidal step error of 16 ppm. The run of 9c07e7f lasted 2.4 us
+from a fixed kick. The bench now sizes its kick and runs 1.6 us, which moved running_ppm by 1 to 4
+ppm towards its settled value (running note). Supply power is
 specified at tt only, and at the ff corners it reaches 15 to 19 mW.
 
 input_noise is missed and stands in signoff/pending. The phase-noise rows are stretch rows,
@@ -217,9 +219,10 @@ series resonance.
 
 ### Start-up and clock
 
-At typical the oscillator bench grows from a 1 mV kick over 300 cycles. The steady bench runs
-the whole oscillator for 2.4 us and measures the clock and the running frequency over its last
-100 cycles, where the amplitude control has settled.
+At typical the oscillator bench grows from a 1 mV kick over 300 cycles. The steady bench sizes
+its kick from a short coarse run, then runs the whole oscillator for 1.6 us and measures the clock
+and the running frequency over its last 100 cycles, where the amplitude control has settled. The
+clock plot below is from the earlier 2.4 us run.
 
 ![Start-up envelope from a kick, tt, extracted core](plots/startup.png)
 

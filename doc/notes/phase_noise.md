@@ -27,13 +27,21 @@ missing or garbled result file or a dead bias ends the command with status 2 and
 |---|---|---|
 | benches/phase_noise_noise.spice | operating point, .noise at 441 MHz, .noise from 10 Hz to 1 GHz with device parts | ibias, in_pa, flicker corner |
 | benches/phase_noise_ports.spice | AC at 441 MHz, 1 A into one port at a time, 1 pF on each port | Rin, Rout, C0 at each port, RF |
-| benches/phase_noise_steady.spice | 2.4 us transient of the whole oscillator with the resonator model and the clock load | run_vpp, run_ppm (duftia.running) |
+| benches/phase_noise_steady.spice | 1.0 us transient of the whole oscillator with the resonator model and the clock load, 10 ps largest step, after a coarse run that sizes the kick | run_vpp, run_ppm, run_step_ppm (duftia.running) |
 
 The noise deck repeats the noise bench's source (noiseless 530 ohm, DC-blocked, 1 pF). The
 steady deck is the steady bench's circuit through duftia_top, so the core is the extracted one
 unless `--schematic` is given, and the run_vpp line names which. signoff reads the number after
 "name =" when a space follows it and ignores the words behind it. A comma straight after the
-number left the value unread in a `signoff sim` run, so the words go in parentheses. A run took 13 to 17 minutes on the shared machine, nearly all of it in the transient.
+number left the value unread in a `signoff sim` run, so the words go in parentheses.
+
+The estimate reads only the amplitude of the transient, so the steady deck runs 1.0 us at a 10 ps
+largest step. Its kick is sized from a coarse run exactly as in the steady bench (running note),
+which brings the swing within 0.2% of the steady bench's by the last 100 cycles. run_ppm is still
+printed as a check, but the 10 ps step lowers it by (w h)^2/12, 64 ppm, and duftia.running prints
+that figure for the window as run_step_ppm. run_ppm is therefore about 48 ppm below the steady
+bench's run_ppm, which runs at 5 ps. A corner took about 3 minutes on the shared machine, against
+11 to 12 minutes with the earlier 2.4 us run at 5 ps.
 
 ## Equations
 
@@ -109,6 +117,23 @@ the same run (5.56 and -69 at tt, 3.06 and 45 at ff_hot, 7.27 and -332 at ss_hot
 and run_ppm with the steady bench's, which checks the port and amplitude inputs. At the ss
 corners the phase zero lies furthest from series resonance, and there C0 lowers the loaded Q
 from 772 and 774 (first order) to 594 and 570. The flicker corner is 1.7 to 4.0 MHz.
+
+The shorter amplitude run changes these figures by less than 0.02 dB. `signoff sim
+signoff/duftia.toml phase_noise --corner C --samples 0` on the extracted core, before at b03a328
+(2.4 us at 5 ps, 25 fC kick) and after at ad16372 (1.0 us at 10 ps, sized kick):
+
+| Figure | tt before | tt after | ff_hot before | ff_hot after |
+|---|---|---|---|---|
+| l_1khz_dbc (dBc/Hz) | -56.376 | -56.367 | -57.434 | -57.422 |
+| floor_dbc (dBc/Hz) | -139.067 | -139.058 | -139.018 | -139.006 |
+| run_vpp (V) | 0.2514 | 0.2511 | 0.3023 | 0.3019 |
+| run_ppm | -144.6 | -192.0 | 14.1 | -34.3 |
+| run_step_ppm | | -64.0 | | -64.0 |
+| Run time (s) | 694 | 177 | 647 | 174 |
+
+run_vpp is 0.1% lower, the rest of the old run's settling (running note), which raises both
+figures by 0.01 dB. run_ppm moves by the 48 ppm of the coarser step and about 1 ppm of settling.
+The noise and port figures are the same to every printed digit.
 
 Before the duty servo, runs of `signoff sim` at tt (in the project's configuration) and at
 ff_hot and ss_hot (scratch configurations of the same bench) gave the same two figures within

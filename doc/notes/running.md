@@ -3,10 +3,72 @@
 The loop bench finds where the small-signal loop phase is zero. The oscillator itself runs where
 the phase of its large-signal loop is zero, once the amplitude has settled and the loop gain has
 compressed to one. The steady bench measures that running frequency from the rising zero
-crossings of res_drv over the last 100 cycles of a 2.4 us run (duftia.running), and our own row
-running_ppm holds it within 500 ppm of series resonance at every corner. Our target is 220 ppm.
-The figure is printed uncorrected. Trapezoidal integration at the deck's 5 ps largest step lowers
-it by at most about 16 ppm, and rising against falling crossings differ by 3 to 6 ppm.
+crossings of res_drv over the last 100 cycles of a 1.6 us run at a 5 ps largest step
+(duftia.running), and our own row running_ppm holds it within 500 ppm of series resonance at every
+corner. Our target is 220 ppm. The figure is printed uncorrected. Trapezoidal integration lowers
+the frequency by (w h)^2/12 for a step h, 16 ppm at 5 ps. duftia.running averages that over the
+window's own steps by their length and prints it as run_step_ppm, which has been -16.0 ppm at every
+corner run. Rising against falling crossings differ by 3 to 6 ppm.
+
+## Kick and run length
+
+The amplitude control settles slowly. Its detector charges the 1 pF on agc, and once the swing is
+near its working level that integrator and the AC coupling of XAG (ap, aq) creep towards their
+final levels with a time constant of 0.5 to 0.8 us. The running frequency follows them by up to
+200 ppm, so the run must last until they have settled, not merely until the swing looks steady.
+
+The earlier kick (25 fC, 100 uA for 250 ps) left the resonator at about a quarter of its working
+charge. The first cycles at small-signal gain still swung res_drv to about twice its working level,
+but the control's integrator came only part of the way and crept for the rest of the 2.4 us run.
+How fast the control settles depends on where the resonator starts. We kicked a scratch copy of
+the steady deck (10 ps largest step, so 48 ppm lower throughout) with other pulses. The run_ppm at
+1.6 us and at the end of the 2.4 us run, in ppm:
+
+| Kick | tt, 1.6 us | tt, 2.4 us | ss_hot, 1.6 us | ss_hot, 2.4 us |
+|---|---|---|---|---|
+| 10 fC (ss_hot), 12.5 fC (tt) | -196.4 | -192.4 | -460.1 | -441.8 |
+| 62.5 fC, 0.6 to 0.7 of the working charge | -191.7 | -190.9 | -442.2 | -438.5 |
+| 150 fC, 1.5 to 1.8 times the working charge | -181.1 | -188.7 | -422.5 | -434.7 |
+
+Fitted to their last points, the runs tend to about -190.7 at tt and -437.5 at ss_hot. A kick
+below the working charge leaves the integrator short of its level, and one above it overshoots the
+integrator and lets the resonator shed energy at its own rate. Both take microseconds. A fixed
+kick would therefore have to follow the working amplitude, which a redesign of the input stage can
+move.
+
+The deck therefore sizes the kick from the circuit. In its control section a coarse run (20 ps
+largest step, 0.5 us) from the 25 fC kick reads the swing between 0.4 and 0.5 us (sizing_vpp),
+which comes out 5 to 9% above the working swing. The pulse is then set to leave three quarters of
+the motional charge at that swing, Vpp / (2 Rm w) with Rm = 530 ohm (kick_fc, 63 to 84 fC at the
+corners below), and the measured run starts again from zero. The coarse run costs a few percent
+of the bench's time. If it had no swing, the kick would be tiny and duftia.running would refuse the
+unsettled window, so the bench fails rather than report a wrong figure.
+
+With the sized kick the frequency moves by at most 0.7 ppm over the last 0.2 us at every corner
+run, and extrapolating that tail puts the 1.6 us figure within about 1 ppm of its settled value
+(0.4 ppm at tt, 1.0 ppm at ss_hot). The 2.4 us run with the old kick was 1.1 to 3.5 ppm from its
+settled value, always on the side it came from. The drift and swing tests of duftia.running pass
+with at least 40 times margin at 1.6 us.
+
+The steady bench before and after (`signoff sim signoff/duftia.toml steady --corner C --samples
+0`, one corner at a time, two runs at once on the shared machine, extracted core, bias and buffer
+on the schematic; before at b03a328 with the 2.4 us run, after at ad16372):
+
+| Figure | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|---|---|
+| run_ppm | -144.00 | -142.97 | -392.72 | -388.57 | 62.39 | 59.39 | 14.78 | 13.77 |
+| run_step_ppm | | -16.0 | | -16.0 | | -16.0 | | -16.0 |
+| run_vpp (V) | 0.2514 | 0.2509 | 0.3030 | 0.3024 | 0.2304 | 0.2295 | 0.3024 | 0.3015 |
+| duty_pct | 49.696 | 49.697 | 50.261 | 50.262 | 49.131 | 49.125 | 49.962 | 49.960 |
+| power_mw | 11.059 | 11.065 | 8.296 | 8.300 | 15.239 | 15.234 | 18.835 | 18.831 |
+| sizing_vpp (V) | | 0.2695 | | 0.3278 | | 0.2451 | | 0.3174 |
+| kick_fc | | 68.8 | | 83.7 | | 62.6 | | 81.1 |
+| Run time (s) | 685 | 468 | 624 | 481 | 609 | 475 | 647 | 476 |
+
+Both runs use the same 5 ps step, so the step error is the same. The run_ppm changes of 1.0 to
+4.2 ppm are the old run's unfinished settling, and in each case the new figure lies nearer the
+settled value that both runs' tails point to. The swing is 0.2 to 0.4% lower for the same reason,
+duty moves by at most 0.006 points, and power by at most 0.06%. ss_cold was not run.
 
 ## The fault
 
