@@ -45,8 +45,8 @@ of the bench's time. If it had no swing, the kick would be tiny and duftia.runni
 unsettled window, so the bench fails rather than report a wrong figure.
 
 With the sized kick the frequency moves by at most 0.7 ppm over the last 0.2 us at every corner
-run, and extrapolating that tail puts the 1.6 us figure within about 1 ppm of its settled value
-(0.4 ppm at tt, 1.0 ppm at ss_hot). The 2.4 us run with the old kick was 1.1 to 3.5 ppm from its
+run, and extrapolating that tail puts the 1.6 us figure within about 2 ppm of its settled value
+(0.4 ppm at tt, 1.0 ppm at ss_hot, 1.6 ppm at ss_cold). The 2.4 us run with the old kick was 1.1 to 3.5 ppm from its
 settled value, always on the side it came from. The drift and swing tests of duftia.running pass
 with at least 40 times margin at 1.6 us.
 
@@ -68,7 +68,10 @@ on the schematic; before at b03a328 with the 2.4 us run, after at ad16372):
 Both runs use the same 5 ps step, so the step error is the same. The run_ppm changes of 1.0 to
 4.2 ppm are the old run's unfinished settling, and in each case the new figure lies nearer the
 settled value that both runs' tails point to. The swing is 0.2 to 0.4% lower for the same reason,
-duty moves by at most 0.006 points, and power by at most 0.06%. ss_cold was not run.
+duty moves by at most 0.006 points, and power by at most 0.06%. At ss_cold, run after ad16372
+only, the bench gave run_ppm -371.99 (run_step_ppm -16.0), run_vpp 0.2347 V, duty 50.108% and
+6.700 mW with a 62.0 fC kick in 454 s, against -376, 0.235 V, 50.1% and 6.70 mW in the signoff run
+of 9c07e7f that the datasheet reports.
 
 ## The fault
 
