@@ -135,7 +135,7 @@ run_vpp is 0.1% lower, the rest of the old run's settling (running note), which 
 figures by 0.01 dB. run_ppm moves by the 48 ppm of the coarser step and about 1 ppm of settling.
 The noise and port figures are the same to every printed digit. At ss_cold, ss_hot and ff_cold
 (after only, same command) l_1khz_dbc came to -54.70, -58.03 and -53.92 dBc/Hz and floor_dbc to
--139.38, -140.63 and -138.16 dBc/Hz, within 0.1 dB of the results table above, at 160 to 176 s a
+-139.38, -140.63 and -138.16 dBc/Hz, within 0.1 dB of the rounded results table above, at 160 to 176 s a
 corner.
 
 Before the duty servo, runs of `signoff sim` at tt (in the project's configuration) and at
