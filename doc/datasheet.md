@@ -44,19 +44,23 @@ corner.
   device. It sources 50 uA from ibias into the core's NMOS diode at typical, and trim0 and
   trim1 add switched branches to it.
 - duftia_mirror turns ibias into nbias and pbias (each with a 16 MHz RC filter) and into vcg
-  from a one-twentieth replica of the input device over a twenty-times sink.
-- duftia_preamp: the common-gate input carries 0.63 mA over a 430 ohm sink. A 1:1 PMOS
-  mirror and a 1:2 NMOS mirror pass the signal current into the TIA input. The NMOS mirror's
-  output degeneration is bypassed by 2.8 pF from 170 MHz, which raises its gain near 441 MHz
-  and gives lead there.
+  from a quarter-size replica of the input device over a four-times sink. Its NMOS diode and
+  copy are 20 x 2 um, so that their flicker noise stays out of the loop.
+- duftia_preamp: the common-gate input carries 0.1 mA over a 4 kohm sink. A complementary
+  booster (2 mA at tt), AC-coupled from res_sns and biased from a replica fed by pbias, drives
+  the common-gate gate through 2 pF, so the input resistance is about 45 ohm at this small
+  current. A 1:3 PMOS mirror and a 3:4 NMOS mirror pass four times the signal current into
+  the TIA input. The NMOS mirror's output degeneration is bypassed by 1.1 pF from 240 MHz,
+  which raises its gain near 441 MHz and gives lead there.
 - duftia_tia: a common-source device with a 1 kohm load and 3.1 kohm of Rf. Its PMOS sources
   supply the NMOS mirror's current at the TIA input. Three quarters come from pbias, and a
   200 kHz servo that senses tia_out sets the rest. An amplitude control shunts Rf once the
   swing at tia_out passes its threshold, so that the loop gain settles at one with every
   stage near its small-signal phase.
-- duftia_gain: a common-source stage at 2.3 mA, set by a one-twentieth replica from nbias
-  and AC coupled from tia_out, into 120 ohm. Its 200 ohm degeneration is bypassed by 4.8 pF
-  from 167 MHz, an RC lead that peaks near 441 MHz.
+- duftia_gain: a common-source stage at 1.1 mA, set by a one-tenth replica from nbias
+  and AC coupled from tia_out, into 120 ohm. Its 600 ohm degeneration is bypassed by 1.6 pF
+  from 166 MHz, an RC lead that peaks near 441 MHz. Its gain (load over degeneration) sets
+  the drive-port amplitude for a given swing at tia_out, where the amplitude control acts.
 - duftia_buffer: a 200 fF coupling capacitor into a self-biased first stage with a 300 kohm
   feedback resistor, then a tapered chain of inverters. A hold copy of the second stage gives
   the chain hysteresis, so that with no signal clk_out rests at a rail. The first two stages
@@ -92,10 +96,11 @@ The trim pins raise ibias, and with it every stage's current, for resonators of 
 At code 11 with an 800 ohm resonator the loop gain is 6.51 at ss_cold and 5.57 at ss_hot
 (loop bench, E, own row loop_gain_trim11, at least 1.5).
 
-Trim raises the loop gain only at the ss corners. At tt it leaves it within 3%, and at the ff
-corners it lowers it, so a resonator of 1,500 ohm does not start at ff_hot with code 11. These
-are model figures, from `make model-record` at commit d47815a (model note). Code 00 is the
-setting for the specified 530 ohm resonator.
+Trim does not raise the loop gain. On transistors with the boosted input it lowers it by 5 to
+14% from code 00 to code 11 (loop bench by hand, schematic core, trim note), because every
+gain of the amplifier is set by a ratio and a larger ibias only loads the stages harder. This
+is open (signoff/pending, record_trim_ff). Code 00 is the setting for the specified 530 ohm
+resonator.
 
 ## What changed for 1.8 V SKY130
 
@@ -104,17 +109,22 @@ Temperature-Compensated High Frequency MEMS-CMOS Reference Oscillators, section 
 current-mirror input with a local feedback loop in 0.18 um. With SKY130's thresholds at 1.62 V
 that stack does not fit, so:
 
-- the input is a plain common-gate device over a resistor, with its gate bypassed;
+- the input is a common-gate device over a resistor, whose gate a complementary booster drives
+  through a coupling capacitor (the reference's local feedback loop, carried by AC coupling
+  because the DC stack does not fit). The first circuit's plain common-gate input, with its
+  gate bypassed, missed the noise row by a factor of three (noise note);
 - a second mirror (NMOS) follows the PMOS mirror, which also sets the loop's sign;
 - the plan's bleed was dropped, because it put the PMOS mirror's pole near 300 MHz;
 - the NMOS mirror's degeneration is bypassed to buy back phase and bandwidth at the slow
   corners;
 - part of the TIA's input source is servoed, because a fixed source left a corner-dependent
   part of the 1.26 mA mirror current in Rf;
-- the gain stage runs at 2.3 mA into 120 ohm rather than 3.6 mA into 80 ohm, which keeps
-  typical power near 11 mW, so it cannot swing far without clipping. An amplitude control
-  holds the swing where it stays linear, because the clipped stage ran the oscillator 300 to
-  1,300 ppm below its phase zero (schematic of the first circuit, running-frequency note);
+- the gain stage runs at 1.1 mA into 120 ohm rather than 3.6 mA into 80 ohm. An amplitude
+  control holds the swing where the stages stay near linear, because a clipped stage ran the
+  oscillator 300 to 1,300 ppm below its phase zero (schematic of the first circuit,
+  running-frequency note). With the boosted input the drive port runs near 0.1 to 0.15 Vpp,
+  because the motional current at that swing is already comparable with the 0.1 mA
+  common-gate current, which sets the input noise (design review, finding 16);
 - that control's switch works near ground through coupling capacitors. At 1.62 V a MOS
   resistor across Rf at the TIA's 0.8 V gets too little gate drive, which is the reference's
   way of tuning a feedback TIA's gain (the dissertation cited above, section 2.5).
