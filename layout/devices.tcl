@@ -7,8 +7,9 @@ proc device {name type args} {
 
 set devices {}
 
-# A viasrc below 100 leaves metal on only one end of the generator's odd fingers, which are the
-# drains of XCG, XMD, XMO, XN1, XN2, XTPA, XTPB, XT and XG. It cuts their coupling to the sources.
+# A viasrc below 100 leaves metal on only one end of the generator's odd strips, which are the
+# drains of XCG, XN1, XN2, XTPA, XTPB, XT and XG. It cuts their coupling to the sources. The PMOS
+# mirror has its drains on the even strips, so it takes viadrn instead.
 
 # MIRROR
 device mn0 nfet_01v8 w 10 l 2 nf 2
@@ -26,9 +27,9 @@ device cp cap_mim_m3_1 w 22 l 22
 
 # PRE-AMPLIFIER
 device bn nfet_01v8 w 10 l 0.2 nf 10
-device bnd nfet_01v8 w 10 l 0.2 nf 1
+device bnd nfet_01v8 w 10 l 0.2 nf 1  ;# dummy
 device bp pfet_01v8 w 10 l 0.2 nf 14
-device bpd pfet_01v8 w 10 l 0.2 nf 1
+device bpd pfet_01v8 w 10 l 0.2 nf 1  ;# dummy
 device br nfet_01v8 w 2.5 l 0.2 nf 1
 device bs pfet_01v8 w 6 l 0.25 nf 1
 device rb res_high_po_0p35 w 0.35 l 9.955 nx 16
@@ -36,8 +37,8 @@ device cb cap_mim_m3_1 w 22 l 22
 device cbo cap_mim_m3_1 w 22 l 22 ny 2
 device cg nfet_01v8 w 6 l 0.15 nf 4 viasrc -35
 device rs res_high_po_1p41 w 1.41 l 16.2
-device mpair pfet_01v8 w 2.7 l 0.15 nf 8 viadrn +35
-device mdummy pfet_01v8 w 2.7 l 0.15 nf 1
+device mpair pfet_01v8 w 2.7 l 0.15 nf 8 viadrn +35  ;# XMO, XMD, XMO by strip
+device mdummy pfet_01v8 w 2.7 l 0.15 nf 1  ;# dummy
 device n1 nfet_01v8 w 3.25 l 0.25 nf 2 viasrc -55
 device n2 nfet_01v8 w 4.35 l 0.25 nf 2 viasrc -55
 device re1 res_high_po_2p85 w 2.85 l 6.05

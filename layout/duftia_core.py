@@ -350,7 +350,7 @@ def abut(names, x, y):
 # beside tia_fb and ap beside tia_out, because coupling between them only adds to XCAQ and XCAP.
 # The slow agc and sgf keep away from tia_out.
 T_NBIAS, T_VDD, T_PBIAS, T_E2, T_SRC, T_VCG, T_SF, T_OUT, T_SGF, T_GATE = \
-    BOTTOM[0], BOTTOM[6], BOTTOM[2], BOTTOM[2], BOTTOM[2], BOTTOM[3], BOTTOM[3], BOTTOM[4], BOTTOM[1], BOTTOM[5]
+    BOTTOM[0], BOTTOM[6], BOTTOM[2], BOTTOM[2], BOTTOM[2], BOTTOM[3], BOTTOM[6], BOTTOM[4], BOTTOM[1], BOTTOM[5]
 T_AQ, T_DG, T_AGC, T_AP, T_FB = BOTTOM[8], BOTTOM[3], BOTTOM[7], BOTTOM[5], BOTTOM[9]
 T_BN, T_BP, T_CG, T_IN = BOTTOM[4], BOTTOM[5], BOTTOM[6], BOTTOM[9]
 M_PBIAS, M_PD0, M_SP0, M_SP1, M_TOP, M_GB, M_SA, M_IN, M_SG, M_SGF = \
@@ -604,6 +604,9 @@ def tia(x, band, nets):
     nets["top"] = [pad(load.ends(0)[1])]
     via(column, line, M2, M3)
     nets["tia_out"] = [(column, line)]
+    # XCSF fills the band under the TIA's gain device, ahead of the arrays that the amplitude
+    # control lines up with its own devices.
+    filter_cap = place("csf", band)
     n_amplitude, p_amplitude, right = amplitude(load.x1 + 3.0, band, nets)
 
     # The gain stage's coupling capacitor is kept next to the TIA, to shorten tia_out.
@@ -668,7 +671,6 @@ def tia(x, band, nets):
     control = hang("cagc", upper_n, upper_n.x1 + 1.5, upper_n.x0 - 1.5)
     nets["agc_cap"].append(top_plate(control, upper_n.x1 + 1.5 - upper_n.x0))
     nets["vss_caps"].append(bottom_plate(control, -1.5))
-    filter_cap = place("csf", band)
     nets["sf"].append(top_plate(filter_cap, 12.0))
     nets["vss_caps"].append(bottom_plate(filter_cap, 30.0))
     gate_cap = hang("csg", upper_p, upper_p.x0 - 1.5, upper_p.x1 + 1.5)
