@@ -350,7 +350,7 @@ def abut(names, x, y):
 # beside tia_fb and ap beside tia_out, because coupling between them only adds to XCAQ and XCAP.
 # The slow agc and sgf keep away from tia_out.
 T_NBIAS, T_VDD, T_PBIAS, T_E2, T_SRC, T_VCG, T_SF, T_OUT, T_SGF, T_GATE = \
-    BOTTOM[0], BOTTOM[6], BOTTOM[2], BOTTOM[2], BOTTOM[2], BOTTOM[3], BOTTOM[6], BOTTOM[4], BOTTOM[1], BOTTOM[5]
+    BOTTOM[0], BOTTOM[6], BOTTOM[2], BOTTOM[2], BOTTOM[2], BOTTOM[3], BOTTOM[2], BOTTOM[4], BOTTOM[1], BOTTOM[5]
 T_AQ, T_DG, T_AGC, T_AP, T_FB = BOTTOM[8], BOTTOM[3], BOTTOM[7], BOTTOM[5], BOTTOM[9]
 T_BN, T_BP, T_CG, T_IN = BOTTOM[4], BOTTOM[5], BOTTOM[6], BOTTOM[9]
 M_PBIAS, M_PD0, M_SP0, M_SP1, M_TOP, M_GB, M_SA, M_IN, M_SG, M_SGF = \
