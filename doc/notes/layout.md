@@ -5,7 +5,7 @@ Every device comes from the kit's Magic generators (sky130A.tcl), which layout/d
 runs in batch into build/gds/duftia_devices.gds. The script places those cells by hand-chosen
 offsets, joins fingers and segments, and wires the nets with straight or L-shaped runs.
 `make layout` writes build/gds/duftia_core.gds in about 2 s, and `signoff extract
-signoff/duftia_core.toml duftia_core` takes about 3 s.
+signoff/duftia_core.toml duftia_core` takes about 4 s.
 
 ## Floorplan
 
@@ -28,112 +28,158 @@ The devices sit in two rows above one band of MIM arrays.
 - The script tells source and drain strips from gate pads by height. Anything taller than
   0.5 um is a strip (gate pads are 0.23 um tall).
 - On the devices whose drains carry the signal (XCG, XMD, XMO, XN1, XN2, XTPA, XTPB, XT, XG),
-  the generator puts metal on only the end of each drain finger where its bar lands (viasrc in
-  devices.tcl). The rest of the finger is li, which cuts the side coupling to the source strips.
-  The li adds some series resistance in the drains. It is not in the extraction (capacitance
-  only) and has not been simulated.
+  the generator puts metal on only the end of each drain finger where its bar lands (viasrc,
+  or viadrn for the PMOS mirror, in devices.tcl). The rest of the finger is li, which cuts the
+  side coupling to the source strips. The li adds some series resistance in the drains. It is
+  not in the extraction (capacitance only) and has not been simulated.
 - The side bar that joins a device's top and bottom gate bars runs along its guard ring. It is
   left out where every finger has both contacts, and kept where the generator alternates them.
+- XRS1 and XRS2 of the gain stage (19.9 um long) are taller than the row. Their ring sits 1 um
+  low, inside the vss rail that already holds their bottom pads, so the top pads stay 0.85 um
+  below the vdd rail.
 
 From left to right the regions follow the signal: mirror, pre-amplifier, TIA, gain stage.
 Each has its own function in the script. The amplitude control and detector have their own
 function too, which the TIA calls to place them between its load (XRD) and XRSF, close to
-tia_out. Below them the band holds XCAQ, XCD and the two XCAP units in that order. XCAQ's
-bottom-plate riser lines up with XAG's own aq column, and tia_fb reaches XCAQ's near end. The
-coupling capacitor (XCC) follows. XCD, XCAP and XCC join their top plates on one m4 bus, so
-tia_out needs a channel track only as far as XCD and never runs beside tia_fb's track. The gain
-device's gate is taken from XCC's near end.
+tia_out. Under the TIA's gain device the band holds XCSF, then XCAQ, XCD and the two XCAP
+units in that order. XCAQ waits for XAG, so that its bottom-plate riser lines up with XAG's
+own aq column, and tia_fb reaches XCAQ's near end. The coupling capacitor (XCC) follows. XCD,
+XCAP and XCC join their top plates on one m4 bus, so tia_out needs a channel track only as far
+as XCD and never runs beside tia_fb's track. The gain device's gate is taken from XCC's near
+end.
+
+## Pre-amplifier
+
+The region runs from the mirror's replica column to the TIA's gain device, and the NMOS row
+holds, from left to right:
+
+| Devices | Part |
+|---|---|
+| XRBS, XBR, XRBN1 to XRBN16 | Booster replica, with XBS above it in the PMOS row |
+| XBN between two dummies | Booster pull-down, with XBP between two dummies above it |
+| XRBF1 to XRBF16 | Booster feedback, boost_out at its left end and bp at its right |
+| XRG1 to XRG16 | Common-gate bias, vcg at its left end and cg at its right |
+| XCG, XRS | Common-gate input and its sink, with XMD and XMO above XCG |
+| XRE2A, XRE1, XRE2B | NMOS mirror degeneration |
+| XN2, XN1, XN1, XN2 between two dummies | NMOS mirror, tia_in leaving on its right |
+
+The band below holds XCBN, XCBO1 and XCBO2 (one column), XCBP and XCE in that order. bn, bp,
+cg and res_sns each take a channel track to their capacitors, and vcg keeps the track it used
+before.
+
+- d1 is one m3 drop of 22 um. XMD is the middle strip of the PMOS mirror cell, and that strip
+  stands right above XCG's middle strip. The drop takes XCG's drain bar, the mirror's bottom
+  gate bar and XMD's drain on its way. No other net runs beside it, and the channel tracks it
+  crosses carry bias nets only.
+- boost_out climbs from XBN's drain bar to XBP's in the column right of the two devices and
+  carries the boost_out label. The boost_gate riser comes up from XCBO's bottom-plate bus 1 um
+  to its right and ends in the boost_gate label, so the two pins stand 1 um apart.
+- XCG takes its source bar low, at the height of XRS's bottom pad, which carries the res_sns
+  label. XRS's top end reaches the vss rail through an m2 jog and an m1 drop beside it.
+- The gates of XBN, XBP, XCG and the PMOS mirror, and the NMOS mirror's diode, are taken from
+  the bottom gate bar through a via 50 nm below it, which keeps the m1 pad clear of the strips
+  above.
+- The replica XMR stays in the mirror region, so XCG and XMR are now 77 um apart. Before this
+  redraw they stood 3 um apart.
 
 ## Matching
 
 | Devices | Arrangement |
 |---|---|
-| XMD, XMO (1:1 PMOS mirror) | Units of two fingers, dummy A B B A dummy, shared guard-ring sides |
-| XN1, XN2 (1:2 NMOS mirror) | Units of two fingers, dummy B A B B A B dummy |
-| XRE1, XRE2A, XRE2B | One three-segment generator cell, XRE1 in the middle |
-| XCG and XMR, XG and XGR | Same orientation, 3 um and 2 um apart |
+| XMD, XMO (1:3 PMOS mirror) | One 8-finger cell, drains O O D O O by strip (O O O D D O O O by finger), a dummy at each end |
+| XN1, XN2 (3:4 NMOS mirror) | Units of two fingers, dummy B A A B dummy |
+| XBN, XBP | Each between two single-finger dummies of its own finger width |
+| XRE2A, XRE1, XRE2B | Three cells 1 um apart, XRE1 in the middle |
+| XCG and XMR | Same orientation, 77 um apart |
+| XG and XGR | Same orientation, 2 um apart |
 | XTPA and XMP0 | Same orientation, 3 um apart in the PMOS row |
-| XMN0, XMN1 | Abutted, sources in the middle |
+| XMN0, XMN1 | Abutted two-finger cells, drains in the middle of each |
 | XDB, XDET | Abutted, sources in the middle |
 | XSK and XDB | Same orientation, rings 1 um apart, bottom gate bars joined |
 | XPM1, XPM2 | One four-finger cell, vdd dd vdd agc vdd |
 
+XN1 has fingers of 3.25 um and XN2 of 4.35 um, so their units differ in ring height. Units of
+different height cannot share a ring side (see the failures below), so the XN1 pair stands
+1 um from each XN2 unit. The gate bars of the three groups are joined along the bottom.
 Dummies have gate, drain and source on one m1 plate tied to their rail, so LVS drops them.
 
 ## Changes to the cells
 
-The drawn cells carry no wire loads. Two kinds of device were rewritten for LVS, each with
-the same total value at tt.
-
-- MIM capacitors above 30 um are split into equal units, since the generator stops at 30 um
-  and LVS compares the units' w and l. The unit sides keep the total area with the model's
-  0.15 um edge growth: XCB in 4 of 22.425 um, XCSF in 4 of 22.275 um and XCC in 2 of 22.3 um.
-  The later cells give XCE (9 of 11.1 um), XCS (4 of 24.4 um) and XCAP (2 of 30 um) in units
-  already.
-- XRN, XRPF, XRR, XRG and XRSF are drawn as 2, 2, 2, 4 and 20 straight segments in series.
-  XRAP, XRAQ and XRDB came from the cells as 10 segments each.
-  Every res_high_po instance adds a fixed end resistance (526 ohm at 0.69 um and 963 ohm at 0.35
-  um, at tt), so the segments are shorter than an even split of the old length. The cells now
-  list the same segments, so LVS compares like with like.
-
-An ngspice run of the kit's models puts the segmented XRR and XRSF within 0.2% of the single
-resistors at the low and high resistor corners. By the model's area formula, the split
-capacitors stay within 0.6% of the old ones at the low and high capacitor corners. The redraw
-for the amplitude control changed no cell.
+The drawn cells carry no wire loads. MIM capacitors above 30 um are split into equal units,
+since the generator stops at 30 um and LVS compares the units' w and l: XCSF (4 of 22.275 um)
+and XCC (2 of 22.3 um). The cells give XCBO, XCAP and XCS in units already. Long resistors are
+straight segments in series, as the cells list them: XRN and XRPF (2 each), XRR and the gain
+stage's XRG (4 each), XRSF (20), XRAP, XRAQ and XRDB (10 each), and the pre-amplifier's XRBF,
+XRBN and XRG (16 each). Every res_high_po instance adds a fixed end resistance (526 ohm at
+0.69 um and 963 ohm at 0.35 um, at tt), so the segments are shorter than an even split of the
+length. The cells list the same segments, so LVS compares like with like. This redraw changed
+no cell.
 
 ## Results
+
+From `signoff run signoff/duftia_core.toml` on the layout of commit 9baf9e7 (SIGNOFF PASS),
+and the drawn GDS for the box and the MIM area:
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic rules | No errors |
 | LVS | Match |
-| Bounding box | 418.5 x 108.4 um, 45,346 um2 |
-| MIM (capm) area | 13,612 um2, 30% of the box (union of the capm layer, from the GDS) |
+| Bounding box | 393.8 x 103.6 um, 40,802 um2 |
+| MIM (capm) area | 11,077 um2, 27% of the box (union of the capm layer) |
 | Planted fault layout_mirror_finger | Caught by LVS |
 
-The core_zt row of signoff/duftia_core.toml, on the extracted core:
+The core_zt row on the extracted core, in dBohm (limit 66):
 
-| Corner | core_zt (dBohm) |
-|---|---|
-| tt | 71.9 |
-| ss_cold | 74.6 |
-| ss_hot | 74.4 |
-| ff_cold | 69.1 |
-| ff_hot | 68.5 |
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| core_zt | 81.1 | 83.0 | 83.5 | 78.3 | 78.5 |
 
-The limit is 66 dBohm. The first drawing gave 71.7 dBohm at tt and 69.1 dBohm at ff_hot,
-before the cells gained the amplitude control.
+The duftia.toml benches at ss_hot (`signoff sim signoff/duftia.toml BENCH --corner ss_hot
+--samples 0`) give the following on the extracted core. The schematic column comes from a
+scratch copy of that configuration without the core's layout key, with the same cells.
 
-Extracted capacitance of the nets that set the loop phase, in fF:
+| Figure at ss_hot | Extracted core | Schematic | Limit |
+|---|---|---|---|
+| tia bw_ghz | 1.62 | 2.21 | at least 1.2 |
+| tia amp_phase_deg at 441 MHz | -18.0 | 2.7 | |
+| tia peaking_db | 7.6 | 7.7 | |
+| loop f_offset_ppm | -153 | 73 | within 500 |
+| loop loop_gain | 9.96 | 9.92 | at least 1.5 |
+| boost_loop pm_deg | 63.3 | 63.0 | at least 45 |
+
+The layout costs about 20 deg of drive phase at 441 MHz, twice the 10 deg of the earlier
+drawing, and we have not ranked the nets behind it for this drawing. Other corners were not
+run.
+
+Extracted capacitance of the nets that set the input and the loop phase, in fF:
 
 | Net | Total | Largest parts |
 |---|---|---|
-| tia_in | 33 | XTPA source 10, vss 7.5, e2 5.5, vdd 3.5, pbias 2.7 |
-| tia_fb | 92 | aq 80 (XCAQ edge), vss 6.5, agc 2.3, tia_out 0.3 |
-| tia_out | 308 | ap 165 (XCAP edge), gate 90 (XCC edge), dg 25 (XCD edge), vss 22 |
-| aq | 106 | tia_fb 80, vss 21 (XCAQ bottom plate) |
-| ap | 207 | tia_out 165, vss 38 (XCAP bottom plates) |
-| xpreamp d1 | 45 | res_sns 26, vdd 11 |
-| xpreamp d2 | 24 | vss 8.3, vdd 5.5, e2 3.9, e1 3.8, tia_in 1.4 |
-| xgain gate | 128 | tia_out 90, vss 27 (XCC bottom plates), src 5 |
-| dg | 43 | tia_out 25, vss 11 (XCD bottom plate), sgf 3.4 |
+| res_sns | 128 | bp 46 and bn 44 (XCBP and XCBN edges), vss 26, agc 3.5, cg 3.1 |
+| xpreamp d1 | 10 | vdd 4.0, res_sns 2.6, vss 2.1 |
+| xpreamp d2 | 20 | vss 7.9, vdd 4.1, e2 3.5, e1 3.2 |
+| xpreamp cg | 106 | boost_gate 88 (XCBO edge), vss 7.2, agc 4.1, res_sns 3.1 |
+| xpreamp bn | 63 | res_sns 44, vss 11, vcg 2.3, boost_out 2.2 |
+| xpreamp bp | 70 | res_sns 46, vdd 8.6, vss 7.1, boost_out 3.1 |
+| boost_out | 48 | vdd 24, vss 19, bp 3.1, bn 2.2 |
+| boost_gate | 112 | cg 88, vss 22 (XCBO bottom plates) |
+| tia_in | 22 | vss 7.6, sa 4.1, vdd 3.1, e2 2.7 |
+| tia_fb | 91 | aq 80 (XCAQ edge), vss 6.6, agc 2.2, sf 1.4 |
+| tia_out | 308 | ap 165 (XCAP edge), gate 90 (XCC edge), dg 25 (XCD edge), vss 23 |
+| xgain gate | 124 | tia_out 90, vss 26 (XCC bottom plates), src 5.2 |
 
-The parts between the plates of one capacitor only add to that capacitor. For the same reason
-aq runs on the track beside tia_fb and ap on the one beside tia_out, while sgf and agc keep off
-the tracks next to tia_out. The bottom plates of XCAQ and XCAP (20 and 37 fF to the substrate)
-load tia_fb and tia_out in series with 1.8 and 3.6 pF.
+The parts between the plates of one capacitor only add to that capacitor. d1 fell from 45 fF
+in the earlier drawing to 10 fF, and tia_in from 33 to 22 fF. The agc track crosses the
+pre-amplifier on its way to XCAGC, and agc sits on 1 pF, so it adds a few fF to res_sns and cg
+as a load to ground.
 
-After these tables were taken, the NMOS mirror's bypass units grew from 11.1 to 12.5 um, Rf
-went to 3.1 kohm and XSK to 9.2 um. The capacitance
-table above is from the drawing just before that change. The core_zt table is from the present
-drawing (`signoff run signoff/duftia_core.toml`).
+## Earlier drawings
 
-## TIA bandwidth on the extracted core
-
-The larger XCD (400 fF) costs bandwidth on the schematic too, which gives 1.51 GHz at ss_hot.
-The extracted core started at 1.1415 GHz after the detector redraw. We then removed extracted
-capacitors from a copy of the ss_hot tia deck one pair of nets at a time to rank them, and
-changed the layout where it allowed. Each change was kept only if bw_ghz rose and DRC and LVS
+The bandwidth work below was done on the earlier input stage (XCG 240 um wide, 1:1 and 1:2
+mirrors) and shaped the TIA and gain regions, which this redraw kept. The larger XCD (400 fF)
+cost bandwidth on the schematic too. The extracted core started at 1.1415 GHz at ss_hot after
+the detector redraw. We removed extracted capacitors from a copy of the ss_hot tia deck one
+pair of nets at a time to rank them, and kept a change only if bw_ghz rose and DRC and LVS
 stayed clean.
 
 | Change | bw_ghz at ss_hot |
@@ -152,39 +198,12 @@ stayed clean.
 | XCAQ before XCD, XCD on XCAP's top bus | 1.2086 |
 | Partial drain metal on XG | 1.2099 |
 
-The last step gained most because it took XCD's top-plate bus (tia_out) away from the tia_fb
-track. Before it, about 1 fF from tia_fb to tia_out and 1 fF from tia_out to aq cost some 14
-MHz between them in the copied deck. The last layout gives 67.17 dBohm for zt_dbohm at ff_hot
-(limit 66) and -323 ppm for f_offset_ppm in the loop bench at ss_hot (limit 500 ppm either
-way). The margin on the tia_bandwidth row (1.2 GHz) at ss_hot is only 10 MHz. Most of what
-remains is fixed by the devices and the capacitors. In the copied deck the bottom plates of
-XCAP and XCAQ are each worth about 32 MHz, tia_out to vss (mostly the m4 buses and track) 20
-MHz and tia_in to d2 (1.4 fF across XN2) 14 MHz.
-
-## Extracted core in the oscillator benches
-
-These runs are from the first drawing and were not repeated for the redraw. We ran the tia
-and loop benches with the extracted core through a scratch configuration that adds the layout
-key to duftia_core. The decks were copied without their device-current probes (see below).
-
-| Corner | tia bandwidth (GHz) | drive phase at 441 MHz (deg) | loop_gain | f_offset_ppm |
-|---|---|---|---|---|
-| tt | 1.46 | -22.2 | 6.29 | -192 |
-| ss_cold | 1.26 | -40.7 | 6.44 | -464 |
-| ss_hot | 1.21 | -42.5 | 6.64 | -496 |
-| ff_cold | 1.92 | 1.3 | 5.40 | 52 |
-| ff_hot | 1.68 | -8.2 | 4.20 | -42 |
-
-The schematic without wire loads gives 1.38 GHz and -32.0 deg at ss_hot, so the layout costs
-about 0.17 GHz and 10 deg there. The tia_bandwidth (1.2 GHz) and phase_zero_ppm (500 ppm)
-rows hold at ss_hot with little margin. Rerunning the ss_hot tia deck in ngspice with one
-net's extracted capacitance removed at a time shows where the lag comes from: tia_in 4.3 deg, the NMOS mirror gate (d2) 2.5 deg, tia_out
-1.9 deg, the gain device's gate 1.8 deg and the PMOS mirror gate (d1) 1.4 deg. Most of it is
-the side coupling between the generators' full-length m1 strips (tia_in to XTPA's source 17
-fF, d1 to res_sns 39 fF across XCG), not the routing.
-
-Since then the tia and loop benches of signoff/duftia.toml run on the extracted core directly
-(`signoff sim signoff/duftia.toml tia --corner ss_hot --samples 0`), as in the section above.
+The step with XCD gained most because it took XCD's top-plate bus (tia_out) away from the
+tia_fb track. In that copied deck the bottom plates of XCAP and XCAQ were each worth about 32
+MHz, tia_out to vss (mostly the m4 buses and track) 20 MHz and tia_in to d2 (1.4 fF across
+XN2) 14 MHz. Most of the phase lag of that drawing came from side coupling between the
+generators' full-length m1 strips (tia_in to XTPA's source 17 fF, d1 to res_sns 39 fF across
+XCG), not from the routing.
 
 ## Failures met
 
@@ -240,3 +259,19 @@ the riser lines up again.
 **Gate side bars removed everywhere.** Some generators place gate contacts on alternate ends
 of the fingers, so without the side bar their top and bottom bars were separate nets in LVS.
 The side bar is now left out only where the top and bottom pads line up finger by finger.
+
+**Aq riser on XCAP's bus.** The booster made the pre-amplifier's row about 70 um longer than its
+arrays, so XAG's aq column landed over XCAP. The riser joined XCAP's bottom-plate bus, and LVS
+found aq and ap as one net. XCAQ now waits in the band until the aq column falls inside it.
+
+**Band gap under the TIA.** That wait first left 44 um of empty band and a box 436 um wide.
+XCSF moved from behind the amplitude arrays into the gap, and sf moved to the track beside
+sgf, away from ap and tia_out.
+
+**tia_in column on XTPA's source column.** The smaller XTPA brought its sa column to the x of
+the NMOS mirror's tia_in column, and LVS found sa on tia_in. The TIA now starts 5 um after the
+mirror, 1 um further than before.
+
+**Resistors taller than the row.** XRS1 and XRS2 at 19.9 um stand 25.4 um tall, and their top
+pads reached the vdd rail. Their ring now sits 1 um low, as described above.
+
