@@ -11,10 +11,10 @@ loads.
 
 ```
                 +------------------- duftia_core (drawn, extracted) -----------------+
- res_sns ------>| duftia_preamp --(2 x i)--> duftia_tia ==tia_in/tia_fb==           |
-                | CG input, PMOS then NMOS    Rf shunt feedback,  --tia_out-->     |
-                | mirror (bypassed degen.)    servo on its source, duftia_gain -------+--> res_drv
-                |                             amplitude control    CS, RC lead    |  |
+ res_sns ------>| duftia_preamp --(4 x i)--> duftia_tia ==tia_in/tia_fb==           |
+                | CG input with booster       Rf shunt feedback,  --tia_out-->     |
+                | ==boost_out/boost_gate==    servo on its source, duftia_gain -------+--> res_drv
+                | PMOS 1:3, NMOS 3:4 mirror   amplitude control    CS, RC lead    |  |
                 |                duftia_mirror: ibias -> nbias, pbias, vcg          |  |
                 +---------------------------------^----------------------------------+  |
  en, trim0, trim1 --> duftia_bias (beta multiplier, start-up) --ibias                    |

@@ -118,7 +118,7 @@ that stack does not fit, so:
 - the NMOS mirror's degeneration is bypassed to buy back phase and bandwidth at the slow
   corners;
 - part of the TIA's input source is servoed, because a fixed source left a corner-dependent
-  part of the 1.26 mA mirror current in Rf;
+  part of the mirror current in Rf (1.26 mA in the first circuit, 0.4 mA now);
 - the gain stage runs at 1.1 mA into 120 ohm rather than 3.6 mA into 80 ohm. An amplitude
   control holds the swing where the stages stay near linear, because a clipped stage ran the
   oscillator 300 to 1,300 ppm below its phase zero (schematic of the first circuit,

@@ -1,6 +1,11 @@
 # Core design notes
 
-The core is a common-gate input over a 430 ohm sink, a 1:1 PMOS mirror, a 1:2 NMOS mirror
+The input stage is now a boosted common-gate input (0.1 mA over a 4 kohm sink, a
+complementary booster on its gate, a 1:3 PMOS and a 3:4 NMOS mirror), and the gain stage runs
+at half its former current with 600 ohm of degeneration. The noise note gives its design and
+the datasheet its figures. The notes below describe the first core, which they name.
+
+The first core was a common-gate input over a 430 ohm sink, a 1:1 PMOS mirror, a 1:2 NMOS mirror
 with a bypassed degeneration, a resistive shunt-feedback TIA with a DC servo on its input
 source, and a common-source gain stage with an RC lead. Figures below are from `signoff sim`
 runs of the named bench on the schematic, at the corner given.
