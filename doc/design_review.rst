@@ -253,3 +253,56 @@ the built stage does about each.
      - moderate
      - The bias resistors are 160 kohm. The noise bench shows each below 0.2 pA/rtHz.
      - input_noise (per-device table in the noise note)
+
+Review of the drawn core and the model
+--------------------------------------
+
+The drawn core and the model (main at b03a328) were read as cells, benches, the pending list
+and the steady bench's waveforms. Its findings are kept here as 22 to 26.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - bias_start reads 0.00 us at every corner, because the bias is within 5% before vdd
+       reaches 90% of a 1 us ramp, so the row sees no start-up.
+     - moderate
+     - Two cases that can take time, on the same 2 us limit: en rising at a steady supply, and
+       a 100 us supply ramp. The 100 us ramp also reads 0.00 us, but it fails when the bias
+       never starts, and it catches the planted start-up fault.
+     - bias_start_enable and bias_start_slow_ramp at every corner (own rows); the
+       startup_gate_slow_ramp fault
+   * - 23
+     - The trim codes lower the loop gain at the ff corners, so a trim meant for resonators of
+       higher loss does the opposite.
+     - serious
+     - Cause separated on transistors (trim note): every gain is set by a ratio, so a larger
+       ibias raises none of them and only loads the stages harder. Not repaired. A trim that
+       switches a gain-setting resistor is an architecture change.
+     - record_trim_ff in signoff/pending, with the transistor figures in the trim note
+   * - 24
+     - The working amplitude is about 19 dB below the reference's oscillators, which holds
+       the phase-noise floor estimate at -139 dBc/Hz.
+     - moderate
+     - The boosted input lowers the noise factor. Its clipping limit (finding 16) lowers the
+       amplitude further, so the floor gains less than the noise row does.
+     - phase_noise_floor (stretch, printed)
+   * - 25
+     - The flicker corner of the estimate, 1.7 to 4 MHz, comes mostly through the 5 x 0.5 um
+       bias-mirror devices.
+     - moderate
+     - The bias mirror's diode and copy and the gain stage's copy of nbias are 20 x 2 um and
+       50 x 2 um.
+     - phase_noise bench's flicker corner, before and after in the phase-noise note
+   * - 26
+     - CI spends two 600 s transients per corner, one repeated inside the phase-noise bench.
+     - moderate
+     - The steady and phase-noise benches size their kick from a coarse run of the circuit
+       itself and run 1.6 us and 1.0 us (running and phase-noise notes).
+     - CI run time, printed by .ci/run
