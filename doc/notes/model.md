@@ -48,7 +48,7 @@ Fitted parameters in the same run:
 
 At every corner the fit settles on a double real pole (fpole equal to fhigh). The transimpedance fit leaves 0.5 to 1.1 dB and 2 to 8 degrees rms over 30 MHz to 3 GHz, worst at the ss corners above 2 GHz. The tanh leaves 0.65 to 0.85 dB rms against the measured compression, because the amplitude control limits with a sharper knee than a tanh (at tt the gain is 0.99 of its small-signal value at 29 uA and 0.58 at 58 uA).
 
-With the Rf fault (tests/faults/rf_quarter.patch, Rf drawn at a quarter of its length), one `signoff sim` run at ff_hot gave 59.63 dBohm for the model and 59.63 for the transistors (error 0.0014 dB), loop gain 1.18, so the model_zt row of our own fails as it must.
+With the Rf fault of that time (Rf drawn at a quarter of its length), one `signoff sim` run at ff_hot gave 59.63 dBohm for the model and 59.63 for the transistors (error 0.0014 dB), loop gain 1.18, so the model_zt row of our own fails as it must. That was the first input stage. With the boosted input the transimpedance is about 12 dB higher (77.6 dBohm at ff_hot), so Rf at a quarter of its length no longer falls below 66 dBohm, and the planted fault is now Rf at a tenth of its length (tests/faults/rf_tenth.patch, a slipped decimal point); one `signoff sim` of the tia bench at ff_hot with it gave 65.2 dBohm.
 
 ## What the model leaves out
 
