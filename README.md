@@ -23,56 +23,66 @@ loads.
 
 ## Results
 
-From `signoff run signoff/duftia.toml` at commit 9c07e7f, on the extracted core with the bias
-and the buffer from their schematics, except the buffer bench (buffer alone) and the model
-rows (the Verilog-A model fitted at each corner). The worst corner is the one nearest the
-limit. The datasheet gives every corner, the plain figures beside the rows' and the records.
+From `signoff run signoff/duftia.toml` at commit fe2e3d1 (SIGNOFF FAIL: buffer_quiet missed,
+and the two Rf faults of that commit no longer caught, see below), on the extracted core with
+the bias and the buffer from their schematics, except the buffer bench (buffer alone) and the
+model rows (the Verilog-A model fitted at each corner). The worst corner is the one nearest the
+limit. The datasheet gives every corner and the plain figures beside the rows'.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| loop_gain | at least 1.5 | 5.56 | 3.06 (ff_hot) | met |
-| phase_zero_ppm | within 500 ppm | -69 | -332 (ss_hot) | met |
-| tia_zt (dBohm) | at least 66 | 71.9 | 67.6 (ff_hot) | met |
-| tia_bandwidth (GHz, against 10 MHz) | at least 1.2 | 1.51 | 1.25 (ss_hot) | met |
-| tia_phase_margin (deg) | at least 45 | 77.7 | 71.3 (ss_cold) | met |
-| input_noise (pA/rtHz) | at most 10 | 25.8 | 31.4 (ff_hot) | missed, pending |
-| startup_growth (tt) | at least 1.1 | 33.3 |  | met |
-| supply_power (tt, oscillator bench, mW) | at most 14 | 10.96 |  | met |
+| loop_gain | at least 1.5 | 6.73 | 3.79 (ff_hot) | met |
+| phase_zero_ppm | within 500 ppm | +43 | +218 (ff_cold) | met |
+| tia_zt (dBohm) | at least 66 | 81.1 | 77.6 (ff_hot) | met |
+| tia_bandwidth (GHz, against 10 MHz) | at least 1.2 | 1.94 | 1.62 (ss_hot) | met |
+| tia_phase_margin (deg) | at least 45 | 74.7 | 70.7 (ss_cold) | met |
+| input_noise (pA/rtHz) | at most 10 | 7.46 | 8.85 (ff_hot) | met |
+| startup_growth (tt) | at least 1.1 | 10.5 |  | met |
+| supply_power (tt, oscillator bench, mW) | at most 14 | 10.26 |  | met |
 | bias_start (us) | at most 2 | 0.00 | 0.00 | met |
-| buffer_duty (%) | 45 to 55 | 50.2 | 50.5 (ss_hot) | met |
+| buffer_duty (%, 0.09 Vpp drive) | 45 to 55 | 50.2 | 50.4 (ss_hot) | met |
 | buffer_rise (ps) | at most 150 | 82 | 108 (ss_cold) | met |
 | buffer_fall (ps) | at most 150 | 75 | 101 (ss_hot) | met |
-| buffer_start (us) | at most 2 | 0.00 | 0.22 (ss_cold) | met |
-| loop_gain_mismatch (30 samples, tt) | at least 1.5 | 5.34 to 5.71 |  | met |
+| buffer_start (us) | at most 2 | 0.00 | 0.23 (ss_cold) | met |
+| loop_gain_mismatch (30 samples, tt) | at least 1.5 | 6.50 to 6.88 |  | met |
 | bias_mismatch (30 samples, tt, sigma over mean) | at most 5% | 1.7% |  | met |
-| model_agreement (dB, model against transistors) | at most 1 | 0.014 | 0.025 (ss_cold) | met |
-| phase_noise_1khz (estimate, dBc/Hz, stretch) | at most -85 | -56.4 | -53.9 (ff_cold) | missed, printed only |
-| phase_noise_floor (estimate, dBc/Hz, stretch) | at most -150 | -139.1 | -138.2 (ff_cold) | missed, printed only |
+| model_agreement (dB, model against transistors) | at most 1 | 0.013 | 0.041 (ss_hot) | met |
+| phase_noise_1khz (estimate, dBc/Hz, stretch) | at most -85 | -67.6 | -64.0 (ff_cold) | missed, printed only |
+| phase_noise_floor (estimate, dBc/Hz, stretch) | at most -150 | -141.4 | -139.6 (ff_cold) | missed, printed only |
 
 Rows of our own configuration:
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| buffer_duty_oscillating (%, steady bench) | 45 to 55 | 49.7 | 49.1 (ff_cold) | met |
-| running_ppm | within 500 ppm | -144 | -393 (ss_hot) | met |
-| supply_power_oscillating (tt, mW) | at most 14 | 11.06 |  | met |
-| loop_gain_trim11 (800 ohm, ss corners) | at least 1.5 |  | 5.57 (ss_hot) | met |
-| tia_servo_overshoot (%) | at most 20 | 0 | 0.002 (ff_hot) | met |
-| trim0_step (%) | 22.5 to 27.5 | 24.9 | 24.8 (ff_cold) | met |
-| trim1_step (%) | 45 to 55 | 49.9 | 49.7 (ff_cold) | met |
-| enable_off_current (uA) | at most 20 | 0.94 | 10.96 (ff_hot) | met |
+| buffer_duty_oscillating (%, steady bench) | 45 to 55 | 49.3 | 49.3 (tt) | met |
+| running_ppm (5 ps step, -16 ppm step error not corrected) | within 500 ppm | -121 | -423 (ss_hot) | met |
+| supply_power_oscillating (tt, mW) | at most 14 | 10.31 |  | met |
+| loop_gain_trim11 (800 ohm, ss corners) | at least 1.5 |  | 6.87 (ss_cold) | met |
+| boost_loop_margin (deg) | at least 45 | 63.3 | 63.1 (ff_cold) | met |
+| tia_servo_overshoot (%) | at most 20 | 0 | 0.0003 (ss_cold) | met |
+| trim0_step (%) | 22.5 to 27.5 | 24.95 | 24.90 (ff_hot) | met |
+| trim1_step (%) | 45 to 55 | 49.9 | 49.8 (ff_hot) | met |
+| enable_off_current (uA) | at most 20 | 1.03 | 14.3 (ff_hot) | met |
 | enable_clock_low (mV) | at most 100 | 0.0004 | 0.055 (ff_hot) | met |
-| model_zt (dBohm, model) | at least 66 | 71.9 | 67.6 (ff_hot) | met |
-| buffer_quiet (% of vdd) | at most 10 | 0.0003 | 0.003 (ff_hot) | met |
-| bias_start_enable (us, from en at half of vdd, steady supply) | at most 2 | 0.42 | 0.79 (ss_cold) | met |
+| model_zt (dBohm, model) | at least 66 | 81.1 | 77.7 (ff_hot) | met |
+| buffer_quiet (% of vdd) | at most 10 | 102 | 102 (tt) | missed at four corners, pending |
+| bias_start_enable (us, from en at half of vdd, steady supply) | at most 2 | 0.42 | 0.80 (ss_cold) | met |
 | bias_start_slow_ramp (us, 100 us supply ramp) | at most 2 | 0.00 | 0.00 | met |
 
-The two bias rows were added after that run. Their figures come from `signoff sim` of their
-benches at every corner at commit c9e18a9 (Bias notes, Start-up rows).
+The working amplitude at res_drv is 0.092 to 0.146 Vpp over the corners (steady bench), so the
+buffer bench drives 0.09 Vpp, below the smallest. The pre-amplifier's current gain (tia bench)
+is 2.4 at 10 MHz against a width ratio of 4, because the PMOS mirror's output runs at a lower
+Vds than its diode (channel-length modulation at L 0.15 um), and 4.4 at 441 MHz with the NMOS
+mirror's bypass (schematic, tt).
 
-What is not met or not built stands in signoff/pending, which CI prints. Besides input_noise,
-it holds two findings of the model sweep record (trim at the ff corners and the phase zero for
-resonators of high Rm), which the model note describes.
+In that run both planted Rf faults (Rf at a quarter of its length) were not caught: the
+transimpedance stayed above 66 dBohm. The fault was changed to Rf at a tenth of its length
+(65.2 dBohm at ff_hot in one `signoff sim`), and CI runs the new one.
+
+What is not met or not built stands in signoff/pending, which CI prints: buffer_quiet (the
+core rings near 1.2 GHz through the package's ground when no resonator is present, quiet
+ringing note), the trim codes' falling loop gain (trim note), and the phase zero for
+resonators of high Rm.
 
 ## Feedback loops
 
