@@ -110,15 +110,15 @@ Floorplan, matching and the failures met are in the core layout note.
 
 ![Layout of duftia_core](doc/plots/layout.png)
 
-From `signoff run signoff/duftia_core.toml` at the circuit of commit 9c07e7f (SIGNOFF PASS),
+From `signoff run signoff/duftia_core.toml` at commit fe2e3d1 (SIGNOFF PASS),
 and the drawn layout for the box and the MIM area (core layout note):
 
 | Item | Result |
 |---|---|
 | DRC (KLayout deck and Magic rules), LVS | clean, match |
-| Bounding box | 418.5 x 108.4 um, 45,346 um2 |
-| MIM capacitors | 13,612 um2, 30% of the box |
-| core_zt, extracted core alone (limit 66 dBohm) | 71.9 at tt, 68.5 at ff_hot (worst) |
+| Bounding box | 393.8 x 103.6 um, 40,802 um2 |
+| MIM capacitors | 11,077 um2, 27% of the box |
+| core_zt, extracted core alone (limit 66 dBohm) | 81.1 at tt, 78.3 at ff_cold (worst) |
 
 The extraction is capacitance only, so the resistance of the wiring and of the drain fingers,
 which carry metal at one end only, is not simulated.

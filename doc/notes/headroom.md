@@ -77,3 +77,14 @@ servo's pair and mirror (XM19 to XM22) are analog, but they carry current only w
 toggles, so the bench's operating point, which has no signal, finds them off (a few pA at
 every corner in the CI run of e0cce9e) and cannot judge them. Their running headroom is known
 only from scratch runs of the buffer alone (tail 0.19 V at ss_cold, buffer note).
+
+## The half-current gain stage at ss_hot
+
+`signoff run signoff/duftia_schematic.toml` at commit fe2e3d1 (headroom deck regenerated for
+the boosted input) gives a worst margin of -6.1 mV at ss_hot, on xgps, the PMOS copy that
+feeds the gain stage's replica xgr. The gain stage's degeneration went from 200 to 600 ohm, so
+its replica drops 0.6 to 0.7 V across xrr (6.4 kohm) and gb sits near 1.45 V, which leaves xgps
+about 0.15 V at 1.62 V. The other devices keep at least 50 mV at both ss corners in the same
+run (ss_cold: 168 mV at the worst in an earlier run of the same cells). The fix is a wider xgps
+and xgpd, or a replica that drops less, and the drawn core must follow; the row stands in
+signoff/pending until then.
