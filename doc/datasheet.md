@@ -131,6 +131,34 @@ that stack does not fit, so:
 
 ## Results
 
+From `signoff run signoff/duftia.toml` at commit fe2e3d1, 2026-12-22, with the boosted input
+(ngspice 45, extracted core with capacitance only, bias and buffer from their schematics; M is
+the Verilog-A model, E the extracted core):
+
+| Row (source) | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| loop_gain (E) | 6.73 | 9.17 | 9.96 | 4.00 | 3.79 | at least 1.5 |
+| phase_zero_ppm (E) | +43 | -151 | -153 | +218 | +145 | within 500 |
+| running_ppm (E, steady, 5 ps) | -121 | -348 | -423 | +92 | +49 | within 500 (own row) |
+| res_drv amplitude (E, steady, Vpp) | 0.115 | 0.116 | 0.146 | 0.092 | 0.125 | none |
+| tia_zt (E, dBohm) | 81.1 | 83.1 | 83.6 | 78.0 | 77.6 | at least 66 |
+| tia_bandwidth (E, GHz, against 10 MHz) | 1.94 | 1.64 | 1.62 | 2.48 | 2.21 | at least 1.2 |
+| tia_phase_margin (E, deg) | 74.7 | 70.7 | 72.1 | 77.9 | 83.3 | at least 45 |
+| boost_loop_margin (E, deg) | 63.3 | 63.7 | 63.3 | 63.1 | 63.8 | at least 45 (own row) |
+| input_noise (E, pA/rtHz) | 7.46 | 6.81 | 7.80 | 7.53 | 8.85 | at most 10 |
+| model_agreement (M against E, dB) | 0.013 | 0.039 | 0.041 | 0.027 | 0.014 | at most 1 |
+| phase_noise_1khz (estimate from E, dBc/Hz) | -67.6 | -68.1 | -69.9 | -64.0 | -66.6 | at most -85 (stretch) |
+| phase_noise_floor (estimate from E, dBc/Hz) | -141.4 | -142.2 | -143.0 | -139.6 | -140.9 | at most -150 (stretch) |
+| buffer_quiet (E, % of vdd) | 102 | 0.02 | 102 | 101 | 101 | at most 10 (own row), missed |
+
+startup_growth is 10.5 and supply_power 10.26 mW at tt (oscillator bench), and the steady
+bench's power is 10.31 mW there. The README lists every other row of the same run. The
+sections below still give the first input stage's detailed figures from the run at commit
+9c07e7f where they name it; they are kept as the record of that circuit.
+
+### First input stage (commit 9c07e7f)
+
+
 From `signoff run signoff/duftia.toml` at commit 9c07e7f, 2026-12-22 (ngspice 45, Magic
 extraction with capacitance only). Each figure is the one that run printed, rounded.
 
