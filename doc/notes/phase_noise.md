@@ -173,3 +173,15 @@ Both stretch rows are missed. A reader can redo l_1khz_dbc from the printed inpu
   the running offset. At tt (-145 ppm) the branch's reactance is 168 ohm, so the current is 0.4
   dB below the one assumed. At ss_hot (-393 ppm) it is 458 ohm and 2.4 dB, so the figures there
   are that much optimistic.
+
+## With the boosted input
+
+In the sign-off run at commit fe2e3d1 (extracted core) the estimate gives l_1khz_dbc of -67.6
+(tt), -68.1 (ss_cold), -69.9 (ss_hot), -64.0 (ff_cold) and -66.6 dBc/Hz (ff_hot), and floor_dbc
+of -141.4, -142.2, -143.0, -139.6 and -140.9 dBc/Hz. The flicker corner (flicker_khz) fell from
+1.7 to 4.0 MHz in the run at commit 9c07e7f to 262 to 519 kHz (tt 361 kHz), after the bias
+mirror's diode and copy grew from 5 x 0.5 um to 20 x 2 um and the gain stage's copy of nbias to
+50 x 2 um. The input noise fell by about 11 dB, but the floor gains only 2 to 4 dB, because the
+working amplitude fell from 0.25 to 0.30 Vpp to 0.09 to 0.15 Vpp (design review, finding 16).
+Both stretch rows stay missed. At ss_hot the running offset is -423 ppm, so the carrier-current
+caveat above applies with more weight there.
