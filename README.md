@@ -76,8 +76,11 @@ Vds than its diode (channel-length modulation at L 0.15 um), and 4.4 at 441 MHz 
 mirror's bypass (schematic, tt).
 
 In that run both planted Rf faults (Rf at a quarter of its length) were not caught: the
-transimpedance stayed above 66 dBohm. The fault was changed to Rf at a tenth of its length
-(65.2 dBohm at ff_hot in one `signoff sim`), and CI runs the new one.
+transimpedance stayed above 66 dBohm. The fault was changed to Rf at a tenth of its length.
+CI at commit 7008023 (a fresh clone beside a copy of the shared documents, empty HOME, 1336 s)
+caught all four faults of duftia.toml, gave the same row values as the fe2e3d1 run, and ended
+SIGNOFF OPEN for duftia.toml and duftia_schematic.toml (only pending rows failed) and SIGNOFF
+PASS for duftia_core.toml.
 
 What is not met or not built stands in signoff/pending, which CI prints: buffer_quiet (the
 core rings near 1.2 GHz through the package's ground when no resonator is present, quiet
