@@ -16,12 +16,12 @@ XCC1 in gate sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; 2 pF in two units, ten t
 XCC2 in gate sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 
 * COMMON SOURCE
-XG out gate src vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=13.05 pd=85.16 ps=98.7 ; 1.2 mA, 15 uA/um, gm/ID 12.5 at L 0.15 um
+XG out gate src vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=13.05 pd=85.16 ps=98.7 ; 1.1 mA, 14 uA/um, gm/ID 12.5 at L 0.15 um
 XRL1 vdd out vss sky130_fd_pr__res_high_po w=5.73 l=3.01 ; two 240 ohm in parallel, 120 ohm load
 XRL2 vdd out vss sky130_fd_pr__res_high_po w=5.73 l=3.01
 
 * RC LEAD
-* 1 + gm Rs is about 7 and the zero sits at 167 MHz, so the lead peaks near 441 MHz. The wide
+* 1 + gm Rs is about 9 and the zero sits at 166 MHz, so the lead peaks near 441 MHz. The wide
 * device raises gm/ID, which buys the larger gm Rs without more drop across Rs.
 XRS1 src vss vss sky130_fd_pr__res_high_po w=5.73 l=19.9 ; two 1.2 kohm in parallel, 600 ohm
 XRS2 src vss vss sky130_fd_pr__res_high_po w=5.73 l=19.9

@@ -84,7 +84,7 @@ def gain_response(params, frequency):
 
 def input_branch(params, frequency):
     """Impedance of the input branch whose current the transimpedance acts on: rin with lser."""
-    return params["rin"] + 2j * np.pi * np.asarray(frequency) * params.get("lser", 0.0)
+    return params["rin"] + 2j * np.pi * np.asarray(frequency) * params["lser"]
 
 
 def input_admittance(params, frequency):
@@ -100,11 +100,10 @@ def input_parameters(admittance, frequency):
     because the booster's gain falls with frequency, so a negative capacitance is read as rin in
     series with lser instead.
     """
-    if not np.isfinite(admittance) or admittance.real <= 0:
-        raise ModelError(f"input at res_sns: admittance {admittance:g} has no positive conductance")
-    if admittance.imag >= 0:
+    if np.isfinite(admittance) and admittance.imag >= 0:
         rin, cin = port_parameters(admittance, frequency, "input at res_sns")
         return rin, cin, 0.0
+    port_parameters(admittance.real, frequency, "input at res_sns")
     impedance = 1 / admittance
     return impedance.real, 0.0, impedance.imag / (2 * np.pi * frequency)
 

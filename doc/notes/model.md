@@ -91,3 +91,12 @@ What the record found, and which stands in signoff/pending:
 
 - The trim codes raise the loop gain only at the ss corners. At tt they leave it within 3%, and at the ff corners they lower it: at ff_hot and 530 ohm from 3.06 at code 00 to 2.24 at code 11. At ff_hot and 1,500 ohm code 11 leaves 0.91, so that resonator does not start, while code 00 gives 1.26 and starts in 5.4 us. The fit shows the cause's place but not its mechanism: the TIA's low-frequency transimpedance falls from 1,573 to 1,198 ohm with code 11 at ff_hot, while the input and output resistances move by under 15%.
 - At code 00 the phase zero leaves 500 ppm at the ss corners once Rm passes about 900 ohm (-779 ppm at ss_cold and -858 at ss_hot for 1,500 ohm), because the loaded Q falls with Rm and the same loop phase then moves the frequency further. Codes 10 and 11 bring it back within 500 ppm there. Only the 530 ohm resonator is specified.
+
+## Inductive input
+
+With the boosted input the model bench stopped at tt (schematic, by hand): the input at res_sns
+read as -0.44 pF at 441 MHz, because the booster's gain falls with frequency and the input
+resistance rises with it, which is an inductance. The model now reads a negative capacitance as
+rin in series with lser (0.82 nH at tt, 43 ohm), and its transimpedance acts on that branch's
+current. With lser = 0 it is the former model. zt_error_db is 0.013 to 0.041 dB over the
+corners in the sign-off run at fe2e3d1.
