@@ -73,7 +73,8 @@ The working amplitude at res_drv is 0.092 to 0.146 Vpp over the corners (steady 
 buffer bench drives 0.09 Vpp, below the smallest. The pre-amplifier's current gain (tia bench)
 is 2.4 at 10 MHz against a width ratio of 4, because the PMOS mirror's output runs at a lower
 Vds than its diode (channel-length modulation at L 0.15 um), and 4.4 at 441 MHz with the NMOS
-mirror's bypass (schematic, tt).
+mirror's bypass (schematic core at tt, `signoff sim` of the tia bench on the pre-amplifier of
+commit 95e1601; the sign-off run does not gate these figures).
 
 In that run both planted Rf faults (Rf at a quarter of its length) were not caught: the
 transimpedance stayed above 66 dBohm. The fault was changed to Rf at a tenth of its length.

@@ -84,7 +84,7 @@ only from scratch runs of the buffer alone (tail 0.19 V at ss_cold, buffer note)
 the boosted input) gives a worst margin of -6.1 mV at ss_hot, on xgps, the PMOS copy that
 feeds the gain stage's replica xgr. The gain stage's degeneration went from 200 to 600 ohm, so
 its replica drops 0.6 to 0.7 V across xrr (6.4 kohm) and gb sits near 1.45 V, which leaves xgps
-about 0.15 V at 1.62 V. The other devices keep at least 50 mV at both ss corners in the same
-run (ss_cold: 168 mV at the worst in an earlier run of the same cells). The fix is a wider xgps
+about 0.15 V at 1.62 V. The worst margins at the other corners in the same run are 164 mV (tt), 156 mV (ss_cold),
+372 mV (ff_cold) and 95 mV (ff_hot). The fix is a wider xgps
 and xgpd, or a replica that drops less, and the drawn core must follow; the row stands in
 signoff/pending until then.
