@@ -94,7 +94,7 @@ What the record found, and which stands in signoff/pending:
 
 ## Inductive input
 
-With the boosted input the model bench stopped at tt (schematic, by hand): the input at res_sns
+With the boosted input the model bench stopped at tt (schematic, by hand, on the circuit of commit 95e1601): the input at res_sns
 read as -0.44 pF at 441 MHz, because the booster's gain falls with frequency and the input
 resistance rises with it, which is an inductance. The model now reads a negative capacitance as
 rin in series with lser (0.82 nH at tt, 43 ohm), and its transimpedance acts on that branch's

@@ -107,7 +107,7 @@ The first booster fed its output back to XBP's gate through 160 kohm, with the c
 coupled at 8 MHz. That feedback acts as a Miller path, so the PMOS half loses its gain below
 about A times its own corner (16 MHz), and the loop's low unity crossing near 1.6 to 2.9 MHz
 gathered lead from three close corners: 35 to 39 degrees of margin at tt, ss_cold and ff_hot
-(boost_loop bench, schematic, by hand). Biasing XBP from a replica instead gave 68 to 100
+(boost_loop bench, schematic, by hand, on the booster of commit 8dcd1cc). Biasing XBP from a replica instead gave 68 to 100
 degrees, but then both halves were current sources, and at ss_cold the output fell to 0.11 V
 with XBN in triode and the noise rose to 8.7 pA/rtHz. The fix kept the self-bias and moved the
 common-gate gate's corner to 0.5 MHz (160 kohm, 2 pF), which gives 63 to 64 degrees at every
