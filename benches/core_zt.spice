@@ -6,7 +6,7 @@ iref vdd ref dc 50u
 vref ref ibias dc 0
 
 * CORE WITH THE TIA INPUT ON ITS FEEDBACK PIN
-xcore vdd 0 ibias res_sns res_drv tia tia boost boost duftia_core
+xcore vdd 0 vdd 0 ibias res_sns res_drv tia tia boost boost duftia_core
 csns res_sns 0 1p
 cdrv res_drv 0 1p
 iin 0 res_sns dc 0 ac 1

@@ -11,7 +11,7 @@ vt1 trim1_src 0 0
 rt1 trim1_src trim1 1k
 
 * CIRCUIT WITHOUT THE MOTIONAL BRANCH
-xtop vdd 0 en trim0 trim1 res_sns res_drv clk_out duftia_top
+xtop vdd 0 vdd 0 en trim0 trim1 res_sns res_drv clk_out duftia_top
 csns res_sns 0 1p
 cdrv res_drv 0 1p
 

@@ -18,7 +18,7 @@ rt0 trim0_src trim0 1k
 rt1 trim1_src trim1 1k
 
 * CIRCUIT AND RESONATOR
-xtop vdd 0 en trim0 trim1 res_sns amp_out clk_out duftia_top
+xtop vdd 0 vdd 0 en trim0 trim1 res_sns amp_out clk_out duftia_top
 xres res_drv res_sns duftia_resonator rm={rm_ohm}
 
 * LOOP BREAK

@@ -17,7 +17,7 @@ csns res_sns 0 1p
 cdrv res_drv 0 1p
 
 * CIRCUIT
-xtop vdd 0 en trim0 trim1 res_sns res_drv clk_out duftia_top
+xtop vdd 0 vdd 0 en trim0 trim1 res_sns res_drv clk_out duftia_top
 
 .nodeset v(xtop.ibias)=0.8 v(xtop.xcore.nbias)=0.8 v(xtop.xbias.ngate)=0.85 v(xtop.xbias.pgate)={vdd-1.2} v(xtop.xbias.nsrc)=0.17 v(xtop.xbias.sx)=0
 

@@ -12,7 +12,7 @@ rt0 trim0 0 1k
 rt1 trim1 0 1k
 
 * CIRCUIT AND RESONATOR
-xtop vdd 0 en trim0 trim1 res_sns res_drv clk_out duftia_top
+xtop vdd 0 vdd 0 en trim0 trim1 res_sns res_drv clk_out duftia_top
 xres res_drv res_sns duftia_resonator
 
 * CLOCK LOAD

@@ -12,7 +12,7 @@ rt1 trim1 0 1k
 * vib reads ibias between the bias and the core.
 xbias vdd 0 en trim0 trim1 ibias_b duftia_bias
 vib ibias_b ibias 0
-xcore vdd 0 ibias res_sns res_drv tia_in tia_fb boost boost duftia_core
+xcore vdd 0 vdd 0 ibias res_sns res_drv tia_in tia_fb boost boost duftia_core
 xbuffer vdd 0 en res_drv clk_out duftia_buffer
 csns res_sns 0 1p
 cdrv res_drv 0 1p

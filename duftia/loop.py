@@ -2,6 +2,8 @@
 
     python3 -m duftia.loop [RUN_DIR]            oscillator loop: loop_gain, f_offset_ppm
     python3 -m duftia.loop --margin [RUN_DIR]   negative-feedback loop: pm_deg, f_unity_ghz
+    python3 -m duftia.loop --package [RUN_DIR]  loops through the package: BREAK_gain for each
+                                                tian_BREAK.txt, and pkg_gain, their largest
 
 RUN_DIR defaults to $SIGNOFF_DIR. The deck breaks the loop between node a, where the loop
 signal returns (the amplifier output), and node b, where it leaves (the resonator drive port),
@@ -89,9 +91,9 @@ def read_numeric(path, columns=None, min_rows=1):
     return values
 
 
-def read_tian(folder):
+def read_tian(folder, name=TIAN_FILE):
     """Frequency and the six complex probe vectors of the two runs."""
-    path = Path(folder) / TIAN_FILE
+    path = Path(folder) / name
     values = read_numeric(path, 1 + 2 * len(VECTORS), min_rows=2)
     frequency = values[:, 0]
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
@@ -195,12 +197,49 @@ def margin_figures(folder):
     return {"pm_deg": margin, "f_unity_ghz": frequency / 1e9}
 
 
+# PACKAGE LOOPS
+# A loop through the bonds can ring wherever its phase passes zero with gain to spare. Above
+# PACKAGE_FROM_HZ every such crossing counts, and the largest |L| among them is the figure.
+# A break whose phase never reaches zero there gives |L| where the phase comes nearest to zero,
+# so that a figure never stands for nothing.
+PACKAGE_BREAKS = ("drv", "boost", "vdd", "vss", "vdd_drv", "vss_drv")
+PACKAGE_FROM_HZ = 0.6e9
+
+
+def package_loop(frequency, transmission, from_hz=PACKAGE_FROM_HZ):
+    """(figure, frequency, crossings) of one break above from_hz."""
+    band = frequency >= from_hz
+    if np.count_nonzero(band) < 2:
+        raise LoopError(f"the sweep has fewer than two points above {from_hz / 1e9:g} GHz")
+    frequency, transmission = frequency[band], transmission[band]
+    crossings = phase_zero_crossings(frequency, transmission)
+    if crossings:
+        where, gain = max(crossings, key=lambda crossing: crossing[1])
+        return gain, where, len(crossings)
+    nearest = int(np.argmin(np.abs(np.angle(transmission))))
+    return float(np.abs(transmission[nearest])), float(frequency[nearest]), 0
+
+
+def package_figures(folder, breaks=PACKAGE_BREAKS):
+    figures = {}
+    for name in breaks:
+        data = read_tian(folder, f"tian_{name}.txt")
+        gain, where, count = package_loop(data["frequency"], -return_ratio(data))
+        figures[f"{name}_gain"] = gain
+        figures[f"{name}_ghz"] = where / 1e9
+        figures[f"{name}_crossings"] = count
+    figures["pkg_gain"] = max(figures[f"{name}_gain"] for name in breaks)
+    return figures
+
+
 # COMMAND
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m duftia.loop")
     parser.add_argument("--margin", action="store_true",
                         help="phase margin of a negative-feedback loop")
+    parser.add_argument("--package", action="store_true",
+                        help="loops through the package, one tian_BREAK.txt a break")
     parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
     options = parser.parse_args(argv)
     folder = options.folder or os.environ.get("SIGNOFF_DIR")
@@ -208,7 +247,12 @@ def main(argv=None):
         print("duftia.loop: give a run folder or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
-        figures = margin_figures(folder) if options.margin else oscillator_figures(folder)
+        if options.package:
+            figures = package_figures(folder)
+        elif options.margin:
+            figures = margin_figures(folder)
+        else:
+            figures = oscillator_figures(folder)
     except LoopError as error:
         print(f"duftia.loop: {error}", file=sys.stderr)
         return 1

@@ -11,7 +11,7 @@ rt0 trim0_src trim0 1k
 rt1 trim1_src trim1 1k
 
 * CIRCUIT WITHOUT THE MOTIONAL BRANCH
-xtop vdd 0 en trim0 trim1 res_sns res_drv clk_out duftia_top
+xtop vdd 0 vdd 0 en trim0 trim1 res_sns res_drv clk_out duftia_top
 csns sns_in 0 1p
 cdrv res_drv 0 1p
 vsns sns_in res_sns dc 0
