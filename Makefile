@@ -17,7 +17,7 @@ $(VENV)/done: requirements.txt
 	touch $@
 
 # WHOLE OSCILLATOR AT TYPICAL
-run: setup
+run: setup layout model
 	$(SIGNOFF) sim signoff/duftia.toml oscillator --corner tt
 	$(SIGNOFF) sim signoff/duftia.toml loop --corner tt --samples 0
 

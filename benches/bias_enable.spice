@@ -15,7 +15,7 @@ rtrim0 trim_src trim0 1k
 xbias vdd 0 en trim0 trim1 ibias_b duftia_bias
 vib ibias_b ibias 0
 xcore vdd 0 vdd 0 ibias res_sns res_drv tia tia boost boost duftia_core
-xbuf vdd 0 en res_drv clk_out duftia_buffer
+xbuf vdd 0 0 en res_drv clk_out duftia_buffer
 Cw_ibias ibias 0 10f ; wire load
 Cw_tia tia 0 2f ; wire load
 Cw_clk_out clk_out 0 5f ; wire load

@@ -12,7 +12,7 @@ Cport res_drv 0 1p
 
 * BUFFER AND LOAD
 Ren en vdd 10k
-xdut vdd_buf 0 en res_drv out duftia_buffer
+xdut vdd_buf 0 0 en res_drv out duftia_buffer
 xload out 0 0 vdd vdd load_out sky130_fd_sc_hd__inv_8
 Cwire out 0 50f
 

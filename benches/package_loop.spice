@@ -4,25 +4,31 @@ Duftia loops through the package, Tian's method at the drive port, the bond node
 
 * PACKAGE
 * The quiet bench's network, and the port capacitances return to the board's ground.
-.param lbond=1n rbond=0.5 cport=1p
+.param lbond=1n rbond=0.5 cport=1p trim0_level=0 trim1_level=0
 vsup vsrc 0 {vdd}
 xpackage vsrc vdd_bond vss_bond vdd_drv_bond vss_drv_bond duftia_package lbond={lbond} rbond={rbond}
 
 * PINS
 ven en_src 0 {vdd}
 ren en_src en 1k
-rt0 trim0 0 1k
-rt1 trim1 0 1k
+vtrim0 trim0_src 0 {trim0_level*vdd}
+vtrim1 trim1_src 0 {trim1_level*vdd}
+rt0 trim0_src trim0 1k
+rt1 trim1_src trim1 1k
 
 * BLOCKS WIRED AS IN DUFTIA_TOP, NO MOTIONAL BRANCH
 xbias vdd vss en trim0 trim1 ibias_b duftia_bias
 vib ibias_b ibias 0
 xcore vdd vss vdd_drv vss_drv ibias res_sns amp_out tia tia boost_out boost_gate duftia_core
-xbuffer vdd_drv vss_drv en res_drv clk_out duftia_buffer
+xbuffer vdd_drv vss_drv vss en res_drv clk_out duftia_buffer
 csns res_sns 0 {cport}
 cdrv res_drv 0 {cport}
 xload clk_out vss_drv vss_drv vdd_drv vdd_drv load_out sky130_fd_sc_hd__inv_8
 cwire clk_out vss_drv 50f
+
+* SENSE-PORT CURRENT
+* For the transfer from each rail to the amplifier's input-referred current.
+isns 0 res_sns dc 0 ac 0
 
 * RAIL STEP
 * 1 mA between the front end's rails, for the ring-down after the AC runs.
@@ -151,6 +157,25 @@ let vb2 = v(vss_drv_bond)
 let it2 = i(vtvss_drv)
 wrdata tian_vss_drv.txt {$injection}.va1 {$injection}.vb1 {$injection}.it1 va2 vb2 it2
 alter @itvss_drv[acmag] = 0
+
+* TRANSFER FROM THE RAILS
+* Each run puts 1 V in series with one bond; the first puts 1 A into res_sns. Over the
+* transimpedance of the first run, res_drv gives the input-referred current of each rail.
+alter @isns[acmag] = 1
+ac dec 200 100e6 10e9
+let z = v(res_drv)
+set sense = $curplot
+alter @isns[acmag] = 0
+alter @vtvdd[acmag] = 1
+ac dec 200 100e6 10e9
+let from_vdd = v(res_drv)
+set vdd_run = $curplot
+alter @vtvdd[acmag] = 0
+alter @vtvss[acmag] = 1
+ac dec 200 100e6 10e9
+let from_vss = v(res_drv)
+alter @vtvss[acmag] = 0
+wrdata transfer.txt {$sense}.z {$vdd_run}.from_vdd from_vss
 
 * RING-DOWN
 * The step lands at 20 ns. A ring that decays shows a late window far below the early one.

@@ -1,4 +1,4 @@
-Duftia drive-port amplitude of the running oscillator for the phase-noise estimate
+Duftia running point of the oscillator for the phase-noise estimate
 .include cells/duftia_top.spice
 .include benches/resonator.spice
 .csparam lm = {lm}
@@ -31,7 +31,7 @@ set wr_vecnames
 let fseries = 1/(2*pi*sqrt(lm*cm))
 wrdata series.txt fseries
 
-save v(res_drv)
+save v(res_drv) l.xres.lm#branch
 
 * KICK SIZING
 * Three quarters of the motional charge at the swing of a coarse run, as in the steady bench.
@@ -41,9 +41,13 @@ let kick_a = 0.75 * sizing_vpp / 2 * sqrt(lm*cm) / 530 / 250e-12
 alter @ikick[pulse] = [ 0 $&kick_a 0 50p 50p 200p 1 ]
 
 * RUN
-* Only the amplitude is used, so the run is short and the largest step is 10 ps. run_ppm is then
-* about 64 ppm low from the step alone, which duftia.running prints as run_step_ppm.
+* The largest step is 10 ps to keep the run short. run_ppm is then about 64 ppm low from the
+* step alone, and duftia.phase_noise takes that error (run_step_ppm) off the running frequency.
 tran 2p 1.0u 0 10p
 wrdata drive.dat v(res_drv)
+
+* MOTIONAL CURRENT
+let imot = i(l.xres.lm)
+wrdata motional.dat imot
 .endc
 .end

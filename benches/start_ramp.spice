@@ -18,7 +18,7 @@ rt1 trim1 0 1k
 * The buffer has its own ammeter, so the circuit is wired here rather than through duftia_top.
 xbias vdd 0 en trim0 trim1 ibias duftia_bias
 xcore vdd 0 vdd 0 ibias res_sns res_drv tia tia boost boost duftia_core
-xbuffer vdd_buf 0 en res_drv out duftia_buffer
+xbuffer vdd_buf 0 0 en res_drv out duftia_buffer
 xres res_drv res_sns duftia_resonator
 Cw_ibias ibias 0 10f ; wire load
 Cw_tia tia 0 2f ; wire load

@@ -1,32 +1,32 @@
-Duftia clock duty and supply power with the oscillator at its working amplitude
+Duftia clock, spectrum and supply power with the oscillator at its working amplitude, in the package
+.include cells/duftia_top.spice
+.include benches/package.spice
 .include benches/resonator.spice
 .csparam lm = {lm}
 .csparam cm = {cm}
 
-* SUPPLY AND PINS
-vdd vdd 0 {vdd}
-vbuf vdd vdd_buf 0
+* SUPPLY, PACKAGE AND PINS
+* The quiet bench's network. The resonator's port capacitances return to the board's ground.
+vsup vsrc 0 {vdd}
+xpackage vsrc vdd vss vdd_drv vss_drv duftia_package
 ven en_src 0 {vdd}
 ren en_src en 1k
 rt0 trim0 0 1k
 rt1 trim1 0 1k
 
-* BLOCKS WIRED AS IN DUFTIA_TOP
-* The buffer has its own ammeter, so the circuit is wired here rather than through duftia_top.
-xbias vdd 0 en trim0 trim1 ibias duftia_bias
-xcore vdd 0 vdd 0 ibias res_sns res_drv tia tia boost boost duftia_core
-xbuffer vdd_buf 0 en res_drv out duftia_buffer
+* CIRCUIT AND RESONATOR
+xtop vdd vss vdd_drv vss_drv en trim0 trim1 res_sns res_drv out duftia_top
 xres res_drv res_sns duftia_resonator
 
 * CLOCK LOAD
-xload out 0 0 vdd vdd load_out sky130_fd_sc_hd__inv_8
-cwire out 0 50f
+xload out vss_drv vss_drv vdd_drv vdd_drv load_out sky130_fd_sc_hd__inv_8
+cwire out vss_drv 50f
 
 * KICK
 * 25 fC across the motional capacitor for the sizing run. The control section then resizes it.
 ikick xres.m1 xres.m2 pulse(0 100u 0 50p 50p 200p 1)
 
-.nodeset v(ibias)=0.8 v(xcore.nbias)=0.8 v(xbias.ngate)=0.85 v(xbias.pgate)={vdd-1.2} v(xbias.nsrc)=0.17 v(xbias.sx)=0
+.nodeset v(xtop.ibias)=0.8 v(xtop.xcore.nbias)=0.8 v(xtop.xbias.ngate)=0.85 v(xtop.xbias.pgate)={vdd-1.2} v(xtop.xbias.nsrc)=0.17 v(xtop.xbias.sx)=0
 
 .control
 set wr_singlescale
@@ -34,7 +34,7 @@ set wr_vecnames
 let fseries = 1/(2*pi*sqrt(lm*cm))
 wrdata series.txt fseries
 
-save v(vdd) v(out) i(vbuf) i(vdd) v(res_drv)
+save v(out) v(vdd_drv) v(vss_drv) v(vsrc) i(vsup) v(res_drv)
 op
 
 * KICK SIZING
@@ -56,10 +56,13 @@ alter @ikick[pulse] = [ 0 $&kick_a 0 50p 50p 200p 1 ]
 * printed uncorrected.
 tran 2p 1.6u 0 5p
 meas tran amp_vpp pp v(res_drv) from=1.4u to=1.6u
-let supply_mw = -1e3*v(vdd)*i(vdd)
+let supply_mw = -1e3*v(vsrc)*i(vsup)
 meas tran power_mw avg supply_mw from=1.4u to=1.6u
 
-wrdata buffer.dat v(vdd) v(out) i(vbuf)
+* The clock and its supply are taken between the buffer's own rails.
+let clk = v(out) - v(vss_drv)
+let supply = v(vdd_drv) - v(vss_drv)
+wrdata clock.dat clk supply
 wrdata drive.dat v(res_drv)
 .endc
 .end

@@ -13,7 +13,7 @@ rt1 trim1 0 1k
 xbias vdd 0 en trim0 trim1 ibias_b duftia_bias
 vib ibias_b ibias 0
 xcore vdd 0 vdd 0 ibias res_sns res_drv tia_in tia_fb boost boost duftia_core
-xbuffer vdd 0 en res_drv clk_out duftia_buffer
+xbuffer vdd 0 0 en res_drv clk_out duftia_buffer
 csns res_sns 0 1p
 cdrv res_drv 0 1p
 

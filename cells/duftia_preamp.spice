@@ -87,28 +87,28 @@ XCE e2 vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23 ; 1.1 pF, zero near 240 MHz
 * 53 pF of damped decoupling across the front end's rails. Without it the booster's loop rang
 * through the vdd and vss bonds near 5 GHz at ff_cold. The damping holds the resonance of the
 * decoupling with the two bonds (about 0.5 GHz) to a Q near one, away from the carrier.
-XDC1 vss dc1 vss vss sky130_fd_pr__nfet_01v8 w=80 l=10 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 ; 6.7 pF at 8.4 fF/um2, in inversion at vdd
-XRDC1A vdd dc1 vss sky130_fd_pr__res_high_po w=5.73 l=0.5 ; 101 ohm each, two in parallel, 6.3 ohm for all eight units
-XRDC1B vdd dc1 vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-XDC2 vss dc2 vss vss sky130_fd_pr__nfet_01v8 w=80 l=10 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-XRDC2A vdd dc2 vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRDC2B vdd dc2 vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-XDC3 vss dc3 vss vss sky130_fd_pr__nfet_01v8 w=80 l=10 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-XRDC3A vdd dc3 vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRDC3B vdd dc3 vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-XDC4 vss dc4 vss vss sky130_fd_pr__nfet_01v8 w=80 l=10 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-XRDC4A vdd dc4 vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRDC4B vdd dc4 vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-XDC5 vss dc5 vss vss sky130_fd_pr__nfet_01v8 w=80 l=10 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-XRDC5A vdd dc5 vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRDC5B vdd dc5 vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-XDC6 vss dc6 vss vss sky130_fd_pr__nfet_01v8 w=80 l=10 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-XRDC6A vdd dc6 vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRDC6B vdd dc6 vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-XDC7 vss dc7 vss vss sky130_fd_pr__nfet_01v8 w=80 l=10 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-XRDC7A vdd dc7 vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRDC7B vdd dc7 vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-XDC8 vss dc8 vss vss sky130_fd_pr__nfet_01v8 w=80 l=10 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-XRDC8A vdd dc8 vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRDC8B vdd dc8 vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+XDC1 vss dc1 vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 nf=20 ad=58 as=63.8 pd=405.8 ps=446.4 ; 6.7 pF at 8.4 fF/um2, in inversion at vdd, L 2 um so the channel keeps up at GHz
+XRDC1A vdd dc1 vss sky130_fd_pr__res_high_po w=5.73 l=0.51 ; about 101 ohm each, two in parallel, 6.3 ohm for all eight units
+XRDC1B vdd dc1 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XDC2 vss dc2 vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 nf=20 ad=58 as=63.8 pd=405.8 ps=446.4
+XRDC2A vdd dc2 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRDC2B vdd dc2 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XDC3 vss dc3 vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 nf=20 ad=58 as=63.8 pd=405.8 ps=446.4
+XRDC3A vdd dc3 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRDC3B vdd dc3 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XDC4 vss dc4 vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 nf=20 ad=58 as=63.8 pd=405.8 ps=446.4
+XRDC4A vdd dc4 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRDC4B vdd dc4 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XDC5 vss dc5 vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 nf=20 ad=58 as=63.8 pd=405.8 ps=446.4
+XRDC5A vdd dc5 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRDC5B vdd dc5 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XDC6 vss dc6 vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 nf=20 ad=58 as=63.8 pd=405.8 ps=446.4
+XRDC6A vdd dc6 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRDC6B vdd dc6 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XDC7 vss dc7 vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 nf=20 ad=58 as=63.8 pd=405.8 ps=446.4
+XRDC7A vdd dc7 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRDC7B vdd dc7 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XDC8 vss dc8 vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 nf=20 ad=58 as=63.8 pd=405.8 ps=446.4
+XRDC8A vdd dc8 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRDC8B vdd dc8 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 .ends duftia_preamp

@@ -1,7 +1,7 @@
 .subckt duftia_top vdd vss vdd_drv vss_drv en trim0 trim1 res_sns res_drv clk_out
 xbias vdd vss en trim0 trim1 ibias duftia_bias
 xcore vdd vss vdd_drv vss_drv ibias res_sns res_drv tia tia boost boost duftia_core
-xbuffer vdd_drv vss_drv en res_drv clk_out duftia_buffer
+xbuffer vdd_drv vss_drv vss en res_drv clk_out duftia_buffer
 
 * WIRE LOADS
 Cw_ibias ibias vss 10f ; wire load

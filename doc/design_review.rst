@@ -306,3 +306,171 @@ and the steady bench's waveforms. Its findings are kept here as 22 to 26.
      - The steady and phase-noise benches size their kick from a coarse run of the circuit
        itself and run 1.6 us and 1.0 us (running and phase-noise notes).
      - CI run time, printed by .ci/run
+
+Review of the boosted input
+---------------------------
+
+The boosted input (main at 0d2d7cb) was read as cells, benches, notes and the steady bench's
+waveforms, and checked with held-out runs on the package network. Its findings are 27 to 34.
+Findings 35 to 39 come from a reading of the plan's section on the package and the carrier
+against the same cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - With no resonator on the package network res_drv rings at 1.3 to 2.4 GHz at every
+       corner and clk_out toggles at four. With the resonator, ff_hot started at 2.23 GHz from
+       a small kick, and at working amplitude the 4th and 5th harmonics rose to -7 dBc.
+     - serious
+     - The drive stage (gain-stage load and degeneration, clock buffer) on its own vdd_drv and
+       vss_drv pins, and 53 pF of damped decoupling on the front end's rails (package note).
+     - package_loop_gain, package_start_spur and package_start_ppm (with code 11 and en
+       cases), buffer_quiet, clock_interval_min and clock_interval_max, every corner
+   * - 28
+     - saturation_headroom at ss_hot fell to -6.1 mV on xgps, the copy that feeds the gain
+       stage's replica.
+     - moderate
+     - XGK and its replica XGRK take part of XG's current past the degeneration, so gb sits
+       about 0.3 V lower (headroom note).
+     - saturation_headroom in duftia_schematic.toml, every corner
+   * - 29
+     - The oscillator runs with its common-gate input cut off for part of every cycle, so
+       res_drv is flat-topped, the amplitude is set by the cut-off and not by the amplitude
+       control, and the 2nd harmonic at res_drv is about -5 dBc.
+     - serious
+     - Not repaired here. A class-AB input within the noise row is the carrier step, planned
+       after the package fix (finding 39).
+     - harmonics_oscillating, in signoff/pending with its figures
+   * - 30
+     - The phase-noise estimate took the carrier current from a linear formula and the
+       resonator at the small-signal phase zero, optimistic by 1 to 3 dB at the ss corners.
+     - moderate
+     - The estimate reads the motional current from the steady transient and evaluates the
+       ports at the running frequency. The linear figures are printed beside it.
+     - phase_noise bench (imot_ua and the linear figures), phase-noise note
+   * - 31
+     - The crossings record predates the boosted input.
+     - moderate
+     - Rerun on the fully drawn circuit.
+     - open, listed in signoff/pending (record_crossings)
+   * - 32
+     - Standby current grew to 14.3 uA at ff_hot.
+     - moderate
+     - Each block's share printed and the paths cut once the bias and buffer are drawn.
+     - enable_off_current (20 uA) today; the 1 uA row is not built yet
+   * - 33
+     - The pre-amplifier's current gain is 2.4 at 10 MHz against a width ratio of 4, and it
+       moves with the copy's Vds at every corner.
+     - moderate
+     - Printed at every corner by the tia bench.
+     - tia bench (preamp_gain_10m, preamp_gain_441m)
+   * - 34
+     - The front end peaks 6.4 to 7.6 dB over its 10 MHz transimpedance, so against the peak
+       its bandwidth is under 1.2 GHz at the ss corners, and the peak is gain where the package
+       loop rang.
+     - moderate
+     - Printed with the peak's frequency. The package loop's margin came from the drive pins
+       and the decoupling, so the peak was not reshaped here.
+     - tia bench (peaking_db, bw_peak_ghz)
+   * - 35
+     - The plan's loop was the ground bond alone, but the ring survives an ideal ground bond,
+       because the booster's PMOS turns supply bounce into input current.
+     - serious
+     - Both rails measured: the transfer from each rail to the input-referred current at every
+       corner (package note). The gain stage's current, not the booster's, is what bounced them.
+     - package_loop bench (vdd_in_ma_v and vss_in_ma_v figures)
+   * - 36
+     - A pole at 1.5 GHz or a 100 ohm drive resistor gives about 5 dB for about 165 ppm at
+       441 MHz, far short of the 21 dB that ff_hot needed.
+     - serious
+     - A budget of the loop from 0.44 to 2.5 GHz at every corner and at code 11 before
+       choosing (package note). The chosen fix costs no phase at 441 MHz.
+     - package note, package_loop_gain and package_loop_gain_trim11
+   * - 37
+     - The spur rule exempted harmonics, while the package ring locked onto the 3rd to 5th.
+     - serious
+     - The 2nd to 5th harmonics at res_drv below -25 dBc, and one clock edge per carrier period
+       over 1 us, on the steady bench in the package.
+     - harmonics_oscillating (pending, finding 29), clock_interval_min, clock_interval_max
+   * - 38
+     - One Tian break at res_drv, a kick that gives the carrier a head start, and one bond value
+       could pass a bad part.
+     - serious
+     - Breaks at the booster and at every bond node, a ring-down after a rail step, starts from
+       the supply ramp and from en with no kick, and code 11 at ff_hot. The bond-value record
+       is later work.
+     - package_loop and package_start benches; the bond and port-capacitance record is listed
+       in signoff/pending (record_package_margin)
+   * - 39
+     - The carrier budget failed between the parts: the gain stage clips near 0.2 Vpp, a class-AB
+       input needs two mirrors on each half, and the second path's noise takes ff_hot near
+       11 pA/rtHz.
+     - serious
+     - The carrier step is planned after the package fix, with the gain stage re-budgeted at
+       ss_cold and the noise of both paths before sizing.
+     - harmonics_oscillating (pending)
+
+Review of the package fix
+-------------------------
+
+One reviewer read the specification, the plan's section on the package and the carrier,
+findings 27 to 39, the cells with the drive stage on its own pins, and the new benches, by
+reading only. These are its findings, 40 to 44, each with the run made on it afterwards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 40
+     - The package model has no coupling between bonds, while the split rests on the drive
+       current leaving the front end's bonds. Copies of the package_loop deck (schematic core)
+       with the vss and vss_drv bonds, and the vdd and vdd_drv bonds, coupled by k gave a
+       booster loop of 0.24 (k = 0.05) and 0.50 (0.1) at tt, and 0.95 (0.05), 1.44 (0.1) and
+       3.3 (0.3) at ff_cold.
+     - serious
+     - Not repaired. The datasheet states the bonding rule (drive pins on another side of the
+       die than vdd, vss and res_sns), and the margin against coupling is open.
+     - record_bond_coupling in signoff/pending, with these figures
+   * - 41
+     - The buffer's NMOS bodies were on vss_drv, so a drawn buffer would tie the two grounds
+       through the substrate; cross-domain ESD capacitance joins them too. With 1 pF and 2 ohm
+       between vss and vss_drv the booster loop reads 1.52 at tt and 3.9 at ff_cold
+       (3.2 to 3.8 GHz).
+     - serious
+     - The buffer's bodies moved to the substrate (vsub, tied to vss). The ESD network between
+       the grounds is the integrator's, and its capacitance is an open limit.
+     - record_bond_coupling in signoff/pending, with these figures
+   * - 42
+     - The kit's models are quasi-static, so a 10 um channel used as decoupling is an ideal
+       capacitor in simulation but loses its middle above about 0.5 GHz in silicon.
+     - serious
+     - The decoupling units use L 2 um (20 fingers of 20 um), which moves that corner to about
+       10 GHz. The booster's gate resistance is not modelled.
+     - package_loop_gain (extracted core); the gate resistance is not covered
+   * - 43
+     - The package start's carrier_ppm is a spectral estimate with no check that the window
+       has settled, at a 10 ps step whose -64 ppm error is not corrected.
+     - moderate
+     - The row reads duftia.running's run_ppm, which refuses a window whose swing or
+       frequency still moves, and prints the step error beside it.
+     - package_start_ppm rows
+   * - 44
+     - At trim code 11 and 1.62 V several devices leave saturation: xmp1 by -209 mV (ss_hot)
+       and -85 mV (ss_cold), xmn1 by -58 and -11 mV, xgps by -19 mV at ss_hot (headroom deck
+       with trim0 and trim1 high, schematic).
+     - moderate
+     - Not repaired. The common-gate replica's PMOS source was already the thinnest device at
+       code 00 (53 mV at ss_hot).
+     - record_trim_headroom in signoff/pending

@@ -4,6 +4,8 @@
     python3 -m duftia.loop --margin [RUN_DIR]   negative-feedback loop: pm_deg, f_unity_ghz
     python3 -m duftia.loop --package [RUN_DIR]  loops through the package: BREAK_gain for each
                                                 tian_BREAK.txt, and pkg_gain, their largest
+    python3 -m duftia.loop --budget RUN_DIR...  Markdown table of |L| and its phase at the
+                                                budget's frequencies, drive port and booster
 
 RUN_DIR defaults to $SIGNOFF_DIR. The deck breaks the loop between node a, where the loop
 signal returns (the amplifier output), and node b, where it leaves (the resonator drive port),
@@ -220,6 +222,33 @@ def package_loop(frequency, transmission, from_hz=PACKAGE_FROM_HZ):
     return float(np.abs(transmission[nearest])), float(frequency[nearest]), 0
 
 
+TRANSFER_FILE = "transfer.txt"
+TRANSFER_BAND_HZ = (0.6e9, 2.5e9)
+
+
+def rail_transfer(folder):
+    """Input-referred current per volt in series with the vdd and the vss bond, in mA/V."""
+    path = Path(folder) / TRANSFER_FILE
+    values = read_numeric(path, 7, min_rows=2)
+    frequency = values[:, 0]
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise LoopError(f"{path}: frequency is not positive and rising")
+    transimpedance = values[:, 1] + 1j * values[:, 2]
+    if np.any(np.abs(transimpedance) == 0):
+        raise LoopError(f"{path}: zero transimpedance")
+    band = (frequency >= TRANSFER_BAND_HZ[0]) & (frequency <= TRANSFER_BAND_HZ[1])
+    carrier = int(np.argmin(np.abs(frequency - 441e6)))
+    if not np.any(band) or abs(frequency[carrier] / 441e6 - 1) > 0.02:
+        raise LoopError(f"{path}: the sweep misses 441 MHz or {TRANSFER_BAND_HZ[0] / 1e9:g} "
+                        f"to {TRANSFER_BAND_HZ[1] / 1e9:g} GHz")
+    figures = {}
+    for name, column in (("vdd", 3), ("vss", 5)):
+        current = np.abs((values[:, column] + 1j * values[:, column + 1]) / transimpedance) * 1e3
+        figures[f"{name}_in_ma_v_441m"] = float(current[carrier])
+        figures[f"{name}_in_ma_v_max"] = float(np.max(current[band]))
+    return figures
+
+
 def package_figures(folder, breaks=PACKAGE_BREAKS):
     figures = {}
     for name in breaks:
@@ -229,7 +258,31 @@ def package_figures(folder, breaks=PACKAGE_BREAKS):
         figures[f"{name}_ghz"] = where / 1e9
         figures[f"{name}_crossings"] = count
     figures["pkg_gain"] = max(figures[f"{name}_gain"] for name in breaks)
+    figures.update(rail_transfer(folder))
     return figures
+
+
+BUDGET_HZ = (0.44e9, 0.6e9, 1.0e9, 1.5e9, 2.0e9, 2.5e9)
+BUDGET_BREAKS = ("drv", "boost")
+
+
+def budget_table(folders, names=None):
+    """|L| and phase of L in degrees at BUDGET_HZ, one row a run folder and break."""
+    lines = ["| Run | Break | " + " | ".join(f"{f / 1e9:g} GHz" for f in BUDGET_HZ) + " |",
+             "|---|---|" + "---|" * len(BUDGET_HZ)]
+    for index, folder in enumerate(folders):
+        name = names[index] if names else str(folder)
+        for part in BUDGET_BREAKS:
+            data = read_tian(folder, f"tian_{part}.txt")
+            frequency, transmission = data["frequency"], -return_ratio(data)
+            if frequency[0] > BUDGET_HZ[0] or frequency[-1] < BUDGET_HZ[-1]:
+                raise LoopError(f"{folder}: the sweep does not span the budget's frequencies")
+            cells = []
+            for target in BUDGET_HZ:
+                value = transmission[int(np.argmin(np.abs(np.log(frequency / target))))]
+                cells.append(f"{abs(value):.2f} / {np.degrees(np.angle(value)):+.0f}")
+            lines.append(f"| {name} | {part} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
 
 
 # COMMAND
@@ -240,8 +293,17 @@ def main(argv=None):
                         help="phase margin of a negative-feedback loop")
     parser.add_argument("--package", action="store_true",
                         help="loops through the package, one tian_BREAK.txt a break")
+    parser.add_argument("--budget", nargs="+", metavar="RUN_DIR",
+                        help="table of |L| and phase at the budget's frequencies")
     parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
     options = parser.parse_args(argv)
+    if options.budget:
+        try:
+            print(budget_table(options.budget))
+        except LoopError as error:
+            print(f"duftia.loop: {error}", file=sys.stderr)
+            return 1
+        return 0
     folder = options.folder or os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("duftia.loop: give a run folder or set SIGNOFF_DIR", file=sys.stderr)

@@ -16,8 +16,11 @@ UNLOADED_Q = 1100.0
 OFFSET_HZ = 1e3
 LIVE_BIAS_A = 5e-6  # the beta-multiplier's zero-current state gives far less
 
-DECKS = ("benches/phase_noise_noise.spice", "benches/phase_noise_ports.spice",
-         "benches/phase_noise_steady.spice")
+STEADY_DECK = "benches/phase_noise_steady.spice"
+NOISE_DECK = "benches/phase_noise_noise.spice"
+PORTS_DECK = "benches/phase_noise_ports.spice"
+MOTIONAL_FILE = "motional.dat"
+PORT_TOLERANCE = 1e-6
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TIME_OUT_S = 3600
 
@@ -100,20 +103,49 @@ def read_noise_parts(path):
     return frequency, flicker, total
 
 
-def read_port(path, real_name, imaginary_name):
+def read_port(path, real_name, imaginary_name, frequency_hz):
+    """Impedance of an AC point that must lie at frequency_hz, the running frequency."""
     names, data = read_table(path)
     frequency = float(column(path, names, data, "frequency")[0])
     impedance = complex(column(path, names, data, real_name)[0],
                         column(path, names, data, imaginary_name)[0])
-    if abs(frequency / CARRIER_HZ - 1) > 0.01:
-        raise PhaseNoiseError(f"{path}: taken at {frequency / 1e6:g} MHz, "
-                              f"not {CARRIER_HZ / 1e6:g} MHz")
+    if abs(frequency / frequency_hz - 1) > PORT_TOLERANCE:
+        raise PhaseNoiseError(f"{path}: taken at {frequency / 1e6:.6f} MHz, "
+                              f"not {frequency_hz / 1e6:.6f} MHz")
     if impedance == 0:
         raise PhaseNoiseError(f"{path}: zero impedance")
     return impedance
 
 
+def read_motional(path):
+    """Time and current of the resonator's motional branch from the steady run."""
+    names, data = read_table(path, min_rows=3)
+    time = column(path, names, data, "time")
+    current = column(path, names, data, "imot")
+    steps = np.diff(time)
+    if np.any(steps < 0):
+        raise PhaseNoiseError(f"{path}: time does not increase")
+    keep = np.concatenate((steps > 0, [True]))
+    return time[keep], current[keep]
+
+
 # INPUTS
+
+def motional_peak(time, current, cycles=running.CYCLES):
+    """Peak of the motional current's fundamental over its last whole cycles."""
+    crossings = running.rising_crossings(time, current, np.mean(current))
+    if len(crossings) < cycles + 1:
+        raise PhaseNoiseError(f"motional current: {len(crossings)} rising crossings, "
+                              f"{cycles + 1} needed")
+    start, stop = crossings[-cycles - 1], crossings[-1]
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, current)
+    omega = 2 * math.pi * cycles / (stop - start)
+    product = values * np.exp(-1j * omega * points)
+    fundamental = np.sum(0.5 * (product[1:] + product[:-1]) * np.diff(points))
+    return float(2 * abs(fundamental) / (stop - start))
+
 
 def flicker_corner(frequency, flicker, total):
     """Highest frequency at which the flicker part of the output noise equals the white part."""
@@ -152,7 +184,7 @@ def transimpedance(z_sns, z_drv, z_forward):
 
 
 def carrier_current(drive_vpp, motional_r=MOTIONAL_R):
-    """Peak short-circuit current of the resonator at series resonance."""
+    """Peak short-circuit current of the resonator at series resonance (linear estimate)."""
     if not drive_vpp > 0:
         raise PhaseNoiseError(f"drive amplitude {drive_vpp:g} Vpp is not positive")
     return drive_vpp / 2 / motional_r
@@ -192,18 +224,24 @@ class Network:
 
     The amplifier's own capacitances are absorbed into C0 at each port, as in section 6.4.3.
     Its transimpedance is flat near the carrier (wide-band TIA) but keeps the phase that AC
-    gives at 441 MHz, so the loop's phase zero lands where the real amplifier puts it.
+    gives, so the loop's phase zero lands where the real amplifier puts it.
+
+    The loop is scaled to exactly 1 at its oscillation. That is the small-signal phase zero,
+    or running_hz when it is given. The amplifier's large-signal phase is then taken to make
+    up the resonator's phase at the running frequency, and the noise shaping follows the
+    resonator's slope there rather than at its phase zero.
     """
 
     def __init__(self, r_in, c_in, r_out, c_out, rf_phase=0.0, motional_r=MOTIONAL_R,
-                 unloaded_q=UNLOADED_Q, series_hz=CARRIER_HZ):
+                 unloaded_q=UNLOADED_Q, series_hz=CARRIER_HZ, running_hz=None):
         self.r_in, self.c_in, self.r_out, self.c_out = r_in, c_in, r_out, c_out
         self.rf_phase = rf_phase
         self.motional_r = motional_r
         omega = 2 * math.pi * series_hz
         self.inductance = unloaded_q * motional_r / omega
         self.capacitance = 1 / (omega ** 2 * self.inductance)
-        self.oscillation = self.phase_zero(omega)
+        self.zero = self.phase_zero(omega)
+        self.oscillation = self.zero if running_hz is None else 2 * math.pi * running_hz
         self.scale = 1 / self.raw(self.oscillation)
 
     def raw(self, omega):
@@ -257,24 +295,37 @@ def second_order(offset_hz, noise_a2, carrier_a, flicker_hz, network):
 
 # ESTIMATE
 
-def estimate(amplifier_noise, noise_parts, z_sns, z_drv, z_forward, drive_vpp, temperature_c):
-    """Figures of the estimate; the port impedances include the bench's 1 pF at each port."""
+def estimate(amplifier_noise, noise_parts, z_sns, z_drv, z_forward, drive_vpp, temperature_c,
+             motional_a, running_hz, series_hz=CARRIER_HZ):
+    """Figures of the estimate; the port impedances include the bench's 1 pF at each port.
+
+    The figures named linear keep the earlier inputs: the carrier current from drive_vpp and
+    the loop at its small-signal phase zero.
+    """
     kelvin = temperature_c + 273.15
     if not kelvin > 0:
         raise PhaseNoiseError(f"temperature {temperature_c:g} C is below absolute zero")
+    if not motional_a > 0:
+        raise PhaseNoiseError(f"motional current {motional_a:g} A is not positive")
     source_a2 = 4 * BOLTZMANN * kelvin / MOTIONAL_R
     noise_a2 = amplifier_noise ** 2 + source_a2
     corner = flicker_corner(*noise_parts)
-    r_in, c_in = port(z_sns)
-    r_out, c_out = port(z_drv)
+    r_in, c_in = port(z_sns, running_hz)
+    r_out, c_out = port(z_drv, running_hz)
     rf = transimpedance(z_sns, z_drv, z_forward)
-    network = Network(r_in, c_in, r_out, c_out, rf_phase=np.angle(rf))
-    carrier_a = carrier_current(drive_vpp)
-    carrier_w = carrier_a ** 2 * MOTIONAL_R / 8
+    linear = Network(r_in, c_in, r_out, c_out, rf_phase=np.angle(rf), series_hz=series_hz)
+    network = Network(r_in, c_in, r_out, c_out, rf_phase=np.angle(rf), series_hz=series_hz,
+                      running_hz=running_hz)
+    linear_a = carrier_current(drive_vpp)
+    carrier_w = motional_a ** 2 * MOTIONAL_R / 8
     return {
-        "l_1khz_dbc": second_order(OFFSET_HZ, noise_a2, carrier_a, corner, network),
-        "floor_dbc": 10 * math.log10(noise_a2 / carrier_a ** 2),
-        "l_1khz_first_dbc": leeson(OFFSET_HZ, noise_a2, carrier_a, corner, loaded_q(r_in, r_out)),
+        "l_1khz_dbc": second_order(OFFSET_HZ, noise_a2, motional_a, corner, network),
+        "floor_dbc": 10 * math.log10(noise_a2 / motional_a ** 2),
+        "l_1khz_linear_dbc": second_order(OFFSET_HZ, noise_a2, linear_a, corner, linear),
+        "floor_linear_dbc": 10 * math.log10(noise_a2 / linear_a ** 2),
+        "l_1khz_first_dbc": leeson(OFFSET_HZ, noise_a2, motional_a, corner, loaded_q(r_in, r_out)),
+        "imot_ua": motional_a * 1e6,
+        "imot_linear_ua": linear_a * 1e6,
         "in_pa": amplifier_noise * 1e12,
         "noise_factor_db": 10 * math.log10(noise_a2 / source_a2),
         "flicker_khz": corner / 1e3,
@@ -286,37 +337,56 @@ def estimate(amplifier_noise, noise_parts, z_sns, z_drv, z_forward, drive_vpp, t
         "rf_phase_deg": math.degrees(np.angle(rf)),
         "q_loaded_first": loaded_q(r_in, r_out),
         "q_loaded": network.q_loaded(),
-        "loop_gain": abs(rf) * abs(network.raw(network.oscillation)),
-        "osc_ppm": (network.oscillation / (2 * math.pi * CARRIER_HZ) - 1) * 1e6,
+        "q_loaded_linear": linear.q_loaded(),
+        "loop_gain": abs(rf) * abs(linear.raw(linear.zero)),
+        "osc_ppm": (linear.zero / (2 * math.pi * series_hz) - 1) * 1e6,
+        "run_phase_deg": math.degrees(np.angle(linear.loop(network.oscillation))),
         "carrier_dbm": 10 * math.log10(carrier_w / 1e-3),
     }
 
 
 DESCRIPTIONS = {
-    "l_1khz_dbc": ("dBc/Hz", "at 1 kHz offset, second-order LTI (section 6.4.3)"),
-    "floor_dbc": ("dBc/Hz", "far-out floor F k T / 2 Ps"),
-    "l_1khz_first_dbc": ("dBc/Hz", "at 1 kHz offset, first-order LTI (section 6.4.2)"),
+    "l_1khz_dbc": ("dBc/Hz", "at 1 kHz offset, second-order LTI (section 6.4.3), carrier imot_ua, "
+                             "loop at the running frequency"),
+    "floor_dbc": ("dBc/Hz", "far-out floor F k T / 2 Ps, carrier imot_ua"),
+    "l_1khz_linear_dbc": ("dBc/Hz", "at 1 kHz offset as l_1khz_dbc but linear: carrier "
+                                    "imot_linear_ua, loop at its small-signal phase zero"),
+    "floor_linear_dbc": ("dBc/Hz", "far-out floor as floor_dbc but linear: carrier "
+                                   "imot_linear_ua"),
+    "l_1khz_first_dbc": ("dBc/Hz", "at 1 kHz offset, first-order LTI (section 6.4.2), carrier "
+                                   "imot_ua"),
+    "imot_ua": ("uA", "input: peak of the motional current's fundamental over the last 100 "
+                      "cycles of the transient"),
+    "imot_linear_ua": ("uA", "input, linear: run_vpp / 2 / 530 ohm, the short-circuit current "
+                             "at series resonance"),
     "in_pa": ("pA/rtHz", "input: amplifier input noise at 441 MHz, 530 ohm source, .noise"),
     "noise_factor_db": ("dB", "input: F over the 530 ohm motional resistance's own noise"),
     "flicker_khz": ("kHz", "input: flicker corner, where the 1/f part of the output noise "
                            "meets the white part, .noise"),
-    "r_in_ohm": ("ohm", "input: amplifier input resistance at res_sns, 441 MHz AC"),
+    "r_in_ohm": ("ohm", "input: amplifier input resistance at res_sns, AC at the running "
+                        "frequency"),
     "c0_sns_pf": ("pF", "input: C0 at res_sns, 1 pF port plus the amplifier's own, AC"),
-    "r_out_ohm": ("ohm", "input: amplifier output resistance at res_drv, 441 MHz AC"),
+    "r_out_ohm": ("ohm", "input: amplifier output resistance at res_drv, AC at the running "
+                         "frequency"),
     "c0_drv_pf": ("pF", "input: C0 at res_drv, 1 pF port plus the amplifier's own, AC"),
-    "rf_kohm": ("kohm", "input: amplifier transimpedance RF of Fig. 6.6, 441 MHz AC"),
+    "rf_kohm": ("kohm", "input: amplifier transimpedance RF of Fig. 6.6, AC at the running "
+                        "frequency"),
     "rf_phase_deg": ("deg", "input: phase of RF, kept in the loop of Fig. 6.6"),
     "q_loaded_first": ("", "input: Q loaded by Rin and Rout (section 6.4.2)"),
-    "q_loaded": ("", "input: Q from the phase slope of the Fig. 6.6 loop with C0"),
+    "q_loaded": ("", "input: Q from the phase slope of the Fig. 6.6 loop with C0 at the running "
+                     "frequency"),
+    "q_loaded_linear": ("", "input, linear: Q as q_loaded at the loop's small-signal phase zero"),
     "loop_gain": ("", "check: small-signal loop gain of the Fig. 6.6 loop at its phase zero"),
     "osc_ppm": ("ppm", "check: phase-zero frequency of the Fig. 6.6 loop from series resonance"),
-    "carrier_dbm": ("dBm", "input: available carrier power Ps from run_vpp"),
+    "run_phase_deg": ("deg", "check: phase of the small-signal loop at the running frequency, "
+                             "made up by the amplifier's large-signal phase"),
+    "carrier_dbm": ("dBm", "input: available carrier power Ps from imot_ua"),
     "run_vpp": ("V", "input: res_drv amplitude over the last 100 cycles, {core}, transient of "
                      "the whole oscillator"),
     "run_ppm": ("ppm", "check: running frequency of that transient from series resonance, "
                        "uncorrected for its step error"),
     "run_step_ppm": ("ppm", "check: trapezoidal step error of run_ppm, -(w h)^2/12 over the "
-                            "window's steps"),
+                            "window's steps, taken off for the running frequency"),
     "ibias_ua": ("uA", "input check: ibias at the operating point of the .noise run"),
 }
 
@@ -364,8 +434,8 @@ def kit_cell(name):
     raise PhaseNoiseError(f"{path}: no subcircuit {name}")
 
 
-def prepare(deck, folder, header, netlist):
-    """Copy of a bench deck with the corner's header and netlist after its title line."""
+def prepare(deck, folder, header, netlist, parameters=None):
+    """Copy of a bench deck with the corner's header, netlist and parameters after its title."""
     text = Path(deck).read_text().splitlines()
     if not text:
         raise PhaseNoiseError(f"{deck}: empty deck")
@@ -374,7 +444,8 @@ def prepare(deck, folder, header, netlist):
     for cell in ("sky130_fd_sc_hd__inv_8",):
         if any(cell in line.split() for line in body if not line.startswith("*")):
             extra.append(kit_cell(cell))
-    lines = [text[0], f".include {header}", f".include {netlist}", *extra, *body]
+    values = [f".param {name}={value:.12g}" for name, value in (parameters or {}).items()]
+    lines = [text[0], f".include {header}", f".include {netlist}", *values, *extra, *body]
     path = Path(folder) / (Path(deck).stem + ".sp")
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -413,21 +484,34 @@ def environment():
     return values
 
 
+def running_point(folder):
+    """Amplitude and frequency figures of the steady run, and its running frequency in Hz.
+
+    The running frequency is taken with the trapezoidal step error removed.
+    """
+    folder = Path(folder)
+    try:
+        series = running.read_series(folder / running.SERIES_FILE)
+        swing = running.measure(*running.load(folder / running.DATA_FILE), series)
+    except running.RunningError as error:
+        raise PhaseNoiseError(f"running point: {error}") from None
+    return swing, series, series * (1 + (swing["run_ppm"] - swing["run_step_ppm"]) * 1e-6)
+
+
 def read_run(folder):
     """Inputs of the estimate from the files that the three decks wrote in a run folder."""
     folder = Path(folder)
     bias = read_bias(folder / "noise_bias.txt")
-    try:
-        swing = running.measure(*running.load(folder / running.DATA_FILE),
-                                running.read_series(folder / running.SERIES_FILE))
-    except running.RunningError as error:
-        raise PhaseNoiseError(f"amplitude: {error}") from None
+    swing, series, running_hz = running_point(folder)
     inputs = {"amplifier_noise": read_carrier_noise(folder / "noise_carrier.txt"),
               "noise_parts": read_noise_parts(folder / "noise_parts.txt"),
-              "z_sns": read_port(folder / "ports_sns.txt", "zsns_re", "zsns_im"),
-              "z_drv": read_port(folder / "ports_drv.txt", "zdrv_re", "zdrv_im"),
-              "z_forward": read_port(folder / "ports_sns.txt", "zt_re", "zt_im"),
-              "drive_vpp": swing["run_vpp"]}
+              "z_sns": read_port(folder / "ports_sns.txt", "zsns_re", "zsns_im", running_hz),
+              "z_drv": read_port(folder / "ports_drv.txt", "zdrv_re", "zdrv_im", running_hz),
+              "z_forward": read_port(folder / "ports_sns.txt", "zt_re", "zt_im", running_hz),
+              "drive_vpp": swing["run_vpp"],
+              "motional_a": motional_peak(*read_motional(folder / MOTIONAL_FILE)),
+              "running_hz": running_hz,
+              "series_hz": series}
     return inputs, swing, bias
 
 
@@ -437,26 +521,28 @@ def spectrum(folder, temperature_c, offsets_hz):
     kelvin = temperature_c + 273.15
     noise_a2 = inputs["amplifier_noise"] ** 2 + 4 * BOLTZMANN * kelvin / MOTIONAL_R
     corner = flicker_corner(*inputs["noise_parts"])
-    r_in, c_in = port(inputs["z_sns"])
-    r_out, c_out = port(inputs["z_drv"])
+    r_in, c_in = port(inputs["z_sns"], inputs["running_hz"])
+    r_out, c_out = port(inputs["z_drv"], inputs["running_hz"])
     rf = transimpedance(inputs["z_sns"], inputs["z_drv"], inputs["z_forward"])
-    network = Network(r_in, c_in, r_out, c_out, rf_phase=np.angle(rf))
-    carrier_a = carrier_current(inputs["drive_vpp"])
-    return np.array([second_order(offset, noise_a2, carrier_a, corner, network)
+    network = Network(r_in, c_in, r_out, c_out, rf_phase=np.angle(rf),
+                      series_hz=inputs["series_hz"], running_hz=inputs["running_hz"])
+    return np.array([second_order(offset, noise_a2, inputs["motional_a"], corner, network)
                      for offset in offsets_hz])
 
 
 def run():
     settings = environment()
     folder = Path(settings["SIGNOFF_DIR"])
-    for deck in DECKS:
-        simulate(prepare(deck, folder, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]),
-                 folder)
+    header, netlist = settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]
+
+    # The steady run goes first, because the ports are taken at its running frequency.
+    simulate(prepare(STEADY_DECK, folder, header, netlist), folder)
+    running_hz = running_point(folder)[2]
+    simulate(prepare(NOISE_DECK, folder, header, netlist), folder)
+    simulate(prepare(PORTS_DECK, folder, header, netlist, {"running_hz": running_hz}), folder)
 
     inputs, swing, bias = read_run(folder)
-    figures = estimate(inputs["amplifier_noise"], inputs["noise_parts"], inputs["z_sns"],
-                       inputs["z_drv"], inputs["z_forward"], inputs["drive_vpp"],
-                       settings["SIGNOFF_TEMP"])
+    figures = estimate(temperature_c=settings["SIGNOFF_TEMP"], **inputs)
     figures["run_vpp"] = swing["run_vpp"]
     figures["run_ppm"] = swing["run_ppm"]
     figures["run_step_ppm"] = swing["run_step_ppm"]

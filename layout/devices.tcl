@@ -44,6 +44,10 @@ device n2 nfet_01v8 w 4.35 l 0.25 nf 2 viasrc -55
 device re1 res_high_po_2p85 w 2.85 l 6.05
 device re2 res_high_po_2p85 w 2.85 l 9.7
 device ce cap_mim_m3_1 w 23 l 23
+device dc nfet_01v8 w 20 l 2 nf 20  ;# XDC1 to XDC8
+# 0.51 um is the shortest res_high_po that Magic passes. It counts 0.08 um at each end as contact
+# head, and P+ poly.1a asks 0.35 um of body.
+device rdc res_high_po_5p73 w 5.73 l 0.51 nx 2  ;# XRDCkA, XRDCkB
 
 # TIA
 device tpa pfet_01v8 w 9 l 0.25 nf 4 viasrc +15
@@ -77,10 +81,12 @@ device pm pfet_01v8 w 8 l 1 nf 4
 device gn nfet_01v8 w 12.5 l 2 nf 4
 device gp pfet_01v8 w 10 l 0.25 nf 4
 device gr nfet_01v8 w 7.5 l 0.15 nf 1
+device grk nfet_01v8 w 18.75 l 2 nf 1
 device rgr res_high_po_0p69 w 0.69 l 12.3
 device rg res_high_po_0p69 w 0.69 l 9.62 nx 4
 device cc cap_mim_m3_1 w 22.3 l 22.3 nx 1 ny 2
 device g nfet_01v8 w 10 l 0.15 nf 8 viasrc +25
+device gk nfet_01v8 w 20 l 2 nf 10
 device rl res_high_po_5p73 w 5.73 l 3.01 nx 2
 device rsrc res_high_po_5p73 w 5.73 l 19.9 nx 2
 device cs cap_mim_m3_1 w 20 l 20 ny 2

@@ -99,6 +99,11 @@ def ring_width(name):
     return max(b[2] for b in ring) - min(b[0] for b in ring)
 
 
+def ring_height(name):
+    ring = [bbox(p) for p in cells[name].get_polygons() if (p.layer, p.datatype) == TAP]
+    return max(b[3] for b in ring) - min(b[1] for b in ring)
+
+
 def bbox(polygon):
     (x0, y0), (x1, y1) = polygon.bounding_box()
     return x0, y0, x1, y1
@@ -356,6 +361,7 @@ T_BN, T_BP, T_CG, T_IN = BOTTOM[4], BOTTOM[5], BOTTOM[6], BOTTOM[9]
 M_PBIAS, M_PD0, M_SP0, M_SP1, M_TOP, M_GB, M_SA, M_IN, M_SG, M_SGF = \
     MIDDLE[0], MIDDLE[1], MIDDLE[2], MIDDLE[3], MIDDLE[3], MIDDLE[3], MIDDLE[4], MIDDLE[5], MIDDLE[5], MIDDLE[6]
 M_DB, M_DD, M_AGC, M_BP = MIDDLE[1], MIDDLE[2], MIDDLE[7], MIDDLE[4]
+T_SHARE = BOTTOM[8]
 
 
 def mirror(x, band, nets):
@@ -767,10 +773,22 @@ def gain(x, band, nets):
     col_pg = mirror_n.x1 + 1.0
     pg = out(ends["pg"], col_pg)
 
+    # GATE FILTER OF THE DC SHARE
+    share_filter = Device("rg", mirror_n.x1 + 3.0, Y_N)  # XRSG1 to XRSG4
+    nbias, share_gate = series(share_filter)
+    nets["nbias"].append(pad(nbias))
+    nets["share_gate"] = [pad(share_gate)]
+
     # GAIN DEVICE REPLICA
-    sink_replica = Device("rgr", mirror_n.x1 + 4.0, Y_N)
-    replica = Device("gr", sink_replica.x1 + 4.0, Y_N)
-    ends = bars([replica], ["sr", "gb"], {"sr": Y_N + 1.5, "gb": Y_N + 3.5})
+    # XGRK stands beside XGR, and the two sr strips face each other across the gap.
+    sink_replica = Device("rgr", share_filter.x1 + 3.0, Y_N)
+    share_replica = Device("grk", sink_replica.x1 + 4.0, Y_N)
+    replica = Device("gr", share_replica.x1 + 3.0, Y_N)
+    ends = bars([share_replica, replica], ["vss", "sr", "sr", "gb"],
+                {"sr": Y_N + 1.5, "gb": Y_N + 3.5, "vss": Y_N + 4.5})
+    ground(ends["vss"], share_replica.x0 - 1.0, Y_N)
+    gate([share_replica])
+    nets["share_gate"].append(gate_down(share_replica))
     diode(gate([replica]), replica.column(1), ends["gb"][2])
     col_gb = replica.x0 - 1.0
     gb = out(ends["gb"], col_gb)
@@ -779,16 +797,22 @@ def gain(x, band, nets):
     link(out(ends["sr"], replica.x0 - 2.0), top)
     via(*top, M1, M4)
 
-    # COMMON SOURCE
+    # COMMON SOURCE AND DC SHARE
+    # XG and XGK share one src bar, which leaves past XGK's far end for XRS and XCS.
     line = Y_N + 2.3
     amplifier = Device("g", replica.x1 + 2.0, Y_N)
-    ends = bars([amplifier], ["src", "out"] * 4 + ["src"], {"out": line, "src": Y_N + 5.0})
+    share = Device("gk", amplifier.x1 + 3.0, Y_N)
+    ends = bars([amplifier, share], ["src", "out"] * 4 + ["src"] + ["vss", "src"] * 5 + ["vss"],
+                {"vss": Y_N + 1.5, "out": line, "src": Y_N + 5.0})
     col_gate = amplifier.x1 + 1.0
     nets["gate"] = [gate_out(gate([amplifier]), col_gate)]
-    source = out(ends["src"], amplifier.x1 + 2.0)
+    source = out(ends["src"], share.x1 + 2.0)
     nets["src"] = [source]
+    ground(ends["vss"], share.x1 + 1.0, Y_N)
+    gate([share])
+    nets["share_gate"].append(gate_down(share))
 
-    bias = Device("rg", amplifier.x1 + 4.0, Y_N)
+    bias = Device("rg", share.x1 + 3.0, Y_N)
     gb_end, gate_end = series(bias)
     low = Y_N + 1.1
     via(gb_end[0], low, M1, M3)
@@ -797,24 +821,34 @@ def gain(x, band, nets):
     wire(M4, [(gate_end[0], low), (col_gate, low)])
     via(col_gate, low, M3, M4)
 
+    # DRIVE SUPPLY
+    # The load and the degeneration return through vdd_drv and vss_drv, two m2 straps that run
+    # to the cell's right edge and meet no rail. XRS's ring stays on vss, because a tap on
+    # vss_drv would join the two grounds through the substrate.
     loads = Device("rl", bias.x1 + 3.0, Y_N)
-    (bottom_a, top_a), (bottom_b, top_b) = loads.ends(0), loads.ends(1)
+    (bottom_a, top_a), (bottom_b, _) = loads.ends(0), loads.ends(1)
     wire(M2, [(ends["out"][1], line), (bottom_b[0], line)])
     for point in (bottom_a, bottom_b):
         via(point[0], line, M1, M2)
     label("res_drv", M2, bottom_b[0], line)
-    wire(M1, [top_a, top_b])
-    to_vdd(top_b, loads.x1 + 1.5)
 
-    # XRS1 and XRS2 are taller than the row, so their ring sinks 1 um into the vss rail, which
-    # already holds their bottom pads. It keeps the top pads clear of the vdd rail.
-    degeneration = Device("rsrc", loads.x1 + 4.0, Y_N - 1.0)
+    # XRS1 and XRS2 are taller than the row, so their ring sinks 0.3 um into the vss rail. The
+    # bottom pads clear the rail and the top pads clear the vdd rail by 0.15 um or more.
+    degeneration = Device("rsrc", loads.x1 + 4.0, Y_N - 0.3)
     pads = [degeneration.ends(index) for index in range(2)]
-    for bottom, _ in pads:
-        sink(bottom, Y_N)
     wire(M1, [pads[0][1], pads[1][1]])
     link(source, pads[0][1])
     via(*pads[0][1], M1, M4)
+    edge = degeneration.x1 + 2.0
+    drive = {"vdd_drv": (loads, top_a[1]), "vss_drv": (degeneration, pads[0][0][1])}
+    for name, (resistors, y) in drive.items():
+        box(M2, resistors.x0 + 0.6, y - 0.8, edge, y + 0.8)
+        for index in range(2):
+            centre = resistors.ends(index)[0][0]
+            for step in range(-4, 5):
+                via(centre + 0.6 * step, y - 0.4, M1, M2)
+                via(centre + 0.6 * step, y + 0.4, M1, M2)
+        label(name, M2, edge - 0.5, y)
 
     # PMOS MIRROR
     pmos = [Device("gp", col_gb + 1.0, Y_P)]
@@ -831,10 +865,94 @@ def gain(x, band, nets):
     coupling = capacitor("cc", band["coupling"])
     wire(M4, [(band["output_side"].x1 - 0.5, coupling[1]), (coupling[0].x0 + 0.5, coupling[1])])
     nets["gate"].append(bottom_plate(coupling, 1.5))
-    source_cap = place("cs", band)
+    band["x"] = max(band["x"], share.x0)
+    share_cap = place("csg", band)  # XCSG
+    nets["share_gate"].append(top_plate(share_cap, 6.0))
+    nets["vss_caps"].append(bottom_plate(share_cap, 16.0))
+
+    # XCS sits under XRS, and its bottom plates climb straight to the vss_drv strap.
+    (left, _), (right, _) = cells["cs"].bounding_box()
+    source_cap = capacitor("cs", max(band["x"], degeneration.x1 - (right - left)))
     nets["src"].append(top_plate(source_cap, 8.0))
-    nets["vss_caps"].append(bottom_plate(source_cap, 18.0))
-    return [mirror_n, sink_replica, replica, amplifier, bias, loads, degeneration], pmos, degeneration.x1
+    riser, bus = bottom_plate(source_cap, pads[1][0][0] - source_cap[0].x0)
+    wire(M3, [(riser, bus), (riser, pads[1][0][1])], 1.5)
+    for step in (-0.4, 0.4):
+        via(riser + step, pads[1][0][1], M2, M3)
+    band["x"] = source_cap[0].x1
+    return [mirror_n, share_filter, sink_replica, share_replica, replica, amplifier, share, bias, loads,
+            degeneration], pmos, degeneration.x1
+
+
+def decoupling(right):
+    """XDC1 to XDC8 in two columns, with their XRDC pairs between them; returns the left edge."""
+    # One row of units stands between the rails and three hang below the vss rail, low enough
+    # that the top gate bar keeps 0.24 um from it. Units in a column share ring sides. The right
+    # unit's pair sits 7.5 um up, between the two vss bars of its row.
+    pitch = ring_height("dc") - 0.17
+    hung = Y_N - 2.26 - ring_height("dc")
+    rows = [Y_N] + [hung - step * pitch for step in range(3)]
+    middle = right - ring_width("dc") - 1.0 - ring_width("rdc")
+    left = middle - 1.0 - ring_width("dc")
+    ground_trunk = (middle + 1.0, middle + 6.0)
+    supply_trunk = (middle + 7.2, middle + ring_width("rdc") - 1.0)
+    for y in rows:
+        units = [Device("dc", left, y), Device("dc", right - ring_width("dc"), y)]
+        pairs = [Device("rdc", middle, y), Device("rdc", middle, y + 7.5)]
+
+        # GATES TO THE RESISTOR PAIRS
+        for unit, pair in zip(units, pairs):
+            gate([unit])
+            bar = (unit.gate_bottom[0][1] + unit.gate_bottom[0][3]) / 2
+            (bottom_a, _), (bottom_b, _) = pair.ends(0), pair.ends(1)
+            if unit.x0 < pair.x0:
+                start, jog, end = unit.gate_bottom[-1][2] - 0.115, unit.x1 + 0.5, bottom_b[0]
+            else:
+                start, jog, end = unit.gate_bottom[0][0] + 0.115, unit.x0 - 0.5, bottom_a[0]
+            wire(M1, [(start, bar), (jog, bar), (jog, bottom_a[1]), (end, bottom_a[1])], 0.23)
+
+        # STRIPS AND RINGS TO THE VSS TRUNK
+        # Two bars a row, because the strips are 20 um long.
+        bar_heights = (y + 6.5, y + 16.0)
+        strips = ["vss"] * sum(len(unit.strips) for unit in units)
+        for height in bar_heights:
+            bars(units, strips, {"vss": height})
+            wire(M2, [(units[0].column(-1), height), (units[1].column(0), height)], 1.0)
+        tie_heights = (y + 0.085, pairs[1].y0 + 0.085)
+        wire(M1, [(units[0].x0, tie_heights[0]), (units[1].x1, tie_heights[0])], 0.23)
+        wire(M1, [(pairs[1].x0, tie_heights[1]), (pairs[1].x1, tie_heights[1])], 0.23)
+        for device in units + pairs:
+            device.tie()
+        column = ground_trunk[0] + 0.5
+        while column < ground_trunk[1]:
+            for height in bar_heights:
+                via(column, height, M2, M3)
+            for height in tie_heights:
+                via(column, height, M1, M3)
+            column += 1.0
+
+        # TOP PADS TO THE VDD TRUNK
+        for pair in pairs:
+            (_, top_a), (_, top_b) = pair.ends(0), pair.ends(1)
+            wire(M2, [(top_a[0] - 2.4, top_a[1]), (top_b[0] + 2.4, top_b[1])], 1.2)
+            for centre in (top_a[0], top_b[0]):
+                for step in range(-4, 5):
+                    via(centre + 0.6 * step, top_a[1], M1, M2)
+            column = supply_trunk[0] + 0.5
+            while column < supply_trunk[1]:
+                via(column, top_a[1], M2, M3)
+                column += 1.0
+
+    # TRUNKS AND THEIR VIAS INTO THE RAILS
+    low = min(rows)
+    box(M3, ground_trunk[0], low - 0.2, ground_trunk[1], Y_N + 16.6)
+    box(M3, supply_trunk[0], low + 3.5, supply_trunk[1], Y_P - 0.5)
+    for (x0, x1), rail_y in ((ground_trunk, Y_N), (supply_trunk, Y_P)):
+        column = x0 + 0.5
+        while column < x1:
+            for y in (rail_y - 2.0, rail_y - 1.0):
+                via(column, y, M2, M3)
+            column += 1.0
+    return left
 
 
 def main():
@@ -850,10 +968,11 @@ def main():
     n_row, p_row, right = gain(right + 4.0, band, nets)
     rows += [n_row, p_row]
     right = max(right, band["x"])
+    left = decoupling(-3.0)  # clear of XCAGC's riser at x -1.5
 
     # SUPPLY RAILS
-    rail(Y_N, -2.0, right + 2.0, "vss")
-    rail(Y_P, -2.0, right + 2.0, "vdd")
+    rail(Y_N, left - 1.0, right + 2.0, "vss")
+    rail(Y_P, left - 1.0, right + 2.0, "vdd")
     for row in rows:
         for device in row:
             device.tie()
@@ -866,7 +985,8 @@ def main():
                         (T_E2, "e2"), (T_GATE, "gate"), (T_SRC, "src"),
                         (T_FB, "fb"), (T_AQ, "aq"), (T_AP, "ap"), (T_DG, "dg"), (T_AGC, "agc_cap"),
                         (M_DB, "db"), (M_DD, "dd"), (M_AGC, "agc"),
-                        (T_BN, "bn"), (M_BP, "bp"), (T_BP, "bp_cap"), (T_CG, "cg"), (T_IN, "in")):
+                        (T_BN, "bn"), (M_BP, "bp"), (T_BP, "bp_cap"), (T_CG, "cg"), (T_IN, "in"),
+                        (T_SHARE, "share_gate")):
         comb(track, nets[name])
     for x, y in nets["vss_caps"]:
         via(x, Y_N - RAIL, M1, M3)

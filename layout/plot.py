@@ -25,7 +25,7 @@ LAYERS = [
 def main(gds, png):
     library = gdstk.read_gds(gds)
     top = library.top_level()[0]
-    figure, axes = plt.subplots(figsize=(12, 5.2))
+    figure, axes = plt.subplots(figsize=(14, 4.6))
     for (layer, datatype), name, colour in LAYERS:
         shapes = [p.points for p in top.get_polygons(layer=layer, datatype=datatype)]
         if shapes:
@@ -41,7 +41,7 @@ def main(gds, png):
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
     axes.set_title(f"{top.name}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
-    axes.legend(loc="upper right", fontsize=7, ncol=5)
+    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.2), fontsize=7, ncol=10)
     figure.tight_layout()
     figure.savefig(png, dpi=110)
 

@@ -224,3 +224,123 @@ def test_ac_coupled_loop_margin(tmp_path):
     lower = 1e6 / math.sqrt(9)
     assert values["pm_deg"] == pytest.approx(180 - 2 * math.degrees(math.atan(1e6 / lower)), abs=1)
     assert values["f_unity_ghz"] == pytest.approx(lower / 1e9, rel=0.02)
+
+
+# PACKAGE LOOPS
+
+def write_package(folder, transmissions, frequency, transfer=None):
+    """One tian_BREAK.txt a break, and a transfer.txt with a flat 1 kohm transimpedance."""
+    for name, transmission in transmissions.items():
+        write_synthetic(folder, frequency, transmission)
+        (folder / "tian.txt").rename(folder / f"tian_{name}.txt")
+    if transfer is None:
+        transfer = (np.full_like(frequency, 1e3), np.full_like(frequency, 2.0),
+                    np.full_like(frequency, 5.0))
+    columns = [frequency]
+    for vector in transfer:
+        vector = np.asarray(vector, dtype=complex)
+        columns += [vector.real, vector.imag]
+    np.savetxt(folder / "transfer.txt", np.column_stack(columns),
+               header="frequency z z from_vdd from_vdd from_vss from_vss", comments="")
+    return folder
+
+
+def resonant_loop(frequency, gain, centre, q=3.0):
+    """A band-pass loop whose phase passes zero at centre with |L| = gain there."""
+    ratio = frequency / centre
+    return gain / (1 + 1j * q * (ratio - 1 / ratio))
+
+
+PACKAGE_SWEEP = np.logspace(8, 10, 801)
+
+
+def quiet_loop(frequency):
+    return 0.01 * np.exp(1j * np.pi / 2) * np.ones_like(frequency)
+
+
+def test_package_crossing_gain(tmp_path):
+    loops = {name: quiet_loop(PACKAGE_SWEEP) for name in loop.PACKAGE_BREAKS}
+    loops["boost"] = resonant_loop(PACKAGE_SWEEP, 0.8, 1.5e9)
+    values = loop.package_figures(write_package(tmp_path, loops, PACKAGE_SWEEP))
+    assert values["boost_gain"] == pytest.approx(0.8, rel=0.01)
+    assert values["boost_ghz"] == pytest.approx(1.5, rel=0.01)
+    assert values["boost_crossings"] == 1
+    assert values["pkg_gain"] == pytest.approx(0.8, rel=0.01)
+
+
+def test_package_crossing_below_band_is_ignored(tmp_path):
+    loops = {name: quiet_loop(PACKAGE_SWEEP) for name in loop.PACKAGE_BREAKS}
+    loops["drv"] = resonant_loop(PACKAGE_SWEEP, 3.0, 0.3e9, q=20)
+    values = loop.package_figures(write_package(tmp_path, loops, PACKAGE_SWEEP))
+    assert values["drv_crossings"] == 0
+    assert values["drv_gain"] < 0.2
+
+
+@pytest.mark.parametrize("order", [("drv", "boost"), ("boost", "drv")])
+def test_package_worst_break(tmp_path, order):
+    loops = {name: quiet_loop(PACKAGE_SWEEP) for name in loop.PACKAGE_BREAKS}
+    loops[order[0]] = resonant_loop(PACKAGE_SWEEP, 0.3, 1.2e9)
+    loops[order[1]] = resonant_loop(PACKAGE_SWEEP, 0.6, 2.4e9)
+    values = loop.package_figures(write_package(tmp_path, loops, PACKAGE_SWEEP))
+    assert values["pkg_gain"] == pytest.approx(0.6, rel=0.01)
+    assert values[f"{order[1]}_ghz"] == pytest.approx(2.4, rel=0.01)
+
+
+def test_package_no_crossing_reads_nearest(tmp_path):
+    # Phase held at +60 degrees: no zero crossing, so the figure is |L| where it comes nearest
+    loops = {name: quiet_loop(PACKAGE_SWEEP) for name in loop.PACKAGE_BREAKS}
+    loops["vss"] = 0.7 * np.exp(1j * np.radians(60)) * np.ones_like(PACKAGE_SWEEP)
+    values = loop.package_figures(write_package(tmp_path, loops, PACKAGE_SWEEP))
+    assert values["vss_crossings"] == 0
+    assert values["vss_gain"] == pytest.approx(0.7, rel=1e-6)
+    assert values["pkg_gain"] == pytest.approx(0.7, rel=1e-6)
+
+
+def test_rail_transfer(tmp_path):
+    loops = {name: quiet_loop(PACKAGE_SWEEP) for name in loop.PACKAGE_BREAKS}
+    ramp = np.where(PACKAGE_SWEEP < 1e9, 3.0, 9.0)
+    transfer = (np.full_like(PACKAGE_SWEEP, 2e3), ramp, np.full_like(PACKAGE_SWEEP, 4.0))
+    values = loop.package_figures(write_package(tmp_path, loops, PACKAGE_SWEEP, transfer))
+    # res_drv over the transimpedance, in mA per volt
+    assert values["vdd_in_ma_v_441m"] == pytest.approx(1.5, rel=1e-6)
+    assert values["vdd_in_ma_v_max"] == pytest.approx(4.5, rel=1e-6)
+    assert values["vss_in_ma_v_max"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_package_missing_break_fails(tmp_path):
+    loops = {name: quiet_loop(PACKAGE_SWEEP) for name in loop.PACKAGE_BREAKS[:-1]}
+    write_package(tmp_path, loops, PACKAGE_SWEEP)
+    result = run_measure(tmp_path, "--package")
+    assert result.returncode != 0
+    assert "file not found" in result.stderr
+
+
+def test_package_missing_transfer_fails(tmp_path):
+    loops = {name: quiet_loop(PACKAGE_SWEEP) for name in loop.PACKAGE_BREAKS}
+    write_package(tmp_path, loops, PACKAGE_SWEEP)
+    (tmp_path / "transfer.txt").unlink()
+    result = run_measure(tmp_path, "--package")
+    assert result.returncode != 0
+    assert "transfer.txt: file not found" in result.stderr
+
+
+def test_package_garbled_transfer_fails(tmp_path):
+    loops = {name: quiet_loop(PACKAGE_SWEEP) for name in loop.PACKAGE_BREAKS}
+    write_package(tmp_path, loops, PACKAGE_SWEEP)
+    (tmp_path / "transfer.txt").write_text("frequency z\n1e8 oops\n")
+    result = run_measure(tmp_path, "--package")
+    assert result.returncode != 0
+
+
+def test_budget_table(tmp_path):
+    loops = {name: quiet_loop(PACKAGE_SWEEP) for name in loop.PACKAGE_BREAKS}
+    loops["boost"] = resonant_loop(PACKAGE_SWEEP, 0.8, 1.5e9)
+    write_package(tmp_path, loops, PACKAGE_SWEEP)
+    table = loop.budget_table([tmp_path], ["tt"])
+    row = [line for line in table.splitlines() if line.startswith("| tt | boost")][0]
+    cells = [cell.strip() for cell in row.strip("|").split("|")][2:]
+    assert len(cells) == len(loop.BUDGET_HZ)
+    gain, phase = cells[loop.BUDGET_HZ.index(1.5e9)].split(" / ")
+    assert float(gain) == pytest.approx(0.80, abs=0.01)
+    assert abs(float(phase)) <= 2
+    assert float(cells[0].split(" / ")[0]) < 0.1

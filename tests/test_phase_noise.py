@@ -90,6 +90,25 @@ def test_network_with_no_phase_zero_fails():
         pn.Network(80, 1e-18, 120, 1e-18, rf_phase=1.5)
 
 
+@pytest.mark.parametrize("side", [1, -1])
+def test_running_off_the_phase_zero_halves_q(side):
+    # 1 / (2 Q) from the phase zero puts 45 degrees of the resonator's phase on the amplifier.
+    q = pn.loaded_q(80, 120)
+    at_zero = pn.Network(80, 1e-18, 120, 1e-18)
+    running = pn.Network(80, 1e-18, 120, 1e-18, running_hz=pn.CARRIER_HZ * (1 + side / (2 * q)))
+    assert running.q_loaded() == pytest.approx(q / 2, rel=1e-3)
+    assert running.noise_gain(1e3) == pytest.approx(2 * at_zero.noise_gain(1e3), rel=2e-3)
+    assert running.zero == at_zero.oscillation
+
+
+def test_running_at_the_phase_zero_changes_nothing():
+    at_zero = pn.Network(80, 1e-12, 120, 1e-12, rf_phase=0.1)
+    running = pn.Network(80, 1e-12, 120, 1e-12, rf_phase=0.1,
+                         running_hz=at_zero.oscillation / (2 * math.pi))
+    assert running.q_loaded() == pytest.approx(at_zero.q_loaded(), rel=1e-9)
+    assert running.noise_gain(1e3) == pytest.approx(at_zero.noise_gain(1e3), rel=1e-9)
+
+
 def test_second_order_doubles_with_noise():
     network = pn.Network(80, 1e-12, 120, 1e-12)
     base = pn.second_order(1e3, 4e-22, 1e-4, 1e5, network)
@@ -164,12 +183,16 @@ def test_flicker_above_white_at_the_top_fails():
 
 # ESTIMATE
 
+PORTS = (shunt(80, 1.2e-12), shunt(120, 1.3e-12), 4500 + 0j)
+
+
 def test_estimate_floor_by_hand():
     parts = spectrum(1e5)
-    figures = pn.estimate(26e-12, parts, shunt(80, 1.2e-12), shunt(120, 1.3e-12),
-                          4500 + 0j, 0.25, 27.0)
+    figures = pn.estimate(26e-12, parts, *PORTS, 0.25, 27.0, 0.125 / 530, pn.CARRIER_HZ)
     # (26p^2 + 4 k 300.15 K / 530) / (0.125 V / 530)^2
     assert figures["floor_dbc"] == pytest.approx(-138.957, abs=1e-3)
+    assert figures["floor_linear_dbc"] == pytest.approx(-138.957, abs=1e-3)
+    assert figures["imot_ua"] == pytest.approx(1e6 * 0.125 / 530)
     assert figures["noise_factor_db"] == pytest.approx(13.544, abs=1e-3)
     assert figures["flicker_khz"] == pytest.approx(100, rel=0.01)
     assert figures["q_loaded_first"] == pytest.approx(798.630, abs=1e-3)
@@ -178,16 +201,43 @@ def test_estimate_floor_by_hand():
 
 def test_estimate_half_amplitude_is_6db_worse():
     parts = spectrum(1e5)
-    ports = (shunt(80, 1.2e-12), shunt(120, 1.3e-12), 4500 + 0j)
-    full = pn.estimate(26e-12, parts, *ports, 0.25, 27.0)
-    half = pn.estimate(26e-12, parts, *ports, 0.125, 27.0)
+    full = pn.estimate(26e-12, parts, *PORTS, 0.25, 27.0, 2e-4, pn.CARRIER_HZ)
+    half_swing = pn.estimate(26e-12, parts, *PORTS, 0.125, 27.0, 2e-4, pn.CARRIER_HZ)
+    half_current = pn.estimate(26e-12, parts, *PORTS, 0.25, 27.0, 1e-4, pn.CARRIER_HZ)
+    for name in ("floor_linear_dbc", "l_1khz_linear_dbc"):
+        assert half_swing[name] - full[name] == pytest.approx(6.0206, abs=1e-3)
+        assert half_current[name] == full[name]
     for name in ("floor_dbc", "l_1khz_dbc"):
-        assert half[name] - full[name] == pytest.approx(6.0206, abs=1e-3)
+        assert half_current[name] - full[name] == pytest.approx(6.0206, abs=1e-3)
+        assert half_swing[name] == full[name]
+
+
+def test_estimate_at_the_phase_zero_with_the_linear_current_is_the_linear_one():
+    parts = spectrum(1e5)
+    probe = pn.estimate(26e-12, parts, *PORTS, 0.25, 27.0, 0.125 / 530, pn.CARRIER_HZ)
+    running_hz = pn.CARRIER_HZ * (1 + probe["osc_ppm"] * 1e-6)
+    figures = pn.estimate(26e-12, parts, *PORTS, 0.25, 27.0, 0.125 / 530, running_hz)
+    assert figures["l_1khz_dbc"] == pytest.approx(figures["l_1khz_linear_dbc"], abs=0.01)
+    assert figures["q_loaded"] == pytest.approx(figures["q_loaded_linear"], rel=1e-3)
+    assert figures["run_phase_deg"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_estimate_running_below_the_phase_zero_is_worse():
+    parts = spectrum(1e5)
+    figures = pn.estimate(26e-12, parts, *PORTS, 0.25, 27.0, 0.125 / 530,
+                          pn.CARRIER_HZ * (1 - 300e-6))
+    assert figures["q_loaded"] < figures["q_loaded_linear"]
+    assert figures["l_1khz_dbc"] > figures["l_1khz_linear_dbc"] + 0.5
+    assert figures["run_phase_deg"] > 10
+
+
+def test_estimate_without_motional_current_fails():
+    with pytest.raises(pn.PhaseNoiseError, match="motional current"):
+        pn.estimate(26e-12, spectrum(1e5), *PORTS, 0.25, 27.0, 0.0, pn.CARRIER_HZ)
 
 
 def test_report_lines_parse_and_say_estimate(capsys):
-    figures = pn.estimate(26e-12, spectrum(1e5), shunt(80, 1.2e-12), shunt(120, 1.3e-12),
-                          4500 + 0j, 0.25, 27.0)
+    figures = pn.estimate(26e-12, spectrum(1e5), *PORTS, 0.25, 27.0, 2e-4, pn.CARRIER_HZ)
     figures["run_vpp"], figures["run_ppm"], figures["ibias_ua"] = 0.25, -144.0, 50.0
     figures["run_step_ppm"] = -64.0
     pn.report(figures, "schematic core")
@@ -262,13 +312,92 @@ def test_dead_bias_fails():
 def test_port_file_without_vector_fails(tmp_path):
     path = write(tmp_path, "ports.txt", " frequency zsns_re\n 4.41e8 72.3\n")
     with pytest.raises(pn.PhaseNoiseError, match="no vector zsns_im"):
-        pn.read_port(path, "zsns_re", "zsns_im")
+        pn.read_port(path, "zsns_re", "zsns_im", 441e6)
 
 
-def test_port_file_at_wrong_frequency_fails(tmp_path):
-    path = write(tmp_path, "ports.txt", " frequency zsns_re zsns_im\n 1e9 72.3 -20.6\n")
-    with pytest.raises(pn.PhaseNoiseError, match="not 441 MHz"):
-        pn.read_port(path, "zsns_re", "zsns_im")
+def test_port_file_at_the_running_frequency(tmp_path):
+    path = write(tmp_path, "ports.txt", " frequency zsns_re zsns_im\n 4.40946524e+08 72.3 -20.6\n")
+    assert pn.read_port(path, "zsns_re", "zsns_im", 440946524.2) == pytest.approx(72.3 - 20.6j)
+
+
+@pytest.mark.parametrize("frequency", ["1e9", "4.41e8"])
+def test_port_file_away_from_the_running_frequency_fails(tmp_path, frequency):
+    path = write(tmp_path, "ports.txt", f" frequency zsns_re zsns_im\n {frequency} 72.3 -20.6\n")
+    with pytest.raises(pn.PhaseNoiseError, match="not 440.946524 MHz"):
+        pn.read_port(path, "zsns_re", "zsns_im", 440946524.2)
+
+
+# MOTIONAL CURRENT
+
+def motional(peak=180e-6, cycles=150, seed=2):
+    """Sine with a third harmonic and an offset on an uneven solver-like grid."""
+    frequency = 440.95e6
+    rng = np.random.default_rng(seed)
+    time = np.concatenate(([0.0], np.cumsum(rng.uniform(1e-12, 10e-12, int(cycles / frequency / 5e-12)))))
+    time = time[time <= cycles / frequency]
+    phase = 2 * np.pi * frequency * time + 0.4
+    return time, 3e-6 + peak * np.sin(phase) + 0.05 * peak * np.sin(3 * phase)
+
+
+@pytest.mark.parametrize("peak", [180e-6, 90e-6])
+def test_motional_peak_of_a_known_sine(peak):
+    assert pn.motional_peak(*motional(peak)) == pytest.approx(peak, rel=1e-3)
+
+
+def test_motional_current_from_file(tmp_path):
+    time, current = motional()
+    rows = "".join(f" {t:.10e} {i:.10e}\n" for t, i in zip(time, current))
+    path = write(tmp_path, "motional.dat", " time imot\n" + rows)
+    assert pn.motional_peak(*pn.read_motional(path)) == pytest.approx(180e-6, rel=1e-3)
+
+
+def test_motional_file_without_the_current_fails(tmp_path):
+    path = write(tmp_path, "motional.dat", " time v(res_drv)\n 0 1\n 1e-12 2\n 2e-12 3\n")
+    with pytest.raises(pn.PhaseNoiseError, match="no vector imot"):
+        pn.read_motional(path)
+
+
+def test_missing_motional_file_fails(tmp_path):
+    with pytest.raises(pn.PhaseNoiseError, match="file not found"):
+        pn.read_motional(tmp_path / "motional.dat")
+
+
+def test_too_few_motional_cycles_fail():
+    with pytest.raises(pn.PhaseNoiseError, match="rising crossings"):
+        pn.motional_peak(*motional(cycles=60))
+
+
+# RUNNING POINT
+
+def test_running_frequency_has_the_step_error_taken_off(tmp_path):
+    series = 441e6
+    frequency = series * (1 - 200e-6)
+    time = np.arange(0.0, 150 / frequency, 10e-12)
+    rows = "".join(f" {t:.12e} {1.39 + 0.05 * math.sin(2 * math.pi * frequency * t):.12e}\n"
+                   for t in time)
+    write(tmp_path, "drive.dat", " time v(res_drv)\n" + rows)
+    write(tmp_path, "series.txt", f" yes fseries\n 1.0 {series:.10e}\n")
+    swing, found_series, running_hz = pn.running_point(tmp_path)
+    assert found_series == series
+    assert swing["run_ppm"] == pytest.approx(-200.0, abs=0.5)
+    # A 10 ps grid gives -(w h)^2/12 = -64 ppm, which is added back.
+    assert swing["run_step_ppm"] == pytest.approx(-64.0, abs=0.1)
+    assert running_hz == pytest.approx(series * (1 - 136e-6), rel=1e-6)
+
+
+def test_running_point_without_drive_fails(tmp_path):
+    write(tmp_path, "series.txt", " yes fseries\n 1.0 4.41e8\n")
+    with pytest.raises(pn.PhaseNoiseError, match="running point: .*drive.dat: file not found"):
+        pn.running_point(tmp_path)
+
+
+def test_prepared_deck_carries_the_running_frequency(tmp_path):
+    deck = write(tmp_path, "ports.spice", "title\n.ac lin 1 {running_hz} {running_hz}\n.end\n")
+    path = pn.prepare(deck, tmp_path, "header.spice", "netlist.spice",
+                      {"running_hz": np.float64(440946524.237)})
+    lines = path.read_text().splitlines()
+    assert lines[:4] == ["title", ".include header.spice", ".include netlist.spice",
+                         ".param running_hz=440946524.237"]
 
 
 # COMMAND

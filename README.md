@@ -147,7 +147,7 @@ branches. There is therefore no logic bench, no Verilog and no OpenROAD flow.
 
 | Command | What it does |
 |---|---|
-| `make run` | Sets up, then simulates the whole oscillator at typical (oscillator and loop benches) and prints the figures |
+| `make run` | Sets up, draws the layout and compiles the model, then simulates the whole oscillator at typical on the extracted core (oscillator and loop benches) and prints the figures |
 | `make test` | Sets up, runs pytest, draws the layout, compiles the model, then `signoff run` on each configuration in signoff/ |
 | `make model` | Compiles model/duftia_amp.va with OpenVAF into build/model |
 | `make tables` | gm/ID and inverter delay tables from kit sweeps, into build/tables |

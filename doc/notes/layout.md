@@ -5,14 +5,16 @@ Every device comes from the kit's Magic generators (sky130A.tcl), which layout/d
 runs in batch into build/gds/duftia_devices.gds. The script places those cells by hand-chosen
 offsets, joins fingers and segments, and wires the nets with straight or L-shaped runs.
 `make layout` writes build/gds/duftia_core.gds in about 2 s, and `signoff extract
-signoff/duftia_core.toml duftia_core` takes about 4 s.
+signoff/duftia_core.toml duftia_core` takes about 7 s.
 
 ## Floorplan
 
-The devices sit in two rows above one band of MIM arrays.
+The devices sit in two rows above one band of MIM arrays, and the front end's supply
+decoupling stands in a block of its own at the left end.
 
 - The NMOS and resistor row stands on the vss rail, and every guard ring in it is tied to
-  that rail. It is the only row that taps the substrate.
+  that rail. It and the decoupling block are the only parts that tap the substrate, and both
+  tie their taps to vss.
 - The PMOS row stands on the vdd rail, which ties every n-well ring.
 - Both rails are m1, 2.7 um wide, strapped by a 1.8 um m2 strip along them.
 - The MIM arrays hang below the NMOS row. Each array brings its top plates up to an m4 bus and
@@ -34,11 +36,12 @@ The devices sit in two rows above one band of MIM arrays.
   not in the extraction (capacitance only) and has not been simulated.
 - The side bar that joins a device's top and bottom gate bars runs along its guard ring. It is
   left out where every finger has both contacts, and kept where the generator alternates them.
-- XRS1 and XRS2 of the gain stage (19.9 um long) are taller than the row. Their ring sits 1 um
-  low, inside the vss rail that already holds their bottom pads, so the top pads stay 0.85 um
-  below the vdd rail.
+- XRS1 and XRS2 of the gain stage (19.9 um long) are taller than the row. Their ring sits
+  0.3 um low, with its bottom side in the vss rail. The bottom pads stay 0.18 um above the vss
+  rail and the top pads 0.15 um below the vdd rail, since neither end is on a rail.
 
-From left to right the regions follow the signal: mirror, pre-amplifier, TIA, gain stage.
+From left to right the regions follow the signal: decoupling, mirror, pre-amplifier, TIA, gain
+stage.
 Each has its own function in the script. The amplitude control and detector have their own
 function too, which the TIA calls to place them between its load (XRD) and XRSF, close to
 tia_out. Under the TIA's gain device the band holds XCSF, then XCAQ, XCD and the two XCAP
@@ -82,6 +85,77 @@ before.
 - The replica XMR stays in the mirror region, so XCG and XMR are now 77 um apart. Before this
   redraw they stood 3 um apart.
 
+## Gain stage
+
+The NMOS row of the gain stage holds, from left to right:
+
+| Devices | Part |
+|---|---|
+| XGN | Current from the mirror |
+| XRSG1 to XRSG4 | Gate filter of the DC share, nbias at its left end and sg at its right |
+| XRR, XGRK, XGR | Replica sink, the DC share's replica and the gain device's replica |
+| XG, XGK | Common source and the DC share, on one src bar |
+| XRG1 to XRG4 | Gate bias, gb at its left end and gate at its right |
+| XRL1, XRL2 | Load, on vdd_drv |
+| XRS1, XRS2 | Degeneration, on vss_drv |
+
+XGPD and XGPS stand in the PMOS row from XGR's left edge. The band below holds XCC (next to
+the TIA, as before), XCSG and XCS, which stands right under XRS.
+
+- XGK (ten fingers of 20 um) stands 3 um right of XG. The src bar of m2 runs across both
+  devices and leaves past XGK's far end, where one m3 column takes src up to XRS's top pads
+  and down to the track to XCS. XGK's vss strips have their own bar, taken into the vss rail
+  beside the device.
+- XGRK (one finger of 18.75 um) stands 3 um left of XGR, and the two sr strips face each other
+  across the gap on one m2 bar.
+- sg is taken from the bottom gate bars of XGK and XGRK, just below a vss strip, and runs on
+  a track of its own to XRSG and XCSG. No other net shares the tracks on either side of it in
+  this region.
+- XG's drain line (res_drv) crosses XGK and XRG on m2 on its way to XRL, as it crossed XRG
+  before.
+
+## Drive supply
+
+XRL1 and XRL2 return to vdd_drv and XRS1, XRS2, XCS1 and XCS2 to vss_drv. Each is a 1.6 um
+strap of m2 across the pads of its resistor pair, with 18 vias on each pad, that runs to the
+cell's right edge and ends in its pin. Neither strap meets vdd or vss anywhere in the cell.
+XCS's bottom plates climb to the vss_drv strap on a 1.5 um m3 riser right under XRS. The rings
+of XRL and XRS stay tied to the vss rail, because a tap on vss_drv would join the two grounds
+through the substrate.
+
+| Pin | Metal | Place |
+|---|---|---|
+| vdd, vss | m1 rails | Left edge, at the rails' ends |
+| vdd_drv | m2 strap at y 6.7 um | Right edge |
+| vss_drv | m2 strap at y 1.4 um | Right edge |
+
+## Supply decoupling
+
+Each of the eight units of XDC is one cell of 20 fingers, 20 um wide and 2 um long, which keeps
+the 800 um2 of gate of the earlier 8-finger units of 10 um by 10 um. The gate area is 6,400 um2,
+about 53 pF in all. The channel under a MOS capacitor's gate is a distributed resistance, and
+the simulator's model has no non-quasi-static effects, so it sees a long channel as an ideal
+capacitor. At L 2 um that resistance stays small up to several GHz, so the damping that
+simulation shows also holds in silicon.
+
+The units stand in two columns of four, each unit 47.1 um wide and 21.7 um tall, with the
+XRDC pairs in a column 13.2 um wide between them. One row stands between the rails and three
+hang below the vss rail, low enough that the top gate bar keeps 0.24 um from it. Units in a
+column share ring sides. Three rows fit in the core's height, and the fourth adds 5.2 um to the
+cell's height, which costs less area than a third column of units.
+
+- In each row the left unit's pair sits on the row's bottom side and the right unit's pair
+  7.5 um above it. A unit's gate leaves its bottom bar on m1 for the bottom pads of its pair.
+- Two m2 bars, 6.5 um and 16 um above the row's bottom, cross every strip of both units and
+  the middle column, where they land on the vss trunk. An m1 line along the row's bottom side
+  ties the rings of both units and the lower pair to the same trunk, and a shorter one ties
+  the upper pair's ring.
+- The top pads of each pair reach the vdd trunk through a 1.2 um m2 strap with nine vias on
+  each pad.
+- The two trunks are m3, 5 um wide, laid over the pairs. The vss trunk lands on the vss rail,
+  and the vdd trunk climbs through the top row to the vdd rail, with ten vias each. Both rails
+  run across the block to the cell's left edge.
+
 ## Matching
 
 | Devices | Arrangement |
@@ -92,6 +166,7 @@ before.
 | XRE2A, XRE1, XRE2B | Three cells 1 um apart, XRE1 in the middle |
 | XCG and XMR | Same orientation, 77 um apart |
 | XG and XGR | Same orientation, 2 um apart |
+| XGK and XGRK | Same orientation, fingers of 20 um and 18.75 um, 15 um apart |
 | XTPA and XMP0 | Same orientation, 3 um apart in the PMOS row |
 | XMN0, XMN1 | Abutted two-finger cells, drains in the middle of each |
 | XDB, XDET | Abutted, sources in the middle |
@@ -109,13 +184,61 @@ The drawn cells carry no wire loads. MIM capacitors above 30 um are split into e
 since the generator stops at 30 um and LVS compares the units' w and l: XCSF (4 of 22.275 um)
 and XCC (2 of 22.3 um). The cells give XCBO, XCAP and XCS in units already. Long resistors are
 straight segments in series, as the cells list them: XRN and XRPF (2 each), XRR and the gain
-stage's XRG (4 each), XRSF (20), XRAP, XRAQ and XRDB (10 each), and the pre-amplifier's XRBF,
-XRBN and XRG (16 each). Every res_high_po instance adds a fixed end resistance (526 ohm at
-0.69 um and 963 ohm at 0.35 um, at tt), so the segments are shorter than an even split of the
-length. The cells list the same segments, so LVS compares like with like. This redraw changed
-no cell.
+stage's XRG and XRSG (4 each), XRSF (20), XRAP, XRAQ and XRDB (10 each), and the
+pre-amplifier's XRBF, XRBN and XRG (16 each). Every res_high_po instance adds a fixed end
+resistance (526 ohm at 0.69 um and 963 ohm at 0.35 um, at tt), so the segments are shorter
+than an even split of the length. The cells list the same segments, so LVS compares like with
+like.
+
+The pre-amplifier cell gives XRDC1A to XRDC8B a length of 0.51 um, the shortest res_high_po
+that Magic passes. Magic counts 0.08 um at each end of the body as contact head, and P+ poly.1a
+asks 0.35 um of body, so the 0.5 um that the cell first gave could not be drawn.
 
 ## Results
+
+The figures below come from `make layout`, then `signoff run signoff/duftia_core.toml
+--only drc,lvs` and `signoff run signoff/duftia_core.toml -j 2` on the working tree (SIGNOFF
+PASS). The box and the MIM area are read from the drawn GDS. The rf_tenth fault was applied
+to a scratch copy, which was built with `make layout` and checked with `signoff run
+signoff/duftia_core.toml --only lvs` and `--only spec`.
+
+| Check | Result |
+|---|---|
+| DRC, KLayout deck and Magic rules | No errors |
+| LVS | Match, 211 devices and 11 ports |
+| Bounding box | 530.1 x 108.9 um, 57,705 um2 |
+| MIM (capm) area | 11,561 um2, 20.0% of the box (union of the capm layer) |
+| Planted fault layout_mirror_finger | Caught by LVS |
+| Planted fault rf_tenth | LVS reports XRF at L 0.54 um, and core_zt fails at ff_hot (65.96 dBohm) |
+
+With the earlier decoupling units (8 fingers of 10 um by 10 um in one column) the box was
+518.5 x 103.6 um (53,726 um2) and the MIM share 21.5%. The new block is 11.6 um wider and
+reaches 5.2 um below the capacitor band.
+
+The core_zt row on the extracted core, in dBohm (limit 66):
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| core_zt | 81.1 | 83.0 | 83.5 | 78.3 | 78.5 |
+
+The row is the same as with the earlier decoupling units and the previous drawing, to
+0.1 dB. The core_zt bench ties vdd_drv to vdd and vss_drv to ground, so it cannot see the
+split. The front-end nets in the capacitance table of the previous drawing below changed by
+0.5 fF or less. The gain stage's nets, from
+`signoff extract signoff/duftia_core.toml duftia_core` on this drawing, in fF:
+
+| Net | Total | Largest parts |
+|---|---|---|
+| xgain gate | 127 | tia_out 90, vss 29 (XCC bottom plates), src 2.9, sg 2.1 |
+| xgain src | 128 | vss_drv 73 (XCS edge), vss 22, sg 17 (across XGK), res_drv 9.1 |
+| xgain sg | 106 | vss 82 (XCSG edge), src 17 |
+| res_drv | 19 | src 9.1, vss 6.8, gate 1.5 |
+| vss_drv | 99 | src 73, vss 26 (XCS bottom plates) |
+| vdd_drv | 5.7 | vss 5.1 |
+
+The duftia.toml benches have not been run on this drawing.
+
+## Results of the previous drawing
 
 From `signoff run signoff/duftia_core.toml` on the layout of commit 9baf9e7 (SIGNOFF PASS),
 and the drawn GDS for the box and the MIM area:
@@ -148,7 +271,7 @@ scratch copy of that configuration without the core's layout key, with the same 
 | boost_loop pm_deg | 63.3 | 63.0 | at least 45 |
 
 The layout costs about 20 deg of drive phase at 441 MHz, twice the 10 deg of the earlier
-drawing, and we have not ranked the nets behind it for this drawing. Other corners were not
+drawing, and we have not ranked the nets behind it for that drawing. Other corners were not
 run.
 
 Extracted capacitance of the nets that set the input and the loop phase, in fF:
@@ -176,11 +299,11 @@ as a load to ground.
 ## Earlier drawings
 
 The bandwidth work below was done on the earlier input stage (XCG 240 um wide, 1:1 and 1:2
-mirrors) and shaped the TIA and gain regions, which this redraw kept. The larger XCD (400 fF)
-cost bandwidth on the schematic too. The extracted core started at 1.1415 GHz at ss_hot after
-the detector redraw. We removed extracted capacitors from a copy of the ss_hot tia deck one
-pair of nets at a time to rank them, and kept a change only if bw_ghz rose and DRC and LVS
-stayed clean.
+mirrors) and shaped the TIA and gain regions, which the later drawings kept. The larger XCD
+(400 fF) cost bandwidth on the schematic too. The extracted core started at 1.1415 GHz at
+ss_hot after the detector redraw. We removed extracted capacitors from a copy of the ss_hot tia
+deck one pair of nets at a time to rank them, and kept a change only if bw_ghz rose and DRC and
+LVS stayed clean.
 
 | Change | bw_ghz at ss_hot |
 |---|---|
@@ -273,5 +396,9 @@ the NMOS mirror's tia_in column, and LVS found sa on tia_in. The TIA now starts 
 mirror, 1 um further than before.
 
 **Resistors taller than the row.** XRS1 and XRS2 at 19.9 um stand 25.4 um tall, and their top
-pads reached the vdd rail. Their ring now sits 1 um low, as described above.
+pads reached the vdd rail. Their ring first sat 1 um low, with the bottom pads on the vss rail.
+Those pads are now on vss_drv and must clear the rail, so the ring sits 0.3 um low, as described
+above.
 
+**Decoupling resistors at 0.5 um.** Drawn as the cell first gave them, XRDC1A to XRDC8B took one
+Magic mark each (see the changes to the cells above).

@@ -1,12 +1,20 @@
 # Ringing with no resonator
 
-With the boosted input the quiet bench fails at four corners: with no motional branch and the
-supply through 1 nH and 0.5 ohm in each rail, res_drv rings at about 1.2 GHz with 0.18 to
-0.19 Vpp and clk_out toggles (clk_quiet_pct 100.5 to 102% of vdd at tt, ss_hot, ff_cold and
-ff_hot, 0.02% at ss_cold, in the sign-off run at commit fe2e3d1). The buffer_quiet row (own
-row, at most 10%) is missed. With an ideal supply the same bench is quiet at tt and ff_hot.
+With the boosted input the quiet bench failed at four corners: with no motional branch and the
+supply through 1 nH and 0.5 ohm in each rail, res_drv rang and clk_out toggled (clk_quiet_pct
+100.5 to 102% of vdd at tt, ss_hot, ff_cold and ff_hot, 0.02% at ss_cold, in the sign-off run
+at commit fe2e3d1). This note first gave the ring as about 1.2 GHz, which was wrong. A spectrum
+of res_drv from the quiet bench on the extracted core of 0d2d7cb puts it at 1.85 GHz (tt,
+195 mVpp) and 2.17 GHz (ff_hot, 228 mVpp), and the design review's runs on the same commit
+give 1.76 GHz (tt), 1.36 (ss_cold), 1.33 (ss_hot), 2.39 (ff_cold) and 2.20 GHz (ff_hot). With
+an ideal supply the same bench is quiet at tt and ff_hot.
 
-## Cause
+The cause given below was also wrong, and the repair is in the package note: the loop that
+rang is the booster's, closed through the gain stage's current in the shared bonds, not the
+drive port's current alone. The drive stage now has its own supply and ground pins, the front
+end has damped decoupling, and buffer_quiet is met again.
+
+## Cause first given
 
 res_drv's 1 pF returns to the board's ground, so at 1.2 GHz its current flows back through
 the chip's vss bond wire, and the bounce it makes reaches res_sns through that port's 1 pF,
