@@ -7,7 +7,7 @@ START_CORNERS := tt ss_cold ff_hot
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup run test pytest signoff tables headroom headroom-deck plots start-record layout layout-plot model model-record clean
+.PHONY: setup run test pytest signoff tables headroom headroom-deck plots start-record package-record layout layout-plot model model-record clean
 
 setup: $(VENV)/done
 
@@ -48,7 +48,7 @@ headroom: setup
 
 # Committed PNGs in doc/plots come from this target. Each bench's runs are copied to
 # build/plots/BENCH_CORNER; the benches run three at a time.
-PLOT_BENCHES := tia model loop oscillator steady phase_noise
+PLOT_BENCHES := tia model loop oscillator package_start phase_noise
 CORNERS_tia := tt ss_hot ff_hot
 CORNERS_model := tt ss_hot ff_hot
 
@@ -93,6 +93,13 @@ start-record: setup layout
 	  --corner $(subst $(space),$(comma),$(START_CORNERS))
 	$(PYTHON) -m duftia.start table $(addprefix build/start/spec/start_ramp/,$(START_CORNERS)) > build/start/table.md
 	@echo "wrote build/start/table.md"
+
+# About 40 minutes of one core in all: the package start at trim code 11 (ff_hot) and from en
+# (tt, ff_hot), three at a time. Results are recorded in the package note.
+package-record: setup layout model
+	$(SIGNOFF) sim records/package.toml package_start -j 3 --samples 0 --out build/package_record \
+	  --corner tt,ff_hot
+	@echo "wrote build/package_record/spec/table.md"
 
 # LAYOUT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

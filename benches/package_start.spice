@@ -1,4 +1,4 @@
-Duftia start in the package from the supply ramp or from en, with no kick, whole circuit and resonator
+Duftia started in the package from the supply ramp or from en, with no kick, and its steady state
 .include cells/duftia_top.spice
 .include benches/package.spice
 .include benches/resonator.spice
@@ -8,7 +8,7 @@ Duftia start in the package from the supply ramp or from en, with no kick, whole
 * RUN, START AND TRIM CODE
 * en_at = 0 ramps en with the supply. A later en_at holds en low until then, at a steady supply,
 * and raises it in 100 ps.
-.param tstop=5u en_at=0 trim0_level=0 trim1_level=0 step=10p
+.param tstop=5u en_at=0 trim0_level=0 trim1_level=0 step=20p
 .csparam tstop = {tstop}
 .csparam step = {step}
 .csparam window_start = {tstop-1u}
@@ -45,14 +45,17 @@ let fseries = 1/(2*pi*sqrt(lm*cm))
 wrdata series.txt fseries
 
 * The operating point at t = 0 has every source at 0 V, so the circuit starts from rest.
-* Trapezoidal integration lowers the frequency by about (w h)^2/12, -64 ppm at the 10 ps
-* largest step.
-save v(res_drv) v(clk_out) v(vdd_drv) v(vss_drv) v(vdd) v(vss)
+* Trapezoidal integration lowers the frequency by about (w h)^2/12, -256 ppm at the 20 ps
+* largest step. duftia.running prints it (run_step_ppm) beside the raw offset (run_ppm) and
+* takes it off in run_corrected_ppm, which a 5 ps run agrees with to 1 ppm at tt.
+save v(res_drv) v(clk_out) v(vdd_drv) v(vss_drv) v(vsrc) i(vsup)
 tran 2p $&tstop 0 $&step
 let clk = v(clk_out) - v(vss_drv)
 let supply = v(vdd_drv) - v(vss_drv)
 wrdata drive.dat v(res_drv)
 wrdata clock.dat clk supply
 meas tran amp_vpp pp v(res_drv) from=$&window_start to=$&tstop
+let supply_mw = -1e3*v(vsrc)*i(vsup)
+meas tran power_mw avg supply_mw from=$&window_start to=$&tstop
 .endc
 .end

@@ -57,6 +57,9 @@ echo "bw_ghz = $&bw_ghz"
 let zt_peak = vecmax(zt)
 let peaking_db = zt_peak - zt_low
 echo "peaking_db = $&peaking_db"
+meas ac peak_hz when zt=zt_peak
+let peak_ghz = peak_hz/1e9
+echo "peak_ghz = $&peak_ghz"
 let zt_peak_edge = zt_peak - 3
 meas ac bw_peak_hz when zt=zt_peak_edge fall=1
 let bw_peak_ghz = bw_peak_hz/1e9

@@ -3,7 +3,7 @@
     python3 -m duftia.plots RUNS_DIR OUTPUT_DIR
 
 RUNS_DIR holds tia_CORNER and model_CORNER for each corner of ZT_CORNERS, and loop_tt,
-oscillator_tt, steady_tt and phase_noise_tt.
+oscillator_tt, package_start_tt and phase_noise_tt.
 """
 
 import sys
@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from duftia import buffer, loop, model, phase_noise, running
+from duftia import edges, loop, model, phase_noise, running
 
 ZT_CORNERS = ("tt", "ss_hot", "ff_hot")
 PHASE_NOISE_TEMP_C = 27.0
@@ -45,8 +45,8 @@ def read_all(runs):
     data["loop"] = loop.read_tian(runs / "loop_tt")
     data["series"] = loop.read_series(runs / "loop_tt")
     data["wave"] = table(runs / "oscillator_tt" / "oscillator.txt", 2)
-    data["clock"] = buffer.load(runs / "steady_tt" / buffer.DATA_FILE)
-    data["drive"] = running.load(runs / "steady_tt" / running.DATA_FILE)
+    data["clock"] = edges.load(runs / "package_start_tt" / edges.DATA_FILE)
+    data["drive"] = running.load(runs / "package_start_tt" / running.DATA_FILE)
     offsets = np.logspace(2, 8, 121)
     data["phase_noise"] = (offsets, phase_noise.spectrum(runs / "phase_noise_tt",
                                                          PHASE_NOISE_TEMP_C, offsets))
@@ -65,8 +65,8 @@ def main(argv):
     out.mkdir(parents=True, exist_ok=True)
     try:
         data = read_all(runs)
-    except (PlotError, loop.LoopError, model.ModelError, buffer.WaveformError,
-            running.RunningError, phase_noise.PhaseNoiseError) as error:
+    except (PlotError, loop.LoopError, model.ModelError, running.RunningError,
+            phase_noise.PhaseNoiseError) as error:
         print(f"duftia.plots: {error}", file=sys.stderr)
         return 1
 
@@ -121,17 +121,17 @@ def main(argv):
     plt.close(figure)
 
     # CLOCK AT WORKING AMPLITUDE
-    time, _, clock, _ = data["clock"]
+    time, clock, _ = data["clock"]
     drive_time, drive = data["drive"]
     start = time[-1] - CLOCK_CYCLES / model.F0
     shown = time >= start
     shown_drive = drive_time >= start
     figure, axis = plt.subplots(figsize=(5, 3), dpi=100)
-    axis.plot((time[shown] - start) * 1e9, clock[shown], label="clk_out")
+    axis.plot((time[shown] - start) * 1e9, clock[shown], label="clk_out, from vss_drv")
     axis.plot((drive_time[shown_drive] - start) * 1e9, drive[shown_drive], label="res_drv")
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("voltage (V)")
-    axis.set_title("steady bench, tt, extracted core, end of the run", fontsize=9)
+    axis.set_title("start in the package from the supply ramp, tt, extracted core, end of the run", fontsize=9)
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()

@@ -79,7 +79,10 @@ def rising_crossings(time, signal, level):
 
 def measure(time, drive, series, cycles=CYCLES):
     """Running frequency over the last cycles of a settled drive-port waveform."""
-    crossings = rising_crossings(time, drive, np.mean(drive))
+    # The first level comes from the last quarter of the record, because a start from the
+    # supply ramp leaves the early mean far below the running waveform.
+    tail = time >= time[-1] - (time[-1] - time[0]) / 4
+    crossings = rising_crossings(time, drive, np.mean(drive[tail]))
     if len(crossings) < cycles + 2:
         raise RunningError(f"{len(crossings)} rising crossings, {cycles + 2} needed")
 
@@ -105,8 +108,10 @@ def measure(time, drive, series, cycles=CYCLES):
 
     frequency = cycles / (crossings[-1] - crossings[0])
     inside = (time >= crossings[0]) & (time <= crossings[-1])
-    return {"run_ppm": (frequency / series - 1) * 1e6, "run_vpp": float(np.mean(swings)),
-            "run_step_ppm": step_error_ppm(time[inside], frequency)}
+    offset = (frequency / series - 1) * 1e6
+    step = step_error_ppm(time[inside], frequency)
+    return {"run_ppm": offset, "run_vpp": float(np.mean(swings)), "run_step_ppm": step,
+            "run_corrected_ppm": offset - step}
 
 
 def step_error_ppm(time, frequency):

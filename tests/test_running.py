@@ -177,3 +177,19 @@ def test_bad_series_file_fails(tmp_path, text, message):
     with pytest.raises(running.RunningError, match=message) as error:
         running.read_series(path)
     assert str(path) in str(error.value)
+
+
+def test_start_from_a_ramp_is_measured():
+    # A supply ramp first: 1 us near 0.3 V, then the running waveform near 1.6 V
+    time, wave = drive(-200.0, cycles=700, level=1.6, amplitude=0.06)
+    ramp = time < 1e-6
+    wave = np.where(ramp, 0.3, wave)
+    figures = running.measure(time, wave, F_SERIES)
+    assert figures["run_ppm"] == pytest.approx(-200.0, abs=1.0)
+
+
+def test_corrected_offset_removes_the_step_error():
+    figures = running.measure(*drive(150.0), F_SERIES)
+    assert figures["run_step_ppm"] < 0
+    assert figures["run_corrected_ppm"] == pytest.approx(
+        figures["run_ppm"] - figures["run_step_ppm"], abs=1e-9)

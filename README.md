@@ -103,6 +103,8 @@ unless a corner is named:
 | Buffer self-bias | duftia_buffer | buffer bench, buffer_start |
 | Buffer duty servo (XM19 to XM24) | duftia_buffer | steady bench, buffer_duty_oscillating, with its settling in the buffer note; quiet bench, buffer_quiet, for the servo at rest |
 | Beta-multiplier with start-up | duftia_bias | bias_start, bias_enable and bias_slow_ramp benches (bias_start, bias_start_enable, bias_start_slow_ramp), and the planted start-up fault |
+| Loops through the package's bonds and the port capacitances | whole circuit in the package | package_loop bench: Tian's method at res_drv, between boost_out and boost_gate, and at the four bond nodes, largest \|L\| at a phase zero above 0.6 GHz (package_loop_gain, and package_loop_gain_trim11 at ff_hot), and the ring-down of the rails after a 1 mA step (printed) |
+| Oscillation loop started in the package | whole circuit and resonator in the package | package_start bench from the supply ramp and from en with no kick (package_start_spur and package_start_ppm, with code 11 at ff_hot and en at tt and ff_hot) |
 
 ## Layout
 
