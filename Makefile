@@ -94,8 +94,9 @@ start-record: setup layout
 	$(PYTHON) -m duftia.start table $(addprefix build/start/spec/start_ramp/,$(START_CORNERS)) > build/start/table.md
 	@echo "wrote build/start/table.md"
 
-# About 40 minutes of one core in all: the package start at trim code 11 (ff_hot) and from en
-# (tt, ff_hot), three at a time. Results are recorded in the package note.
+# About 75 minutes of one core: the package start at tt and ff_hot at codes 00 and 11 and from
+# en, three at a time, for the rows at code 11 (ff_hot) and from en (tt, ff_hot). Results are
+# recorded in the package note.
 package-record: setup layout model
 	$(SIGNOFF) sim records/package.toml package_start -j 3 --samples 0 --out build/package_record \
 	  --corner tt,ff_hot
