@@ -47,7 +47,7 @@ wrdata series.txt fseries
 * The operating point at t = 0 has every source at 0 V, so the circuit starts from rest.
 * Trapezoidal integration lowers the frequency by about (w h)^2/12, -256 ppm at the 20 ps
 * largest step. duftia.running prints it (run_step_ppm) beside the raw offset (run_ppm) and
-* takes it off in run_corrected_ppm, which a 5 ps run agrees with to 1 ppm at tt.
+* takes it off in run_corrected_ppm, which a 10 ps run agreed with to 1 ppm at tt.
 save v(res_drv) v(clk_out) v(vdd_drv) v(vss_drv) v(vsrc) i(vsup)
 tran 2p $&tstop 0 $&step
 let clk = v(clk_out) - v(vss_drv)

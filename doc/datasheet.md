@@ -9,34 +9,50 @@ resonance. The pre-amplifier, TIA, gain stage and their bias mirror form duftia_
 drawn and extracted. The bias (duftia_bias) and the clock buffer (duftia_buffer) are
 schematics with estimated wire loads.
 
+The gain stage and the clock buffer have their own supply and ground pins (vdd_drv, vss_drv).
+In a package the drive stage's current then returns through its own bonds instead of bouncing
+the front end's rails, which closed a loop through the bonds that rang at 1.3 to 2.4 GHz in the
+previous circuit.
+
 ## Pins
 
 | Pin | Direction | Function |
 |---|---|---|
-| vdd, vss | supply | 1.62 to 1.98 V |
+| vdd, vss | supply | Front end: bias, pre-amplifier, TIA and mirror. 1.62 to 1.98 V. vss is the substrate |
+| vdd_drv, vss_drv | supply | Drive stage: the gain stage's load and degeneration, and the clock buffer. Same voltage as vdd and vss, bonded separately |
 | en | input | CMOS level. Low turns every branch off and holds clk_out low |
 | trim1, trim0 | input | CMOS levels. Raise ibias by 50% and 25% for resonators of higher Rm |
-| res_sns | analog | Sense port, about 63 to 94 ohm and 0.30 to 0.33 pF at 441 MHz, sits at 0.28 V |
-| res_drv | analog | Drive port, about 99 to 137 ohm and 0.35 to 0.46 pF at 441 MHz, sits at 1.52 V, 0.23 to 0.30 Vpp when running |
-| clk_out | output | Clock into a sky130_fd_sc_hd__inv_8 plus 50 fF |
-
-The port impedances are the model bench's fit to the extracted core over the five corners, the
-DC levels the oscillator bench's operating point at tt, and the swing the steady bench's, all
-from the run that the results below come from.
+| res_sns | analog | Sense port |
+| res_drv | analog | Drive port |
+| clk_out | output | Clock into a sky130_fd_sc_hd__inv_8 plus 50 fF, referred to vss_drv |
 
 ## Operating conditions
 
 | Condition | Range |
 |---|---|
-| Supply | 1.62 to 1.98 V, 1.8 V typical |
+| Supply | 1.62 to 1.98 V, 1.8 V typical, on both pin pairs |
 | Temperature | -10 to 70 C |
-| Resonator | series Rm 530 ohm, unloaded Q 1,100 at 441 MHz, 1 pF from each port to ground |
+| Resonator | series Rm 530 ohm, unloaded Q 1,100 at 441 MHz, 1 pF from each port to the board's ground |
+| Package | each supply and ground pin bonded through 1 nH and 0.5 ohm, the four bonds uncoupled |
 | Clock load | sky130_fd_sc_hd__inv_8 input plus 50 fF |
 | Supply power | at most 14 mW at typical (1.8 V, 27 C) |
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -10 C), ss_hot (1.62 V, 70 C), ff_cold
 (1.98 V, -10 C) and ff_hot (1.98 V, 70 C), each with the kit's matching resistor and capacitor
 corner.
+
+The part was judged in that package only, with no mutual inductance between bonds and nothing
+between vss and vss_drv on chip but the substrate. Bonding rules, from the package note:
+
+- vdd_drv and vss_drv go on another side of the die from vdd, vss and res_sns, so that their
+  bonds do not run beside the front end's. Coupling of 0.05 to 0.1 between the drive and front
+  end bonds brought the booster loop to 0.95 to 1.44 at ff_cold on the schematic core, against
+  0.5 allowed.
+- Cross-domain ESD between vss and vss_drv must add little capacitance: 1 pF with 2 ohm took
+  the same loop to 3.9 at ff_cold on the schematic core. The margin against either has not
+  been shown (signoff/pending, record_bond_coupling).
+- vss_drv must be bonded. With it open, the drive current returns through the substrate to the
+  front end's ground, which is the configuration that rang.
 
 ## How it works
 
@@ -51,56 +67,54 @@ corner.
   the common-gate gate through 2 pF, so the input resistance is about 45 ohm at this small
   current. A 1:3 PMOS mirror and a 3:4 NMOS mirror pass four times the signal current into
   the TIA input. The NMOS mirror's output degeneration is bypassed by 1.1 pF from 240 MHz,
-  which raises its gain near 441 MHz and gives lead there.
+  which raises its gain near 441 MHz and gives lead there. Eight MOS capacitors (53 pF in all,
+  L 2 um) behind 6.3 ohm of res_high_po decouple the front end's rails and damp their
+  resonance with the bonds.
 - duftia_tia: a common-source device with a 1 kohm load and 3.1 kohm of Rf. Its PMOS sources
   supply the NMOS mirror's current at the TIA input. Three quarters come from pbias, and a
   200 kHz servo that senses tia_out sets the rest. An amplitude control shunts Rf once the
-  swing at tia_out passes its threshold, so that the loop gain settles at one with every
-  stage near its small-signal phase.
-- duftia_gain: a common-source stage at 1.1 mA, set by a one-tenth replica from nbias
-  and AC coupled from tia_out, into 120 ohm. Its 600 ohm degeneration is bypassed by 1.6 pF
-  from 166 MHz, an RC lead that peaks near 441 MHz. Its gain (load over degeneration) sets
-  the drive-port amplitude for a given swing at tia_out, where the amplitude control acts.
+  swing at tia_out passes its threshold.
+- duftia_gain: a common-source stage at 1.2 mA, set by a one-tenth replica from nbias and AC
+  coupled from tia_out, into 120 ohm from vdd_drv. Its 600 ohm degeneration to vss_drv is
+  bypassed by 1.6 pF from 166 MHz, an RC lead that peaks near 441 MHz. A 200 x 2 um sink on
+  nbias (XGK) takes 0.5 mA of the stage's current past the degeneration, and a replica sink
+  does the same in the bias replica, so that the replica's gate sits 0.3 V lower and its PMOS
+  source keeps its headroom at 1.62 V.
 - duftia_buffer: a 200 fF coupling capacitor into a self-biased first stage with a 300 kohm
-  feedback resistor, then a tapered chain of inverters. A hold copy of the second stage gives
-  the chain hysteresis, so that with no signal clk_out rests at a rail. The first two stages
-  take a filtered supply and are gated by en, and the cell's 4 pF decoupling capacitor is
-  damped by 25 ohm in series. A duty servo compares the averages of clk_out and its
-  complement and steers up to its tail current (0.6 to 1.5 uA over the corners, buffer
-  note) into or out of the gate node, which moves the slicing point. Its tail current is
-  drawn only by a small switched capacitor clocked by the chain, so with no signal the servo
-  has no authority and cannot flip the hold copy.
+  feedback resistor, then a tapered chain of inverters, on vdd_drv and vss_drv with its NMOS
+  and resistor bodies in the substrate (vss). A hold copy of the second stage gives the chain
+  hysteresis, so that with no signal clk_out rests at a rail. The first two stages take a
+  filtered supply and are gated by en, and the cell's 4 pF decoupling capacitor is damped by
+  25 ohm in series. A duty servo compares the averages of clk_out and its complement and steers
+  a small tail current into or out of the gate node, which moves the slicing point. Its tail
+  current is drawn only by a small switched capacitor clocked by the chain, so with no signal
+  the servo has no authority and cannot flip the hold copy.
 
 ## Power-down and trim
 
-With en low every branch is off and clk_out is held low. Enable bench, in the run that the
-results below come from:
+With en low every branch is off and clk_out is held low. Enable bench, extracted core, in the
+run that the results below come from:
 
-| Figure (enable bench, E) | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+| Figure (enable bench) | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| Supply current, en high, code 00 (mA) | 6.00 | 3.98 | 4.96 | 7.59 | 9.40 |  |
-| Supply current, en low (uA) | 0.94 | 0.17 | 0.39 | 5.05 | 10.96 | at most 20 (own row) |
+| Supply current, en high, code 00 (mA) | 5.73 | 3.85 | 4.79 | 7.23 | 8.73 |  |
+| Supply current, en low (uA) | 1.03 | 0.19 | 0.56 | 5.42 | 14.25 | at most 20 (own row) |
 | clk_out, en low (mV) | 0.0004 | 0.000001 | 0.0005 | 0.0008 | 0.055 | at most 100 (own row) |
-
-The off current flows mostly through the TIA's header at the ff corners (core note).
 
 The trim pins raise ibias, and with it every stage's current, for resonators of higher Rm:
 
-| trim1 trim0 | ibias step | Measured step, tt to ff_hot (enable bench, E) |
+| trim1 trim0 | ibias step | Measured step, every corner (enable bench) |
 |---|---|---|
 | 0 0 | none | |
-| 0 1 | +25% | 24.8 to 24.9% (own row, 22.5 to 27.5%) |
-| 1 0 | +50% | 49.7 to 49.9% (own row, 45 to 55%) |
-| 1 1 | +75% | 74.6 to 74.8% |
+| 0 1 | +25% | 24.90 to 24.98% (own row, 22.5 to 27.5%) |
+| 1 0 | +50% | 49.80 to 49.91% (own row, 45 to 55%) |
 
-At code 11 with an 800 ohm resonator the loop gain is 6.51 at ss_cold and 5.57 at ss_hot
-(loop bench, E, own row loop_gain_trim11, at least 1.5).
-
-Trim does not raise the loop gain. On transistors with the boosted input it lowers it by 5 to
-14% from code 00 to code 11 (loop bench by hand, schematic core, trim note), because every
-gain of the amplifier is set by a ratio and a larger ibias only loads the stages harder. This
-is open (signoff/pending, record_trim_ff). Code 00 is the setting for the specified 530 ohm
-resonator.
+At code 11 with an 800 ohm resonator the loop gain is 7.53 at ss_cold and 7.95 at ss_hot (loop
+bench, own row loop_gain_trim11, at least 1.5). Trim does not raise the loop gain at 530 ohm: on
+transistors it lowers it by 5 to 14% from code 00 to code 11 (trim note), because every gain of
+the amplifier is set by a ratio. This is open (signoff/pending, record_trim_ff), and so is the
+headroom at code 11 and 1.62 V, where the common-gate replica's PMOS source leaves saturation by
+up to 209 mV (record_trim_headroom). Code 00 is the setting for the specified 530 ohm resonator.
 
 ## What changed for 1.8 V SKY130
 
@@ -125,217 +139,175 @@ that stack does not fit, so:
   running-frequency note). With the boosted input the drive port runs near 0.1 to 0.15 Vpp,
   because the motional current at that swing is already comparable with the 0.1 mA
   common-gate current, which sets the input noise (design review, finding 16);
+- the drive stage (the gain stage's load and degeneration, and the clock buffer) has its own
+  supply and ground pins, and the front end has 53 pF of damped decoupling. The dissertation's
+  oscillators are not judged with bond wires, and on one pair of bonds the gain stage's current
+  bounced the boosted input's reference into a loop that rang at 1.3 to 2.4 GHz (package note);
 - that control's switch works near ground through coupling capacitors. At 1.62 V a MOS
   resistor across Rf at the TIA's 0.8 V gets too little gate drive, which is the reference's
   way of tuning a feedback TIA's gain (the dissertation cited above, section 2.5).
 
 ## Results
 
-From `signoff run signoff/duftia.toml` at commit fe2e3d1, 2026-12-22, with the boosted input
-(ngspice 45, extracted core with capacitance only, bias and buffer from their schematics; M is
-the Verilog-A model, E the extracted core):
+From `signoff run signoff/duftia.toml` at commit 4baabb4, 2026-12-23 (ngspice 45, SIGNOFF
+OPEN with only the pending harmonics_oscillating failing, faults 4 of 4 caught). E is the
+extracted core (Magic, capacitance only) with the bias and the buffer from their schematics,
+M the Verilog-A model fitted at the same corner, B the buffer bench, which holds the buffer
+alone on its schematic, and P the package_start bench, which starts the whole circuit (E) in
+the package from its supply ramp with no kick and reads its last 1 us.
 
 | Row (source) | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| loop_gain (E) | 6.73 | 9.17 | 9.96 | 4.00 | 3.79 | at least 1.5 |
-| phase_zero_ppm (E) | +43 | -151 | -153 | +218 | +145 | within 500 |
-| running_ppm (E, steady, 5 ps) | -121 | -348 | -423 | +92 | +49 | within 500 (own row) |
-| res_drv amplitude (E, steady, Vpp) | 0.115 | 0.116 | 0.146 | 0.092 | 0.125 | none |
+| loop_gain (E) | 7.27 | 9.89 | 10.80 | 4.37 | 4.16 | at least 1.5 |
+| phase_zero_ppm (E) | +41 | -157 | -150 | +218 | +147 | within 500 |
 | tia_zt (E, dBohm) | 81.1 | 83.1 | 83.6 | 78.0 | 77.6 | at least 66 |
-| tia_bandwidth (E, GHz, against 10 MHz) | 1.94 | 1.64 | 1.62 | 2.48 | 2.21 | at least 1.2 |
-| tia_phase_margin (E, deg) | 74.7 | 70.7 | 72.1 | 77.9 | 83.3 | at least 45 |
-| boost_loop_margin (E, deg) | 63.3 | 63.7 | 63.3 | 63.1 | 63.8 | at least 45 (own row) |
-| input_noise (E, pA/rtHz) | 7.46 | 6.81 | 7.80 | 7.53 | 8.85 | at most 10 |
+| tia_bandwidth (E, GHz, against 10 MHz) | 1.93 | 1.63 | 1.61 | 2.48 | 2.21 | at least 1.2 |
+| tia_phase_margin (E, deg) | 74.5 | 70.6 | 72.0 | 77.7 | 83.1 | at least 45 |
+| input_noise (E, pA/rtHz) | 7.47 | 6.81 | 7.80 | 7.54 | 8.86 | at most 10 |
+| bias_start (E, us) | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | at most 2 |
+| buffer_duty (B, %) | 50.2 | 50.0 | 50.4 | 50.1 | 50.3 | 45 to 55 |
+| buffer_rise / buffer_fall (B, ps) | 82 / 75 | 108 / 89 | 108 / 101 | 67 / 59 | 72 / 68 | at most 150 |
+| buffer_start (B, us) | 0.00 | 0.23 | 0.18 | 0.00 | 0.00 | at most 2 |
 | model_agreement (M against E, dB) | 0.013 | 0.039 | 0.041 | 0.027 | 0.014 | at most 1 |
-| phase_noise_1khz (estimate from E, dBc/Hz) | -67.6 | -68.1 | -69.9 | -64.0 | -66.6 | at most -85 (stretch) |
-| phase_noise_floor (estimate from E, dBc/Hz) | -141.4 | -142.2 | -143.0 | -139.6 | -140.9 | at most -150 (stretch) |
-| buffer_quiet (E, % of vdd) | 102 | 0.02 | 102 | 101 | 101 | at most 10 (own row), missed |
+| phase_noise_1khz (estimate from E, dBc/Hz) | -65.6 | -63.1 | -65.0 | -63.4 | -66.0 | at most -85 (stretch) |
+| phase_noise_floor (estimate from E, dBc/Hz) | -139.7 | -138.4 | -139.7 | -138.5 | -140.1 | at most -150 (stretch) |
 
-startup_growth is 10.5 and supply_power 10.26 mW at tt (oscillator bench), and the steady
-bench's power is 10.31 mW there. The README lists every other row of the same run. The
-sections below still give the first input stage's detailed figures from the run at commit
-9c07e7f where they name it; they are kept as the record of that circuit.
-
-### First input stage (commit 9c07e7f)
-
-
-From `signoff run signoff/duftia.toml` at commit 9c07e7f, 2026-12-22 (ngspice 45, Magic
-extraction with capacitance only). Each figure is the one that run printed, rounded.
-
-Source: E is the extracted core with the bias and the buffer from their schematics, M is the
-Verilog-A model fitted at the same corner, and B is the buffer bench, which holds the buffer
-alone on its schematic. The worst corner is the one nearest the limit.
-
-| Row (bench) | Source | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit | Status |
-|---|---|---|---|---|---|---|---|---|
-| loop_gain (loop) | E | 5.56 | 7.01 | 7.27 | 3.72 | 3.06 | at least 1.5 | met |
-| phase_zero_ppm (loop) | E | -69 | -303 | -332 | 140 | 45 | within ±500 | met |
-| tia_zt, 441 MHz (tia, dBohm) | E | 71.9 | 74.3 | 74.4 | 69.0 | 67.6 | at least 66 | met |
-| tia_bandwidth, against 10 MHz (tia, GHz) | E | 1.51 | 1.30 | 1.25 | 2.01 | 1.74 | at least 1.2 | met |
-| tia_phase_margin (tia_loop, deg) | E | 77.7 | 71.3 | 75.9 | 79.2 | 94.2 | at least 45 | met |
-| input_noise, 441 MHz (noise, pA/rtHz) | E | 25.8 | 23.2 | 25.8 | 26.3 | 31.4 | at most 10 | missed |
-| startup_growth, cycle 30 to 300 (oscillator) | E | 33.3 | | | | | at least 1.1, tt | met |
-| supply_power (oscillator, mW) | E | 10.96 | | | | | at most 14, tt | met |
-| bias_start (bias_start, us) | E | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | at most 2 | met |
-| buffer_duty (buffer, %) | B | 50.2 | 50.0 | 50.5 | 50.0 | 50.3 | 45 to 55 | met |
-| buffer_rise / buffer_fall (buffer, ps) | B | 82 / 75 | 108 / 88 | 107 / 101 | 67 / 59 | 71 / 68 | at most 150 | met |
-| buffer_start (buffer, us) | B | 0.00 | 0.22 | 0.01 | 0.00 | 0.00 | at most 2 | met |
-| loop_gain_mismatch, 30 samples (loop) | E | 5.34 to 5.71 | | | | | at least 1.5, tt | met |
-| bias_mismatch, 30 samples (bias_start, sigma over mean) | E | 1.7% | | | | | at most 5%, tt | met |
-| model_agreement, 441 MHz (model, dB) | M against E | 0.014 | 0.025 | 0.024 | 0.001 | 0.005 | at most 1 | met |
-| phase_noise_1khz (phase_noise, dBc/Hz) | estimate, E | -56.4 | -54.7 | -58.1 | -53.9 | -57.4 | at most -85, stretch | missed, printed only |
-| phase_noise_floor (phase_noise, dBc/Hz) | estimate, E | -139.1 | -139.4 | -140.7 | -138.2 | -139.0 | at most -150, stretch | missed, printed only |
+At tt alone: startup_growth 9.76 (oscillator bench, E, at least 1.1) and supply_power 10.50 mW
+(oscillator bench, E, at most 14). Over 30 mismatch samples at tt the loop gain spans 7.01 to
+7.51 (loop_gain_mismatch, at least 1.5) and ibias has a sigma over mean of 1.7% (bias_mismatch,
+at most 5%).
 
 Rows of our own configuration, same run:
 
-| Row (bench) | Source | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit | Status |
-|---|---|---|---|---|---|---|---|---|
-| buffer_duty_oscillating (steady, %) | E | 49.7 | 50.1 | 50.3 | 49.1 | 50.0 | 45 to 55 | met |
-| running_ppm (steady) | E | -144 | -376 | -393 | 62 | 15 | within ±500 | met |
-| supply_power_oscillating (steady, mW) | E | 11.06 | | | | | at most 14, tt | met |
-| loop_gain_trim11, 800 ohm (loop) | E | | 6.51 | 5.57 | | | at least 1.5 | met |
-| tia_servo_overshoot (tia_servo, %) | E | 0 | 0 | 0 | 0.00003 | 0.002 | at most 20 | met |
-| trim0_step / trim1_step (enable, %) | E | 24.9 / 49.9 | 24.9 / 49.9 | 24.9 / 49.8 | 24.8 / 49.7 | 24.9 / 49.8 | 22.5 to 27.5 / 45 to 55 | met |
-| enable_off_current (enable, uA) | E | 0.94 | 0.17 | 0.39 | 5.05 | 10.96 | at most 20 | met |
-| enable_clock_low (enable, mV) | E | 0.0004 | 0.000001 | 0.0005 | 0.0008 | 0.055 | at most 100 | met |
-| model_zt, 441 MHz (model, dBohm) | M | 71.9 | 74.3 | 74.4 | 69.0 | 67.6 | at least 66 | met |
-| buffer_quiet (quiet, % of vdd) | E | 0.0003 | 0.002 | 0.002 | 0.0001 | 0.003 | at most 10 | met |
+| Row (source) | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| package_loop_gain (E in the package) | 0.27 | 0.21 | 0.22 | 0.23 | 0.37 | at most 0.5 |
+| package_start_spur (P, dBc) | -84.2 | -97.2 | -103.0 | -69.4 | -79.2 | at most -30 |
+| running_ppm (P, step error taken off) | -134 | -392 | -466 | +93 | +53 | within 500 |
+| running offset as simulated (P, 20 ps step, printed) | -389 | -648 | -722 | -162 | -203 | |
+| buffer_duty_oscillating (P, %) | 49.1 | 50.4 | 49.6 | 49.1 | 49.3 | 45 to 55 |
+| clock_interval_min / max (P, carrier periods) | 1.0003 / 1.0005 | 1.0005 / 1.0015 | 1.0006 / 1.0011 | 1.0000 / 1.0003 | 1.0001 / 1.0004 | at least 0.9 / at most 1.1 |
+| harmonics_oscillating (P, dBc) | -4.6 | -4.5 | -7.2 | -7.0 | -8.8 | at most -25, missed |
+| res_drv swing (P, Vpp) | 0.131 | 0.131 | 0.172 | 0.126 | 0.155 | |
+| supply power (P, mW) | 10.55 | 6.36 | 7.90 | 14.55 | 17.52 | at most 14 at tt (own row) |
+| buffer_quiet (E in the package, % of vdd) | 0.00007 | 0.0032 | 0.0003 | 0.00004 | 0.0028 | at most 10 |
+| boost_loop_margin (E, deg) | 63.1 | 63.5 | 63.2 | 62.9 | 63.7 | at least 45 |
+| tia_servo_overshoot (E, %) | 0 | 0 | 0.002 | 0.000003 | 0.00000003 | at most 20 |
+| model_zt (M, dBohm) | 81.1 | 83.1 | 83.6 | 78.1 | 77.7 | at least 66 |
+| bias_start_enable (E, us) | 0.42 | 0.79 | 0.79 | 0.25 | 0.27 | at most 2 |
+| bias_start_slow_ramp (E, us) | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | at most 2 |
 
-Over the 30 mismatch samples at tt the phase zero spans -94 to -49 ppm and ibias 48.8 to
-51.8 uA, and every sample's bias started at once.
-
-The buffer bench drives the buffer alone with a clean 0.2 Vpp sine. The steady bench runs the
-whole oscillator at its working amplitude and measures the clock there, which is what a user
-gets:
-
-| Figure (steady, E) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| res_drv swing (Vpp) | 0.251 | 0.235 | 0.303 | 0.230 | 0.302 |
-| Duty (%) | 49.7 | 50.1 | 50.3 | 49.1 | 50.0 |
-| Rise / fall (ps) | 81 / 74 | 107 / 87 | 107 / 100 | 66 / 58 | 70 / 66 |
-| Supply power (mW) | 11.06 | 6.70 | 8.30 | 15.24 | 18.84 |
-
-The running frequency is measured over the last 100 cycles of the run against series
-resonance, uncorrected for the trapezoidal step error of 16 ppm. The run of 9c07e7f lasted 2.4 us
-from a fixed kick. The bench now sizes its kick and runs 1.6 us, which moved running_ppm by 1 to 4
-ppm towards its settled value (running note). Supply power is
-specified at tt only, and at the ff corners it reaches 15 to 19 mW.
-
-input_noise is missed and stands in signoff/pending. The phase-noise rows are stretch rows,
-printed only.
+package_loop_gain_trim11 is 0.29 at ff_hot, and loop_gain_trim11 is above. The saturation
+headroom on the schematic is at least 53 mV (xmp1 at ss_hot, signoff/duftia_schematic.toml,
+at least 50). Supply power is specified at tt only, and at the ff corners it reaches 14.6 to
+17.5 mW.
 
 ### TIA response
 
 tia_bandwidth takes its -3 dB point against the transimpedance at 10 MHz, the textbook
-reference, and that is the figure the row judges. The bypassed NMOS mirror makes the response
-peak before it falls, so against the peak the -3 dB point is lower, and the plain figure is
-printed beside it. Same run:
+reference, and that is the figure the row judges. The response peaks before it falls, so
+against the peak the -3 dB point is lower, and the plain figure is printed beside it. tia bench,
+extracted core, at commit fbf9e43 (the same circuit, and the same tia_zt and bandwidth as the
+run above):
 
 | Figure (tia, E) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| zt_dbohm, 441 MHz (dBohm) | 71.9 | 74.3 | 74.4 | 69.0 | 67.6 |
-| bw_ghz against the 10 MHz value (the row's figure) | 1.51 | 1.30 | 1.25 | 2.01 | 1.74 |
-| peaking_db above the 10 MHz value | 6.1 | 6.5 | 6.5 | 5.9 | 4.9 |
-| bw_peak_ghz, -3 dB against the peak (plain figure) | 1.08 | 0.92 | 0.88 | 1.44 | 1.28 |
-| preamp_gain_10m, current gain at 10 MHz | 0.92 | 0.96 | 0.95 | 0.87 | 0.83 |
-| preamp_gain_441m, current gain at 441 MHz | 1.69 | 1.92 | 1.97 | 1.39 | 1.34 |
-| amp_phase_deg, res_drv over the input at 441 MHz | -11.7 | -31.1 | -33.4 | 9.8 | 0.3 |
+| zt_dbohm, 441 MHz (dBohm) | 81.1 | 83.1 | 83.6 | 78.0 | 77.6 |
+| bw_ghz against the 10 MHz value (the row's figure) | 1.93 | 1.63 | 1.61 | 2.48 | 2.21 |
+| peaking_db above the 10 MHz value | 7.3 | 7.4 | 7.6 | 7.0 | 6.5 |
+| bw_peak_ghz, -3 dB against the peak (plain figure) | 1.37 | 1.17 | 1.14 | 1.75 | 1.58 |
+| preamp_gain_10m, current gain at 10 MHz | 2.40 | 2.45 | 2.47 | 2.28 | 2.23 |
+| preamp_gain_441m, current gain at 441 MHz | 4.43 | 4.85 | 5.05 | 3.67 | 3.64 |
+| amp_phase_deg, res_drv over the input at 441 MHz | +0.7 | -18.1 | -17.7 | +18.7 | +11.7 |
 
-Against its peak the bandwidth is below 1.2 GHz at tt and at the ss corners. The
-pre-amplifier passes about 0.9 of the input current at low frequency, not the nominal 2, and
-1.3 to 2.0 of it at 441 MHz, where the mirror's bypass lifts it.
+Against its peak the bandwidth is below 1.2 GHz at the ss corners. The peak lies at 0.81 GHz
+at tt (peak_ghz, printed by the same bench since this run). The pre-amplifier passes about 2.4
+of the input current at 10 MHz against its width ratio of 4, because the PMOS mirror's copy
+runs at a lower Vds than its diode, and 3.6 to 5.1 at 441 MHz, where the NMOS mirror's bypass
+lifts it.
 
 ![Transimpedance against frequency at three corners, extracted core and model](plots/transimpedance.png)
 
 ### Loop
 
 The loop bench breaks the loop at res_drv with Tian's method and keeps both ports loaded with
-the resonator model. The loop gain is taken at the phase zero, which lies within ±500 ppm of
-series resonance.
+the resonator model on an ideal supply. The loop gain is taken at the phase zero.
 
 ![Loop gain and phase around series resonance, tt, extracted core](plots/loop.png)
 
+### In the package
+
+The package_loop bench opens the loops through the bonds at res_drv, at the booster and at
+every bond node, with no motional branch. The largest |L| at a phase zero above 0.6 GHz is 0.21
+to 0.37 over the corners and 0.29 at code 11 at ff_hot, and a 1 mA step between vdd and vss
+rings down from 0.12 to 0.23 mV to below 0.0002 mV in 70 ns. The package note gives the budget
+from 0.44 to 2.5 GHz before and after, and the package_start figures above show a start from
+the supply ramp at the carrier at every corner.
+
 ### Start-up and clock
 
-At typical the oscillator bench grows from a 1 mV kick over 300 cycles. The steady bench sizes
-its kick from a short coarse run, then runs the whole oscillator for 1.6 us and measures the clock
-and the running frequency over its last 100 cycles, where the amplitude control has settled. The
-clock plot below is from the earlier 2.4 us run.
+At typical the oscillator bench grows from a 1 mV kick over 300 cycles on an ideal supply. The
+package_start bench starts the oscillator in the package from its supply ramp and en with no
+kick, and the oscillation appears about 1 us (tt) to 2.5 us (ss_cold) after the ramp ends. The clock
+rows read its last 1 us. The clock plot is from that bench.
 
 ![Start-up envelope from a kick, tt, extracted core](plots/startup.png)
 
-![Clock and drive port at working amplitude, tt, extracted core](plots/clock.png)
-
-From the supply ramp alone, with no kick, the whole oscillator reaches a steady clock (45 to
-55% duty, period within 1% of series resonance, for every later cycle) at these times after vdd
-passes 90% (records/start.toml at commit 9c07e7f, extracted core; start note):
-
-| Corner | Clock from vdd at 90% (us) | Duty, last 50 cycles (%) | res_drv at the end (Vpp) |
-|---|---|---|---|
-| tt | 1.79 | 49.7 | 0.256 |
-| ss_cold | 1.77 | 50.1 | 0.240 |
-| ff_hot | 3.28 | 50.0 | 0.292 |
+![Clock and drive port at the end of a start in the package, tt, extracted core](plots/clock.png)
 
 ### No signal
 
-With en high and no motional branch, on a supply fed through 1 nH and 0.5 ohm in each rail,
-clk_out rests at a rail at every corner (quiet bench, row buffer_quiet, clk_quiet_pct at most
-10% of vdd). In the run above the largest distance of clk_out from its rail was 0.003% of vdd
-(ff_hot), with no crossing of vdd/2 in the 1.2 us window.
+With en high and no motional branch, in the package, clk_out rests at a rail at every corner
+(quiet bench, row buffer_quiet): its largest distance from the rail was 0.0032% of vdd_drv
+(ss_cold), with no crossing of half the supply in the 1.2 us window.
 
 ## Model
 
 model/duftia_amp.va is the sustaining amplifier from res_sns current to res_drv voltage: the
-input resistance and capacitance at res_sns, the transimpedance with a zero, a real pole, a
-complex pair and a second real pole, tanh limiting fitted to a stepped large-signal sweep, the
-gain stage with its lead, and the output resistance and capacitance at res_drv. The model bench
-fits it to the extracted core at each corner and compares it in the tia bench's circuit, and
-in the loop bench's. Same run:
+input resistance in series with an inductance at res_sns (the boosted input is inductive), the
+transimpedance with a zero, a real pole, a complex pair and a second real pole, tanh limiting
+fitted to a stepped large-signal sweep, the gain stage with its lead, and the output resistance
+and capacitance at res_drv. The model bench fits it to the extracted core at each corner and
+compares it in the tia bench's circuit and in the loop bench's. Same run:
 
 | Figure (model bench) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Zt at 441 MHz, transistors (E, dBohm) | 71.92 | 74.33 | 74.42 | 68.97 | 67.64 |
-| Zt at 441 MHz, model (M, dBohm) | 71.91 | 74.31 | 74.40 | 68.97 | 67.64 |
-| zt_error_db, untrimmed | 0.014 | 0.025 | 0.024 | 0.001 | 0.005 |
-| Loop gain, transistors / model | 5.56 / 5.57 | 7.01 / 7.03 | 7.27 / 7.30 | 3.72 / 3.72 | 3.06 / 3.06 |
-| Phase-zero offset, transistors / model (ppm) | -69 / -66 | -303 / -298 | -332 / -327 | 140 / 142 | 45 / 47 |
-| Fit residual of Zt, 30 MHz to 3 GHz (dB rms) | 0.85 | 1.13 | 1.12 | 0.53 | 0.57 |
-| Fit residual of the tanh against the compression (dB rms) | 0.74 | 0.67 | 0.85 | 0.67 | 0.65 |
+| Zt at 441 MHz, transistors (E, dBohm) | 81.10 | 83.14 | 83.62 | 78.02 | 77.64 |
+| Zt at 441 MHz, model (M, dBohm) | 81.09 | 83.10 | 83.58 | 78.05 | 77.65 |
+| zt_error_db, untrimmed | 0.013 | 0.039 | 0.041 | 0.027 | 0.014 |
+| Loop gain, transistors / model | 7.27 / 7.27 | 9.89 / 9.87 | 10.80 / 10.78 | 4.37 / 4.38 | 4.16 / 4.17 |
+| Phase-zero offset, transistors / model (ppm) | +41 / +42 | -157 / -154 | -150 / -147 | +218 / +218 | +147 / +147 |
+| Input resistance, series inductance (ohm, nH) | 46.4, 2.54 | 53.7, 4.20 | 52.5, 3.96 | 39.3, 1.35 | 43.0, 1.21 |
+| Output resistance (ohm) | 119 | 134 | 138 | 102 | 104 |
+| Fit residual of Zt, 30 MHz to 3 GHz (dB rms) | 1.05 | 1.29 | 1.30 | 0.74 | 0.89 |
+| Fit residual of the tanh against the compression (dB rms) | 0.43 | 1.21 | 0.74 | 0.68 | 0.66 |
 
-The error at 441 MHz is small because the fit weights 300 to 600 MHz ten times. Over the
-whole 30 MHz to 3 GHz the residual is about 1 dB at the ss corners, worst above 2 GHz, which
-the transimpedance plot shows. The fitted parameters are in the model note. With Rf drawn at a
-quarter of its length (planted fault rf_quarter_model) the same run's fault check fitted the
-model to the faulty core, and its transimpedance fell to 59.6 to 65.7 dBohm over the corners,
-so model_zt failed. The transistors' tia_zt fell to 59.6 to 65.7 dBohm in the twin fault
-rf_quarter.
-
-The model leaves out the amplitude control's own time constant (about 100 ns; the model limits
-at once with a symmetric tanh), the phase that moves with amplitude, the gain stage's one-sided
-clipping and the second harmonic at res_drv, the reverse transfer from res_drv to the TIA,
-noise and supply dependence. Each corner has its own fit, and the model has no temperature of
-its own.
+With Rf drawn at a tenth of its length (planted fault rf_tenth_model), the same run's fault
+check fitted the model to the faulty core and model_zt failed, as did the transistors' tia_zt
+in the twin fault rf_tenth. The model leaves out the amplitude control's own time constant, the
+phase that moves with amplitude, the one-sided clipping and the second harmonic at res_drv, the
+reverse transfer, noise, the package and supply dependence.
 
 ## Phase-noise estimate
 
 ngspice has no periodic noise analysis, so the phase noise is an estimate: a Leeson-type LTI
 model of the series-resonant loop (the dissertation cited above, sections 6.4.1 to 6.4.3) from
-the .noise result at 441 MHz and its flicker corner, the port resistances and capacitances, the
-loaded Q and the running amplitude from the steady bench's circuit. Same run:
+the .noise result at 441 MHz and its flicker corner, the port resistances and capacitances at
+the running frequency, and the motional current of a running oscillator (its own steady run on
+an ideal supply). Same run:
 
 | Figure (phase_noise, estimate from E) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| l_1khz_dbc (dBc/Hz) | -56.4 | -54.7 | -58.1 | -53.9 | -57.4 |
-| floor_dbc (dBc/Hz) | -139.1 | -139.4 | -140.7 | -138.2 | -139.0 |
-| First-order figure at 1 kHz (dBc/Hz) | -56.2 | -55.6 | -59.2 | -53.9 | -57.2 |
-| Flicker corner (MHz) | 2.55 | 2.90 | 1.74 | 3.95 | 2.20 |
-| Loaded Q, with C0 / first order | 800 / 805 | 594 / 772 | 570 / 774 | 838 / 843 | 861 / 839 |
-| Noise factor (dB) | 13.5 | 13.1 | 12.9 | 14.2 | 14.6 |
-| Carrier power (dBm) | -24.3 | -24.9 | -22.7 | -25.0 | -22.7 |
+| l_1khz_dbc (dBc/Hz) | -65.6 | -63.1 | -65.0 | -63.4 | -66.0 |
+| floor_dbc (dBc/Hz) | -139.7 | -138.4 | -139.7 | -138.5 | -140.1 |
+| Motional current, peak (uA) | 89.7 | 71.2 | 94.4 | 77.6 | 108.2 |
+| Flicker corner (kHz) | 354 | 327 | 251 | 511 | 401 |
+| Loaded Q | 795 | 569 | 500 | 871 | 874 |
 
-Both stretch rows are missed. The floor is set by the noise (the input-noise row is missed by
-2.5 to 3 times) against the small carrier that the amplitude control holds, and the close-in
-figure by a flicker corner of 1.7 to 4.0 MHz that comes mostly through the bias mirror.
+Both stretch rows are missed. The floor is set by the input noise against a carrier current of
+71 to 108 uA, which the common-gate input's cut-off limits (harmonics note). The estimate used
+before, from the drive swing and the small-signal phase zero, gave figures 1.2 to 6 dB better,
+printed beside these by the bench (phase-noise note).
 
 ![Phase-noise estimate at tt](plots/phase_noise.png)
 
@@ -343,38 +315,40 @@ figure by a flicker corner of 1.7 to 4.0 MHz that comes mostly through the bias 
 
 duftia_core is drawn by a gdstk script from devices that the kit's Magic generators draw. It
 is DRC clean and matches its schematic in LVS, and the planted layout fault is caught
-(`signoff run signoff/duftia_core.toml` at the circuit of commit 9c07e7f, SIGNOFF PASS). It
-occupies 418.5 x 108.4 um (45,346 um2), of which the MIM capacitors take 30% (core layout
-note). The core alone gives 71.9 dBohm at tt and 68.5 at ff_hot on its own extracted bench
-(core_zt, at least 66).
+(`signoff run signoff/duftia_core.toml` on the circuit of commit fbf9e43, SIGNOFF PASS). It
+occupies 530.1 x 108.9 um (57,705 um2), of which the MIM capacitors take 20% (core layout
+note). vdd_drv and vss_drv have their own straps and pins at the gain stage's end, and the
+decoupling block sits at the other end. The core alone gives 81.1 dBohm at tt and 78.3 at
+ff_cold on its own extracted bench (core_zt, at least 66).
 
 ![Layout of duftia_core](plots/layout.png)
 
 ## Missed and open
 
-- input_noise: 25.8 pA/rtHz at tt and 23.2 at best (ss_cold) against at most 10, extracted
-  core. The pre-amplifier's mirrors carry the whole input current to hold the bandwidth, and
-  their noise sets the figure. Three recorded attempts are in the noise note, and the input
-  stage is to be redesigned. It stands in signoff/pending.
-- The phase-noise stretch rows are missed at every corner (best -58.1 dBc/Hz at 1 kHz and
-  -140.7 dBc/Hz floor, ss_hot). They are an estimate and gate nothing.
-- The model sweep record (model, d47815a) finds that trim codes lower the loop gain at the ff
-  corners (0.91 at ff_hot with a 1,500 ohm resonator at code 11), and that at code 00 the
-  phase zero leaves 500 ppm at the ss corners for Rm above about 900 ohm. Only the 530 ohm resonator is
-  specified. Both findings stand in signoff/pending.
-- Against its peak the TIA's -3 dB bandwidth is 0.88 to 1.44 GHz (see above). The row takes
-  the 10 MHz reference.
-- The running frequency misses our 220 ppm target at the ss corners (-376 and -393 ppm). It
-  holds the 500 ppm row.
-- The extraction is capacitance only. Wiring resistance, and the resistance of drain fingers
-  that carry metal at one end only, is not simulated. The bias and the buffer have no layout.
-- Duty under mismatch, with the servo's pair and mirror offsets, has not been run.
+- harmonics_oscillating: the 2nd harmonic at res_drv is -4.5 to -8.8 dBc against at most
+  -25. The common-gate input is cut off for part of every cycle. Three recorded attempts reach
+  -8.4 dBc at best, and a class-AB input is the next step (harmonics note). It stands in
+  signoff/pending.
+- The drive pins' margin against coupling between bonds and against capacitance between vss
+  and vss_drv is not shown (package note, record_bond_coupling).
+- The phase-noise stretch rows are missed at every corner (best -66.0 dBc/Hz at 1 kHz and
+  -140.1 dBc/Hz floor, ff_hot). They are an estimate and gate nothing.
+- Trim codes lower the loop gain, the phase zero leaves 500 ppm for resonators of high Rm, and
+  several devices leave saturation at code 11 and 1.62 V. Only the 530 ohm resonator at code 00
+  is specified. These stand in signoff/pending.
+- Against its peak the TIA's -3 dB bandwidth is 1.14 to 1.75 GHz, and the peaking is 6.5 to
+  7.6 dB against an aim of 3 dB. The row takes the 10 MHz reference.
+- The running frequency misses our 220 ppm target at the ss corners (-392 and -466 ppm). It
+  holds the 500 ppm row with 34 ppm to spare at ss_hot.
+- The extraction is capacitance only. Wiring resistance, and the resistance of the MOS
+  decoupling's channels and of drain fingers that carry metal at one end only, is not simulated.
+  The kit's MOS models are quasi-static. The bias and the buffer have no layout.
+- The crossings record and the package margin against bond inductance and port capacitance are
+  not run on this circuit.
 
 ## Plots
 
 The plots are generated by `make plots`, which reruns the tia and model benches at tt, ss_hot
-and ff_hot and the loop, oscillator, steady and phase_noise benches at tt on the extracted core,
-then draws them with duftia.plots. These were made by one `make plots` on the circuit of commit
-7008023, with the boosted input (later commits change documents and plots only). The
-transimpedance plot's model curves are the fitted model's AC response in the model bench. The
-layout plot is generated by `make layout-plot`.
+and ff_hot and the loop, oscillator, package_start and phase_noise benches at tt on the
+extracted core, then draws them with duftia.plots. The layout plot is generated by
+`make layout-plot`.

@@ -92,19 +92,98 @@ near 0.5 GHz with a Q near one. Scans with an ideal capacitor gave the same boos
 2 to 8 ohm and from 20 to 100 pF at ff_cold (0.41 to 0.51 near 2.3 GHz), so the choice is not
 sharp.
 
-Schematic core with both changes, `signoff sim` of package_loop at commit 274540e plus the
-sweep extended to 10 GHz:
+Scans and single corners on the schematic core chose the changes. The rows are judged on the
+extracted core, which has the wiring capacitance that the schematic lacks.
 
-| Corner | Booster loop | Drive-port loop | Ring-down of the rails, 22-32 ns / 90-100 ns (mV pp) |
-|---|---|---|---|
-| tt | 0.25 at 5.85 GHz | 0.005 | 0.14 / 0.0001 |
-| ss_cold | 0.10, no zero crossing | 0.0002 | 0.10 / 0.0001 |
-| ss_hot | 0.10, no zero crossing | 0.01 | 0.10 / 0.0001 |
-| ff_cold | 0.70 at 6.36 GHz | 0.04 | 0.20 / 0.0002 |
-| ff_hot | 0.45 at 6.43 GHz | 0.006 | 0.17 / 0.0002 |
+## After: the extracted core
 
-The schematic core has no wiring capacitance, since the drawn cells lost their wire loads, so
-it overstates the gain at 5 to 6 GHz. The rows are judged on the extracted core.
+`signoff sim signoff/duftia.toml package_loop` at each corner, and at trim code 11 at ff_hot,
+at commit fbf9e43 (extracted core, drive stage on its own pins, 53 pF of decoupling with
+L 2 um units). |L| / phase of L in degrees:
+
+| Run | Break | 0.44 GHz | 0.6 GHz | 1 GHz | 1.5 GHz | 2 GHz | 2.5 GHz |
+|---|---|---|---|---|---|---|---|
+| tt | drv | 0.00 / -39 | 0.01 / -91 | 0.03 / +145 | 0.05 / -23 | 0.04 / -138 | 0.03 / +146 |
+| tt | boost | 3.57 / +98 | 2.69 / +90 | 1.54 / +67 | 0.61 / +63 | 0.54 / +84 | 0.55 / +74 |
+| ss_cold | drv | 0.00 / -154 | 0.01 / +140 | 0.02 / -3 | 0.02 / -160 | 0.02 / +117 | 0.01 / +63 |
+| ss_cold | boost | 3.14 / +92 | 2.32 / +81 | 1.08 / +59 | 0.58 / +74 | 0.52 / +67 | 0.40 / +56 |
+| ss_hot | drv | 0.00 / -112 | 0.01 / +179 | 0.04 / +28 | 0.03 / -135 | 0.03 / +134 | 0.02 / +74 |
+| ss_hot | boost | 3.22 / +93 | 2.39 / +83 | 1.12 / +61 | 0.62 / +75 | 0.55 / +66 | 0.42 / +55 |
+| ff_cold | drv | 0.00 / +56 | 0.01 / +13 | 0.03 / -82 | 0.12 / +157 | 0.14 / +19 | 0.08 / -69 |
+| ff_cold | boost | 4.13 / +106 | 3.14 / +98 | 2.01 / +81 | 1.15 / +58 | 0.49 / +48 | 0.36 / +103 |
+| ff_hot | drv | 0.00 / +57 | 0.00 / +5 | 0.02 / -101 | 0.08 / +126 | 0.07 / +5 | 0.05 / -83 |
+| ff_hot | boost | 3.80 / +106 | 2.88 / +98 | 1.79 / +81 | 0.96 / +65 | 0.51 / +71 | 0.49 / +91 |
+| ff_hot, code 11 | drv | 0.00 / +64 | 0.00 / +15 | 0.02 / -89 | 0.07 / +150 | 0.07 / +36 | 0.05 / -51 |
+| ff_hot, code 11 | boost | 3.63 / +111 | 2.78 / +103 | 1.76 / +89 | 1.03 / +75 | 0.58 / +76 | 0.50 / +100 |
+
+Largest |L| at a phase zero above 0.6 GHz (the package_loop_gain row, at most 0.5), and the
+ring-down after a 1 mA step between vdd and vss, same runs:
+
+| Corner | Worst break | Drive-port break | Rails, 22-32 ns / 90-100 ns (mV pp) | res_drv, same windows (mV pp) |
+|---|---|---|---|---|
+| tt | 0.27, booster, no zero crossing below 10 GHz | 0.05 at 1.42 GHz | 0.16 / 0.0001 | 3.99 / 0.005 |
+| ss_cold | 0.21, booster at 9.1 GHz | 0.02 at 0.99 GHz | 0.12 / 0.0001 | 3.01 / 0.004 |
+| ss_hot | 0.22, booster at 9.4 GHz | 0.04 at 1.07 GHz | 0.12 / 0.0001 | 3.00 / 0.008 |
+| ff_cold | 0.23, booster at 5.2 GHz | 0.12 at 2.09 GHz | 0.23 / 0.0002 | 13.7 / 0.006 |
+| ff_hot | 0.37, booster, no zero crossing below 10 GHz | 0.07 at 2.02 GHz | 0.20 / 0.0002 | 0.50 / 0.004 |
+| ff_hot, code 11 | 0.29, booster at 5.2 GHz | 0.07 at 2.19 GHz | | |
+
+Every bond-node break reads below 1e-9, as explained above. The transfer from a rail to the
+input-referred current is unchanged in kind (0.95 to 1.0 mA/V from vdd and 1.8 to 1.9 mA/V
+from vss at 441 MHz, 7.8 to 8.5 mA/V at most between 0.6 and 2.5 GHz): the front end is as
+sensitive to bounce as before, and the margin comes from taking the drive current off its bonds.
+
+The booster loop keeps |L| above one up to 1.5 GHz at ff_cold (1.15 at +58 degrees) without
+a zero crossing. The row judges crossings, and this is where the margin is thinnest in phase.
+
+## Start in the package
+
+The package_start bench ramps the supply (1 us) and en together through the network, with the
+resonator present and no kick, and runs 5 us at a 20 ps largest step. It is the steady bench of
+signoff/duftia.toml: its last 1 us gives the running frequency (last 100 cycles, refused unless
+settled), the clock's edges and duty, the supply power and the spectrum at res_drv. From
+`signoff run signoff/duftia.toml` at commit 4baabb4 (extracted core):
+
+| Corner | res_drv (Vpp) | running_ppm (raw) | Largest other line, 0.6 to 3 GHz (dBc) | h2 (dBc) | Clock intervals (periods) | Duty (%) | Power (mW) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.131 | -134 (-389) | -84.2 at 1.95 GHz | -4.6 | 1.0003 to 1.0005 | 49.1 | 10.55 |
+| ss_cold | 0.131 | -392 (-648) | -97.2 | -4.5 | 1.0005 to 1.0015 | 50.4 | 6.36 |
+| ss_hot | 0.172 | -466 (-722) | -103.0 | -7.2 | 1.0006 to 1.0011 | 49.6 | 7.90 |
+| ff_cold | 0.126 | +93 (-162) | -69.4 | -7.0 | 1.0000 to 1.0003 | 49.1 | 14.55 |
+| ff_hot | 0.155 | +53 (-203) | -79.2 | -8.8 | 1.0001 to 1.0004 | 49.3 | 17.52 |
+
+Every start runs at the carrier, and no line outside the harmonics comes within 69 dB of it.
+The raw running offset carries the 20 ps step's error of -256 ppm, and the row takes it off.
+That correction was checked at tt: the same start at a 10 ps step gave -196.9 ppm raw and
+-132.9 corrected, and a start from a kick at a 5 ps step in the package gave -148.7 raw and
+-132.7 corrected, against -133.7 here. At ss_cold the oscillation appears only about 3 us after
+the ramp, so the run must last about 5 us for a settled last microsecond. The harmonics are the
+carrier limit of the harmonics note, not the package.
+
+The same starts at trim code 11 and from en rising at a steady supply are a record outside CI,
+because they take about 75 minutes of one core (`make package-record`, records/package.toml).
+
+## Limits of the fix
+
+The split rests on the drive stage's bonds not coupling to the front end's, and on nothing else
+joining vss and vss_drv at GHz. Copies of the package_loop deck on the schematic core, with the
+vss and vss_drv bonds and the vdd and vdd_drv bonds coupled by a factor k, gave:
+
+| Case | tt | ff_cold |
+|---|---|---|
+| No coupling (schematic core) | 0.38 | 0.95 |
+| k = 0.05 | 0.24 | 0.95 |
+| k = 0.1 | 0.50 | 1.44 |
+| k = 0.3 | 1.67 | 3.30 |
+| 1 pF with 2 ohm between vss and vss_drv (cross-domain ESD) | 1.52 | 3.91 |
+
+The schematic core reads higher than the extracted one at ff_cold (0.95 against 0.23 with no
+coupling), so these are pessimistic, but the trend is the finding: the margin needs the drive
+bonds on another side of the die from vdd, vss and res_sns, and little capacitance between the
+two grounds. The datasheet states the bonding rule, and the margin against coupling is open
+(record_bond_coupling in signoff/pending). A 2 pF capacitor at boost_out, tried to lower the
+booster loop's gain at GHz instead, took its margin on an ideal supply to 42 degrees, the
+peaking to 10 dB and the phase zero at ss_hot to -536 ppm (schematic), so it was dropped.
 
 ## Cost at the carrier
 

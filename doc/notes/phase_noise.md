@@ -185,3 +185,31 @@ mirror's diode and copy grew from 5 x 0.5 um to 20 x 2 um and the gain stage's c
 working amplitude fell from 0.25 to 0.30 Vpp to 0.09 to 0.15 Vpp (design review, finding 16).
 Both stretch rows stay missed. At ss_hot the running offset is -423 ppm, so the carrier-current
 caveat above applies with more weight there.
+
+## At the running point
+
+The estimate now reads the carrier from the running oscillator. The phase_noise bench runs its
+steady deck first, takes the peak of the motional branch's current at the fundamental over the
+last 100 cycles (imot_ua) and the running frequency with its step error taken off, and then
+evaluates the ports at that frequency instead of 441 MHz. The loop of Fig. 6.6 is scaled to one
+at the running frequency. The earlier way, the carrier current from run_vpp / 2 / Rm and the
+loop at its small-signal phase zero, is printed beside it under names with "linear" in them.
+
+`signoff run signoff/duftia.toml` at commit 4baabb4 (extracted core, phase_noise bench,
+estimate), both ways from the same run:
+
+| Corner | Motional current, read / linear (uA) | L at 1 kHz, new / linear (dBc/Hz) | Floor, new / linear (dBc/Hz) | Loaded Q, new / linear |
+|---|---|---|---|---|
+| tt | 89.7 / 118.4 | -65.6 / -68.4 | -139.7 / -142.1 | 795 / 857 |
+| ss_cold | 71.2 / 119.0 | -63.1 / -68.8 | -138.4 / -142.8 | 569 / 753 |
+| ss_hot | 94.4 / 153.3 | -65.0 / -71.0 | -139.7 / -143.9 | 500 / 756 |
+| ff_cold | 77.6 / 93.8 | -63.4 / -64.7 | -138.5 / -140.2 | 871 / 791 |
+| ff_hot | 108.2 / 129.0 | -66.0 / -67.4 | -140.1 / -141.6 | 874 / 839 |
+
+The linear figure overstated the carrier by 20 to 67%, most at the ss corners, for two reasons:
+res_drv carries a strong second harmonic, so its peak-to-peak swing overstates the fundamental,
+and the drive port's impedance at the fundamental is not the bare 530 ohm. At the ss corners
+the oscillator runs 400 to 500 ppm below series resonance, where the loop's phase slope, and
+with it the loaded Q, is lower than at the phase zero. The estimate is therefore 1.3 to 6.0 dB
+worse at 1 kHz and 1.2 to 4.5 dB worse on the floor than the earlier way, and the stretch rows
+stay missed further. The flicker corner is 251 to 511 kHz.
