@@ -57,9 +57,12 @@ plots: setup layout model
 	$(MAKE) -j3 $(addprefix plot-,$(PLOT_BENCHES))
 	$(PYTHON) -m duftia.plots build/plots doc/plots
 
+# signoff sim exits with 1 while a row of the bench is missed (harmonics_oscillating on
+# package_start, pending), so its status is not used here; duftia.plots fails on any run
+# folder that lacks its files.
 plot-%:
 	@set -e; for corner in $(or $(CORNERS_$*),tt); do \
-	  $(SIGNOFF) sim signoff/duftia.toml $* --corner $$corner --samples 0; \
+	  $(SIGNOFF) sim signoff/duftia.toml $* --corner $$corner --samples 0 || true; \
 	  rm -rf build/plots/$*_$$corner; cp -r build/signoff/duftia.sim.$*/spec/$*/$$corner build/plots/$*_$$corner; \
 	done
 

@@ -131,7 +131,7 @@ def main(argv):
     axis.plot((drive_time[shown_drive] - start) * 1e9, drive[shown_drive], label="res_drv")
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("voltage (V)")
-    axis.set_title("start in the package from the supply ramp, tt, extracted core, end of the run", fontsize=9)
+    axis.set_title("package start, tt, extracted core, last cycles", fontsize=9)
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()
