@@ -162,6 +162,19 @@ carrier limit of the harmonics note, not the package.
 
 The same starts at trim code 11 and from en rising at a steady supply are a record outside CI,
 because they take about 75 minutes of one core (`make package-record`, records/package.toml).
+Its run on the circuit of commit 4baabb4 (extracted core) met every row of the record:
+
+| Case | res_drv (Vpp) | Running offset, step error off (ppm) | Largest other line (dBc) | h2 (dBc) | Clock intervals (periods) | Duty (%) |
+|---|---|---|---|---|---|---|
+| tt, code 11 | 0.235 | -74 | -92.8 | -6.4 | 1.0003 to 1.0004 | 48.9 |
+| ff_hot, code 11 | 0.283 | +136 | -83.1 | -12.4 | 0.9994 to 1.0003 | 49.5 |
+| tt, en at 1.2 us | 0.131 | -134 | -84.2 | -4.6 | 1.0003 to 1.0005 | 49.1 |
+| ff_hot, en at 1.2 us | 0.154 | +51 | -79.2 | -8.7 | 1.0001 to 1.0004 | 49.3 |
+
+The first run of the record ended the en cases at 5.7 us, and at ff_hot the amplitude control
+was still settling (182 to 166 mV in the last 1.2 us), so duftia.running refused the window and
+the rows had no figure. The oscillation there appears 3.3 us after en. The en cases now run to
+7.2 us.
 
 ## Limits of the fix
 
