@@ -307,21 +307,14 @@ def test_rail_transfer(tmp_path):
     assert values["vss_in_ma_v_max"] == pytest.approx(2.0, rel=1e-6)
 
 
-def test_package_missing_break_fails(tmp_path):
-    loops = {name: quiet_loop(PACKAGE_SWEEP) for name in loop.PACKAGE_BREAKS[:-1]}
-    write_package(tmp_path, loops, PACKAGE_SWEEP)
-    result = run_measure(tmp_path, "--package")
-    assert result.returncode != 0
-    assert "file not found" in result.stderr
-
-
-def test_package_missing_transfer_fails(tmp_path):
+@pytest.mark.parametrize("missing", [f"tian_{loop.PACKAGE_BREAKS[-1]}.txt", "transfer.txt"])
+def test_package_missing_file_fails(tmp_path, missing):
     loops = {name: quiet_loop(PACKAGE_SWEEP) for name in loop.PACKAGE_BREAKS}
     write_package(tmp_path, loops, PACKAGE_SWEEP)
-    (tmp_path / "transfer.txt").unlink()
+    (tmp_path / missing).unlink()
     result = run_measure(tmp_path, "--package")
     assert result.returncode != 0
-    assert "transfer.txt: file not found" in result.stderr
+    assert f"{missing}: file not found" in result.stderr
 
 
 def test_package_garbled_transfer_fails(tmp_path):

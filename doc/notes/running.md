@@ -136,3 +136,14 @@ and 19 in the gain stage, which at a loaded Q near 860 is the 500 ppm seen at tt
    the extracted core. That side keeps two units.
 
 The figures of the present circuit are in the README and the datasheet, each with its run.
+
+## A start from the supply ramp
+
+The first package_start run at ss_cold (extracted core, 10 ps step, commit fbf9e43) gave no
+running frequency: duftia.running found 1 rising crossing where it needs 102. It took its first
+crossing level from the mean of the whole record, and a start from the supply ramp spends its
+first microseconds far below the running waveform, so that mean lay under the oscillation's
+lowest point. The level now comes from the last quarter of the record, and a pytest case holds
+a record that starts with a ramp. Read again, the same run gave -455.8 ppm raw and -391.9 ppm
+with the step error taken off. The running frequency of the package start is judged with that
+error taken off (run_corrected_ppm), which the package note checks against 10 ps and 5 ps runs.
