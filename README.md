@@ -43,7 +43,7 @@ nearest the limit. The datasheet gives every corner and the plain figures beside
 | tia_zt (dBohm) | at least 66 | 81.1 | 77.6 (ff_hot) | met |
 | tia_bandwidth (GHz, against 10 MHz) | at least 1.2 | 1.93 | 1.61 (ss_hot) | met |
 | tia_phase_margin (deg) | at least 45 | 74.5 | 70.6 (ss_cold) | met |
-| input_noise (pA/rtHz) | at most 10 | 7.47 | 8.86 (ff_hot) | met |
+| input_noise (pA/rtHz, source noiseless) | at most 10 | 7.47 | 8.86 (ff_hot) | met |
 | startup_growth (tt) | at least 1.1 | 9.76 |  | met |
 | supply_power (tt, oscillator bench, mW) | at most 14 | 10.50 |  | met |
 | bias_start (us) | at most 2 | 0.00 | 0.00 | met |
@@ -78,7 +78,7 @@ package from its supply ramp, with no kick, and runs 5 us at a 20 ps largest ste
 | tia_servo_overshoot (%) | at most 20 | 0 | 0.002 (ss_hot) | met |
 | trim0_step (%) | 22.5 to 27.5 | 24.95 | 24.90 (ff_hot) | met |
 | trim1_step (%) | 45 to 55 | 49.9 | 49.8 (ff_hot) | met |
-| enable_off_current (uA) | at most 20 | 1.03 | 14.3 (ff_hot) | met |
+| enable_off_current (uA, en low from power-up) | at most 20 | 1.03 | 14.3 (ff_hot) | met |
 | enable_clock_low (mV) | at most 100 | 0.0004 | 0.055 (ff_hot) | met |
 | model_zt (dBohm, model) | at least 66 | 81.1 | 77.7 (ff_hot) | met |
 | bias_start_enable (us, from en at half of vdd, steady supply) | at most 2 | 0.42 | 0.79 (ss_cold) | met |

@@ -20,7 +20,7 @@ previous circuit.
 |---|---|---|
 | vdd, vss | supply | Front end: bias, pre-amplifier, TIA and mirror. 1.62 to 1.98 V. vss is the substrate |
 | vdd_drv, vss_drv | supply | Drive stage: the gain stage's load and degeneration, and the clock buffer. Same voltage as vdd and vss, bonded separately |
-| en | input | CMOS level. Low turns every branch off and holds clk_out low |
+| en | input | CMOS level. Low stops the bias and holds clk_out low; the core turns off as its mirror gates decay (Power-down and trim) |
 | trim1, trim0 | input | CMOS levels. Raise ibias by 50% and 25% for resonators of higher Rm |
 | res_sns | analog | Sense port |
 | res_drv | analog | Drive port |
@@ -92,14 +92,19 @@ between vss and vss_drv on chip but the substrate. Bonding rules, from the packa
 
 ## Power-down and trim
 
-With en low every branch is off and clk_out is held low. Enable bench, extracted core, in the
-run that the results below come from:
+With en low the bias stops and clk_out is held low. The core has no enable of its own, so its
+branches turn off only as their mirror gates decay. Enable bench, extracted core, in the run
+that the results below come from:
 
 | Figure (enable bench) | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
 | Supply current, en high, code 00 (mA) | 5.73 | 3.85 | 4.79 | 7.23 | 8.73 |  |
 | Supply current, en low (uA) | 1.03 | 0.19 | 0.56 | 5.42 | 14.25 | at most 20 (own row) |
 | clk_out, en low (mV) | 0.0004 | 0.000001 | 0.0005 | 0.0008 | 0.055 | at most 100 (own row) |
+
+These currents are for en held low from power-up. After en falls from running, the supply
+current stays far above them for a long time, because the core's mirror gates decay only
+through their own devices.
 
 The trim pins raise ibias, and with it every stage's current, for resonators of higher Rm:
 
@@ -171,6 +176,9 @@ the package from its supply ramp with no kick and reads its last 1 us.
 | model_agreement (M against E, dB) | 0.013 | 0.039 | 0.041 | 0.027 | 0.014 | at most 1 |
 | phase_noise_1khz (estimate from E, dBc/Hz) | -65.6 | -63.1 | -65.0 | -63.4 | -66.0 | at most -85 (stretch) |
 | phase_noise_floor (estimate from E, dBc/Hz) | -139.7 | -138.4 | -139.7 | -138.5 | -140.1 | at most -150 (stretch) |
+
+input_noise is the amplifier's own noise referred to res_sns, with the 530 ohm source
+noiseless.
 
 At tt alone: startup_growth 9.76 (oscillator bench, E, at least 1.1) and supply_power 10.50 mW
 (oscillator bench, E, at most 14). Over 30 mismatch samples at tt the loop gain spans 7.01 to
