@@ -20,7 +20,7 @@ previous circuit.
 |---|---|---|
 | vdd, vss | supply | Front end: bias, pre-amplifier, TIA and mirror. 1.62 to 1.98 V. vss is the substrate |
 | vdd_drv, vss_drv | supply | Drive stage: the gain stage's load and degeneration, and the clock buffer. Same voltage as vdd and vss, bonded separately |
-| en | input | CMOS level. Low stops the bias and holds clk_out low; the core turns off as its mirror gates decay (Power-down and trim) |
+| en | input | CMOS level. Low stops the bias and holds clk_out low (Power-down and trim) |
 | trim1, trim0 | input | CMOS levels. Raise ibias by 50% and 25% for resonators of higher Rm |
 | res_sns | analog | Sense port |
 | res_drv | analog | Drive port |
